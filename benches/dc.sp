@@ -1,0 +1,90 @@
+* dc: output over line and load, headroom of the first stages
+.include netlist/ldo_core.spice
+.include netlist/ldo.spice
+
+* supply, reference and load
+vsup sup 0 {vdd}
+rsup sup vin 0.5
+vref refsrc 0 0.8
+rref refsrc ref 10k
+xdut vin ref vout 0 ldo
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
+iload vout 0 5m
+
+* the same regulator through ldo_open with fbtap and fb joined outside
+vsup2 sup2 0 {vdd}
+rsup2 sup2 vin2 0.5
+vref2 refsrc2 0 0.8
+rref2 refsrc2 ref2 10k
+xopen vin2 ref2 vout2 0 fb2 fb2 ldo_open
+iload2 vout2 0 5m
+
+* 100 pF at every cap corner, so only the regulator's own capacitors follow the corner
+.param cload_side = {sqrt(100e-12 / sw_cap_mim_ca) - sw_cap_mim_dw * 1e6}
+
+.control
+set num_threads=1
+
+* corner supply, 5 mA
+op
+let vout_v = v(vout)
+let vout_open_v = v(vout2)
+let r1_delta_uv = 1e6 * (v(vout2) - v(vout))
+let pair_fb_margin_v = v(xdut.xopen.xcore.xea1.diode) - v(xdut.xopen.xcore.xea1.tail) - @m.xdut.xopen.xcore.xea1.xmfb1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pair_ref_margin_v = v(xdut.xopen.xcore.v1) - v(xdut.xopen.xcore.xea1.tail) - @m.xdut.xopen.xcore.xea1.xmrf1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let shift_margin_v = v(vin) - v(xdut.xopen.xcore.xea2.shift) - @m.xdut.xopen.xcore.xea2.xmsh.msky130_fd_pr__nfet_01v8[vdsat]
+let shift_sink_margin_v = v(xdut.xopen.xcore.xea2.shift) - @m.xdut.xopen.xcore.xea2.xmss.msky130_fd_pr__nfet_01v8[vdsat]
+let v1_over_tail_v = v(xdut.xopen.xcore.v1) - v(xdut.xopen.xcore.xea1.tail)
+let v1_v = v(xdut.xopen.xcore.v1)
+let diode_v = v(xdut.xopen.xcore.xea1.diode)
+let gate_v = v(xdut.xopen.gate)
+echo "vout_v = $&vout_v"
+echo "vout_open_v = $&vout_open_v"
+echo "r1_delta_uv = $&r1_delta_uv"
+echo "pair_fb_margin_v = $&pair_fb_margin_v"
+echo "pair_ref_margin_v = $&pair_ref_margin_v"
+echo "shift_margin_v = $&shift_margin_v"
+echo "shift_sink_margin_v = $&shift_sink_margin_v"
+echo "v1_over_tail_v = $&v1_over_tail_v"
+echo "v1_v = $&v1_v"
+echo "diode_v = $&diode_v"
+echo "gate_v = $&gate_v"
+
+* line by load
+set vmin = 10
+set vmax = -10
+foreach supply 1.62 1.8 1.98
+  alter vsup dc = $supply
+  foreach load 0.5m 5m 10m
+    alter iload dc = $load
+    op
+    let vnow = v(vout)
+    if vnow lt $vmin
+      set vmin = "$&vnow"
+    end
+    if vnow gt $vmax
+      set vmax = "$&vnow"
+    end
+    echo point $supply V $load A vout $&vnow V
+  end
+end
+
+* output error at each line point, 5 mA
+alter iload dc = 5m
+alter vsup dc = 1.62
+op
+let line_err_mv = 1e3 * (v(vout) - 1.2)
+echo "line_err_low_mv = $&line_err_mv"
+alter vsup dc = 1.8
+op
+let line_err_mv = 1e3 * (v(vout) - 1.2)
+echo "line_err_mid_mv = $&line_err_mv"
+alter vsup dc = 1.98
+op
+let line_err_mv = 1e3 * (v(vout) - 1.2)
+echo "line_err_high_mv = $&line_err_mv"
+echo "vout_min_v = $vmin"
+echo "vout_max_v = $vmax"
+.endc
+
+.end

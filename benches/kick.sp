@@ -1,0 +1,27 @@
+* kick: a small fast load step, to show that every loop's ringing decays
+.include netlist/ldo_core.spice
+.include netlist/ldo.spice
+
+vsup sup 0 {vdd}
+rsup sup vin 0.5
+vref refsrc 0 0.8
+rref refsrc ref 10k
+xdut vin ref out 0 ldo
+xload out 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
+.param cload_side = {sqrt(100e-12 / sw_cap_mim_ca) - sw_cap_mim_dw * 1e6}
+
+* 10% step in 10 ns at 2 us
+iload out 0 pwl(0 {iload} 2u {iload} 2.01u {1.1 * iload} 6u {1.1 * iload})
+
+.control
+set num_threads=1
+tran 1n 6u 0 2n
+meas tran vfinal avg v(out) from = 5.5u to = 6u
+let deviation = abs(v(out) - vfinal)
+meas tran early_v max deviation from = 2u to = 2.5u
+meas tran late_v max deviation from = 3.5u to = 4u
+let ring_pct = 100 * late_v / early_v
+echo "ring_pct = $&ring_pct"
+.endc
+
+.end

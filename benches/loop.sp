@@ -1,0 +1,57 @@
+* loop: loop gain at the fb break with a Tian probe
+.include netlist/ldo_core.spice
+.include netlist/ldo.spice
+
+vsup sup 0 {vdd}
+rsup sup vin 0.5
+vref refsrc 0 0.8
+rref refsrc ref 10k
+xdut vin ref vout 0 fbtap fb ldo_open
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
+iload vout 0 {iload}
+.param cload_side = {sqrt(100e-12 / sw_cap_mim_ca) - sw_cap_mim_dw * 1e6}
+
+* Tian probe, fbtap drives and fb is driven
+vprobe fbtap fb dc 0 ac 0
+iprobe 0 fb dc 0 ac 0
+
+.control
+set num_threads=1
+op
+
+* voltage injection, then current injection
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 40 1 1g
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 1 1g
+
+* Middlebrook's combination of the two return ratios
+let tv = -ac1.v(fbtap) / ac1.v(fb)
+let ti = -ac2.i(vprobe) / (ac2.i(vprobe) + 1)
+let loopgain = (tv * ti - 1) / (tv + ti + 2)
+let gain_db = db(loopgain)
+let phase_deg = 180 / pi * cph(loopgain)
+
+* last unity crossing, so a conditionally stable loop is judged where it matters
+meas ac ugf_hz when gain_db = 0 fall = last
+meas ac phase_at_ugf find phase_deg at = ugf_hz
+let pm_deg = 180 + phase_at_ugf
+let dc_gain_db = gain_db[0]
+echo "ugf_hz = $&ugf_hz"
+echo "pm_deg = $&pm_deg"
+echo "dc_gain_db = $&dc_gain_db"
+
+* gain margin: the most gain left anywhere above the unity crossing where the phase is past -180
+let beyond = (phase_deg le -180) * (real(frequency) gt ugf_hz)
+let margin_db = -gain_db + 1000 * (1 - beyond)
+let gm_db = vecmin(margin_db)
+if gm_db lt 500
+  echo "gm_db = $&gm_db"
+else
+  echo note: phase stays above -180 deg up to 1 GHz, so gm_db is not printed
+end
+.endc
+
+.end

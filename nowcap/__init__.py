@@ -1,0 +1,1 @@
+"""Sizing and characterisation tools for the nowcap-ldo regulator."""
