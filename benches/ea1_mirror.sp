@@ -2,7 +2,8 @@
 .include netlist/ldo_ea1.spice
 .include netlist/ldo_bias.spice
 
-vsup vin 0 {vdd}
+vsup sup 0 {vdd}
+rsup sup vin 0.5
 xbias vin 0 nb ldo_bias
 vref refsrc 0 0.8
 rref refsrc ref 10k
