@@ -3,8 +3,9 @@ Design review
 
 The findings below came from reading the plan against the requirements before design work, and a
 second set from a later reading of the plan. Neither reading simulated anything. Each finding
-names the failing case, what we changed and the test or run that covers it. All runs named here are on the schematic; the
-drawn core does not exist yet, so nothing here is covered after extraction.
+names the failing case, what we changed and the test or run that covers it. All runs named here
+are on the schematic; the drawn core does not exist yet, so nothing here is covered after
+extraction.
 
 Findings on the plan
 --------------------
