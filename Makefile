@@ -3,7 +3,7 @@ GMID = build/gmid
 TABLES = $(GMID)/nfet_01v8_lvt.csv $(GMID)/nfet_01v8.csv $(GMID)/pfet_01v8.csv
 BENCHES = dc loop psrr loadstep startup iq noise kick
 
-.PHONY: all gmid sizing typical pytest signoff test
+.PHONY: all gmid sizing typical margins crossings pytest signoff test
 
 all: sizing typical
 
@@ -20,6 +20,23 @@ typical:
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/ldo.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
+
+# Vds less Vdsat inside the core, on the schematic, at every corner and both loads
+margins:
+	@for corner in tt slow fast; do \
+		signoff sim design/margins.toml margins --corner $$corner --samples 0 || exit 1; \
+	done
+
+# the specification's crossings, outside CI; doc/crossings.rst records the last run
+CROSSINGS = ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES = dc loop psrr kick startup bias_startup ea1_mirror
+crossings:
+	@mkdir -p build
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
+	done 2>&1 | tee build/crossings.log
 
 pytest: gmid
 	$(PYTHON) -m pytest -q tests

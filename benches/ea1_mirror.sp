@@ -1,33 +1,35 @@
-* ea1_mirror: the mirror pole of ldo_ea1 from its small-signal parameters at the operating point
-.include netlist/ldo_ea1.spice
-.include netlist/ldo_bias.spice
+* ea1_mirror: the mirror pole of ldo_ea1, from the diode node's impedance in the open loop
+.include netlist/ldo_core.spice
+.include netlist/ldo.spice
 
 vsup sup 0 {vdd}
 rsup sup vin 0.5
-xbias vin 0 nb ldo_bias
 vref refsrc 0 0.8
 rref refsrc ref 10k
-vfb fb 0 0.8
+xdut vin ref vout 0 fbtap fb ldo_open
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
+iload vout 0 5m
+.param cload_side = {sqrt(100e-12 / sw_cap_mim_ca) - sw_cap_mim_dw * 1e6}
 
-* v1 held where ldo_ea2's input puts it at typical
-vv1 v1 0 1.1
-xea1 vin 0 ref fb nb v1 ldo_ea1
+* the break closes at dc and holds fb at ac ground
+lbreak fbtap fb 1e9
+cbreak fb 0 1
+
+* 1 A of ac test current into the diode node, so its voltage reads as impedance
+* The name reaches the node inside the flattened core.
+itest 0 xdut.xcore.xea1.diode dc 0 ac 1
 
 .control
 set num_threads=1
 op
-
-* The diode node's ac response is masked by feedthrough from fb above the pole,
-* so we take the pole as the diode's gm over every capacitance on that node.
-let gm_diode = @m.xea1.xmld1.msky130_fd_pr__pfet_01v8[gm] + @m.xea1.xmld2.msky130_fd_pr__pfet_01v8[gm]
-let c_gates = @m.xea1.xmld1.msky130_fd_pr__pfet_01v8[cgg] + @m.xea1.xmld2.msky130_fd_pr__pfet_01v8[cgg] + @m.xea1.xmlo1.msky130_fd_pr__pfet_01v8[cgg] + @m.xea1.xmlo2.msky130_fd_pr__pfet_01v8[cgg]
-let c_diode_drains = @m.xea1.xmld1.msky130_fd_pr__pfet_01v8[capbd] + @m.xea1.xmld2.msky130_fd_pr__pfet_01v8[capbd]
-let c_pair_drains = 4 * (@m.xea1.xmfb1.msky130_fd_pr__nfet_01v8_lvt[capbd] + abs(@m.xea1.xmfb1.msky130_fd_pr__nfet_01v8_lvt[cgd]))
-let c_output_overlap = abs(@m.xea1.xmlo1.msky130_fd_pr__pfet_01v8[cgd]) + abs(@m.xea1.xmlo2.msky130_fd_pr__pfet_01v8[cgd])
-let c_node = c_gates + c_diode_drains + c_pair_drains + c_output_overlap
-let mirror_pole_mhz = gm_diode / (2 * pi * c_node) / 1e6
-let c_node_ff = 1e15 * c_node
-echo "c_node_ff = $&c_node_ff"
+ac dec 40 10k 1g
+let z_db = db(v(xdut.xcore.xea1.diode))
+let flat_db = z_db[0]
+let corner_db = flat_db - 3
+meas ac mirror_pole_hz when z_db = corner_db fall = 1
+let mirror_pole_mhz = mirror_pole_hz / 1e6
+let diode_kohm = 10 ^ (flat_db / 20) / 1e3
+echo "diode_kohm = $&diode_kohm"
 echo "mirror_pole_mhz = $&mirror_pole_mhz"
 .endc
 

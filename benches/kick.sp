@@ -22,6 +22,49 @@ meas tran early_v max deviation from = 2u to = 2.5u
 meas tran late_v max deviation from = 3.5u to = 4u
 let ring_pct = 100 * late_v / early_v
 echo "ring_pct = $&ring_pct"
+
+* successive swings within 100 ns of the kick
+* We walk the record from the dip and keep the first three turning points. The
+* second swing over the first is the decay per half period of the fastest ring.
+let dev = v(out) - vfinal
+let k = 1
+let found = 0
+let e0 = 0
+let e1 = 0
+let e2 = 0
+let slope_last = 0
+while k < length(time) - 1
+  let tk = time[k]
+  if tk gt 2u
+    if tk lt 2.1u
+      let slope = dev[k + 1] - dev[k]
+      if slope_last ne 0
+        if slope * slope_last lt 0
+          if found eq 0
+            let e0 = dev[k]
+          end
+          if found eq 1
+            let e1 = dev[k]
+          end
+          if found eq 2
+            let e2 = dev[k]
+          end
+          let found = found + 1
+        end
+      end
+      if slope ne 0
+        let slope_last = slope
+      end
+    end
+  end
+  let k = k + 1
+end
+let swing_ratio_pct = 0
+if found ge 3
+  let swing_ratio_pct = 100 * abs(e1 - e2) / abs(e1 - e0)
+end
+echo "turning_points = $&found"
+echo "swing_ratio_pct = $&swing_ratio_pct"
 .endc
 
 .end

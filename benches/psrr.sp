@@ -25,7 +25,7 @@ iload2 vout2 0 {iload}
 .control
 set num_threads=1
 op
-ac dec 40 1k 10meg
+ac dec 40 1k 100meg
 let psrr_db = -db(v(vout) / v(vin))
 let open_gain_db = db(v(vout2) / v(vin2))
 meas ac psrr_100k_db find psrr_db at = 100e3
@@ -33,6 +33,13 @@ meas ac psrr_1m_db find psrr_db at = 1e6
 meas ac psrr_10k_db find psrr_db at = 10e3
 meas ac open_supply_gain_100k_db find open_gain_db at = 100e3
 meas ac open_supply_gain_1m_db find open_gain_db at = 1e6
+
+* worst rejection anywhere in the sweep, and where it falls
+let psrr_min_db = vecmin(psrr_db)
+let at_min = (psrr_db le psrr_min_db) * real(frequency)
+let psrr_min_hz = vecmax(at_min)
+echo "psrr_min_hz = $&psrr_min_hz"
+echo "psrr_min_db = $&psrr_min_db"
 .endc
 
 .end

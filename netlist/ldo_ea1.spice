@@ -1,15 +1,28 @@
-* ldo_ea1: first stage, lvt pair with pfet mirror load
+* ldo_ea1: first stage, lvt pair with a low-voltage cascode pfet mirror load
 .subckt ldo_ea1 vin gnd ref fb nb v1
 
-* mirror load, two fingers a device, diode on the fb side
-* gm/ID 16.5 at 5 uA; L=0.5 for headroom at the slow corner, pole near 95 MHz
-XMLD1 diode diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLD2 diode diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLO1 v1 diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLO2 v1 diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror, two fingers a device, diode side on fb
+* gm/ID 16.5 at 5 uA; L=0.5 keeps the diode node up for the fb-side pair at slow
+XMLD1 casd diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLD2 casd diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLO1 caso diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLO2 caso diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascodes, one pair a side so both mirror halves sit at the same Vsd
+* The v1 side sets the stage's output resistance. The diode side only balances the mirror,
+* which would otherwise carry a Vds mismatch of up to 0.7 V.
+XMCD1 diode pcas casd vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCD2 diode pcas casd vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCO1 v1 pcas caso vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCO2 v1 pcas caso vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascode bias, a narrow long diode in strong inversion
+* Its Vsg exceeds the cascodes' by about 0.3 V, which is the mirror's Vsd at slow.
+XMPB pcas pcas vin vin sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS pcas nb gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input pair, four fingers a side for a common-centroid layout
-* gm/ID 23 at 5 uA a side (gm1 near 120 uS), L=4 for gain, offset and flicker noise
+* gm/ID 23 at 5 uA a side (gm1 near 120 uS), L=4 for offset and flicker noise
 XMFB1 diode fb tail gnd sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMFB2 diode fb tail gnd sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMFB3 diode fb tail gnd sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58

@@ -2,8 +2,8 @@
 .subckt ldo_ea2 vin gnd v1 nb gate
 
 * level shift, lifts v1 by one Vgs above the common source's gate
-* gm/ID 22.5 at 5 uA, wide to keep v1 low at the slow corner
-XMSH vin v1 shift gnd sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* lvt and wide, so v1 sits about 0.13 V lower and leaves room for ldo_ea1's cascode at slow
+XMSH vin v1 shift gnd sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMSS shift nb gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * common source, lvt in weak inversion for a low v1
