@@ -3,7 +3,7 @@ GMID = build/gmid
 TABLES = $(GMID)/nfet_01v8_lvt.csv $(GMID)/nfet_01v8.csv $(GMID)/pfet_01v8.csv
 BENCHES = dc loop psrr loadstep startup iq noise kick
 
-.PHONY: all gmid sizing typical margins crossings pytest signoff test
+.PHONY: all gmid sizing typical margins crossings pytest signoff test layout
 
 all: sizing typical
 
@@ -14,6 +14,10 @@ $(TABLES) &: nowcap/gmid.py
 
 sizing: $(TABLES)
 	$(PYTHON) -m nowcap.sizing --tables $(GMID) --targets netlist/sizing.toml
+
+# the core's GDS, which signoff/core.toml checks
+layout:
+	$(PYTHON) layout/ldo_core.py build/layout
 
 # the regulator at the typical corner, one bench after the other
 typical:
@@ -29,19 +33,23 @@ margins:
 
 # the specification's crossings, outside CI; doc/crossings.rst records the last run
 CROSSINGS = ss_cold ff_hot_low ss_passives_low ff_passives_high
-CROSSING_BENCHES = dc loop psrr kick startup bias_startup ea1_mirror
+# A missed row makes signoff sim exit non-zero, so the loop logs it and goes on.
+CROSSING_BENCHES = dc loop psrr kick loadstep startup iq noise bias_startup ea1_mirror
 crossings:
 	@mkdir -p build
 	@for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
-			signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+			signoff sim design/crossings.toml $$bench --corner $$corner --samples 0 \
+				|| echo "crossings: $$bench at $$corner missed a row or did not run"; \
 		done; \
 	done 2>&1 | tee build/crossings.log
 
 pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core first, then the regulator around its extraction
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run signoff/ldo.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

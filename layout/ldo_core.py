@@ -1,0 +1,537 @@
+#!/usr/bin/env python3
+"""Draws ldo_core (ldo_ea1, ldo_ea2 and ldo_comp) on sky130A and writes build/layout/ldo_core.gds."""
+
+import pathlib
+import sys
+
+import gdstk
+
+# Device sizes in um. A group of fingers lists the width of one finger. Each MIM is drawn as nx by ny
+# equal units on one met3 plate, because the kit's generator stops at 30 um; LVS merges the units and
+# compares their total area with the schematic's w * l.
+SIZES = {
+    "pair": {"w": 25, "l": 4},              # ldo_ea1 XMFB1-4, XMRF1-4, nfet_01v8_lvt
+    "load": {"w": 10, "l": 0.5},            # ldo_ea1 XMLD1-2, XMLO1-2, XMCD1-2, XMCO1-2, pfet_01v8
+    "bias": {"w": 1, "l": 2},               # ldo_ea1 XMPB, pfet_01v8
+    "sink": {"w": 20, "l": 2},              # every nb unit sink, nfet_01v8
+    "shift": {"w": 10, "l": 1, "nf": 4},    # ldo_ea2 XMSH, nfet_01v8_lvt
+    "cs": {"w": 10, "l": 1, "nf": 2},       # ldo_ea2 XMCS, nfet_01v8_lvt
+    "mirror": {"w": 2.5, "l": 0.5},         # ldo_ea2 XMMD, XMMO1-3, pfet_01v8
+    "buffer": {"w": 10, "l": 0.5, "nf": 8},  # ldo_comp XMBF, nfet_01v8
+    "rz": {"w": 0.69, "l": 5},              # ldo_comp XRZ, res_high_po_0p69
+    "cm1": {"w": 55, "l": 55, "nx": 2, "ny": 2},  # ldo_comp XCM1, v1 (capm) over vout (met3)
+    "cm2": {"w": 57, "l": 57, "nx": 2, "ny": 2},  # ldo_comp XCM2, gate (capm) over zero (met3)
+    "cf": {"w": 31, "l": 31, "nx": 2, "ny": 2},   # ldo_comp XCF, gate (capm) over vout (met3)
+}
+
+# unit sinks on the nb line as (drain net, count)
+SINKS = [("shift", 1), ("tail", 2), ("gate", 3), ("buffer", 4), ("pcas", 1)]
+
+GRID = 0.005
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "rpm": (86, 20),
+}
+LEVELS = ["li", "m1", "m2", "m3", "m4"]
+VIAS = ["mcon", "via", "via2", "via3"]
+CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
+BORDER = {"mcon": 0.06, "via": 0.09, "via2": 0.09, "via3": 0.09}
+HEAD = 0.52            # gate contact centre from the diffusion edge
+GATE_SIDE = 0.985      # nearest tap on the gate contact side
+
+# Wide diffusions, and met1 only over the last 2 um of each, keep the drain and tail contacts of the
+# input pair off its gates: fb and ref each carry under 20 fF of extracted wiring that way.
+PAIR_SD = 0.8
+PAIR_STRAP = 2.0
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+# plain shapes
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    return (x0, y0, x1, y1)
+
+
+def cuts(cell, name, x0, y0, x1, y1):
+    size, space = CUTS[name]
+    pitch = size + space
+    nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    left = snap((x0 + x1 - nx * pitch + space) / 2)
+    bottom = snap((y0 + y1 - ny * pitch + space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = left + i * pitch, bottom + j * pitch
+            box(cell, name, x, y, x + size, y + size)
+
+
+def stack(cell, x0, y0, x1, y1, low, high):
+    """Metal pads on every level from low to high over one rectangle, with cut arrays between."""
+    first, last = LEVELS.index(low), LEVELS.index(high)
+    for level in LEVELS[first:last + 1]:
+        box(cell, level, x0, y0, x1, y1)
+    for cut in VIAS[first:last]:
+        margin = BORDER[cut]
+        cuts(cell, cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+
+
+def label(cell, layer, net, x, y, pin=False):
+    number = LAYERS[layer][0]
+    cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=16 if pin else 5))
+
+
+def port(cell, layer, net, rect):
+    x0, y0, x1, y1 = rect
+    number = LAYERS[layer][0]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=16))
+    label(cell, layer, net, (x0 + x1) / 2, (y0 + y1) / 2, pin=True)
+
+
+# taps
+
+def tap_strip(cell, kind, x0, y0, x1, y1, contacts=None):
+    """A p tap (kind "p") or n tap (kind "n") with licon and li1. contacts limits the licon area."""
+    box(cell, "tap", x0, y0, x1, y1)
+    box(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    box(cell, "li", x0, y0, x1, y1)
+    cx0, cy0, cx1, cy1 = contacts or (x0, y0, x1, y1)
+    cuts(cell, "licon", cx0 + 0.12, cy0 + 0.12, cx1 - 0.12, cy1 - 0.12)
+
+
+def ring(cell, kind, x0, y0, x1, y1, width=0.41):
+    """A tap ring whose outer edge is the rectangle given."""
+    tap_strip(cell, kind, x0, y0, x1, y0 + width)
+    tap_strip(cell, kind, x0, y1 - width, x1, y1)
+    tap_strip(cell, kind, x0, y0 + width, x0 + width, y1 - width, (x0, y0 + width + 0.2, x0 + width, y1 - width - 0.2))
+    tap_strip(cell, kind, x1 - width, y0 + width, x1, y1 - width, (x1 - width, y0 + width + 0.2, x1, y1 - width - 0.2))
+
+
+# transistors
+
+class Fet:
+    """Where a drawn transistor row put its contacts, for the wiring around it."""
+
+    def __init__(self):
+        self.sd = []      # (x0, x1) of each source or drain metal strip
+        self.gate = []    # (x0, x1) of each finger
+        self.heads = {}   # finger index: li1 and met1 rectangle of its own gate contact
+        self.far_heads = {}  # finger index: li1 rectangle of a gate contact on the far side
+        self.buses = {}   # net: met2 rectangle on the source and drain side
+        self.gate_buses = {}  # net: met2 rectangle on the gate side
+        self.diff = None
+
+
+def fet(cell, model, x, y, w, l, gates, sds, up=True, bar=None, sd_buses=(), gate_buses=(), sd=0.5,
+        bus_width=0.5, bus_space=0.3, stub=0.5, far_heads=(), strap=None):
+    """A row of fingers on one diffusion whose corner on the left and on the gate side is (x, y).
+
+    gates holds the gate net of each finger and sds the net of each diffusion between them. Source and
+    drain strips run on met1 away from the gates (up when up is true) to met2 buses in the order of
+    sd_buses. Fingers gated by bar share one poly line; the others get a contact head each. Gate lines
+    listed in gate_buses reach met2 buses on the gate side, through a strip at the fraction stub of
+    each finger. Every bus spans only the strips that land on it. Fingers in far_heads take their gate
+    contact on the source and drain side instead, in li1 only, to be tied to the tap there. A strap
+    length limits the met1 over each diffusion to that much at its far end."""
+    info = Fet()
+    reach = {}
+    count = len(gates)
+    assert len(sds) == count + 1
+    direction = 1 if up else -1
+    length = count * l + (count + 1) * sd
+    bottom, top = (y, y + w) if up else (y - w, y)
+    info.diff = box(cell, "diff", x, bottom, x + length, top)
+    near, far = (bottom, top) if up else (top, bottom)
+
+    # implants
+    grow = 0.125
+    if model.startswith("nfet"):
+        box(cell, "nsdm", x - grow, bottom - grow, x + length + grow, top + grow)
+    else:
+        box(cell, "psdm", x - grow, bottom - grow, x + length + grow, top + grow)
+    if model == "nfet_01v8_lvt":
+        box(cell, "lvtn", x - 0.18, bottom - 0.7, x + length + 0.18, top + 0.7)
+
+    # source and drain strips
+    bus_y = {}
+    for index, net in enumerate(sd_buses):
+        start = far + direction * (0.6 + index * (bus_width + bus_space))
+        bus_y[net] = (start, start + direction * bus_width)
+    for index, net in enumerate(sds):
+        left = x + index * (sd + l)
+        centre = left + sd / 2
+        box(cell, "li", centre - 0.085, bottom - 0.03, centre + 0.085, top + 0.03)
+        cuts(cell, "licon", centre - 0.085, bottom + 0.06, centre + 0.085, top - 0.06)
+        start = near + direction * 0.04 if strap is None else far - direction * strap
+        cuts(cell, "mcon", centre - 0.085, min(start, far) + 0.06, centre + 0.085, max(start, far) - 0.06)
+        end = bus_y[net][1] if net in bus_y else far - direction * 0.04
+        strip = box(cell, "m1", centre - 0.16, start, centre + 0.16, end)
+        info.sd.append((strip[0], strip[2]))
+        if net in bus_y:
+            cuts(cell, "via", centre - 0.075, min(bus_y[net]) + 0.09, centre + 0.075, max(bus_y[net]) - 0.09)
+            reach.setdefault(("sd", net), []).extend(strip[0::2])
+
+    # fingers and their gate contacts
+    contact = near - direction * HEAD
+    lo, hi = sorted((contact - direction * 0.165, contact + direction * 0.165))
+    across = far + direction * HEAD
+    far_lo, far_hi = sorted((across - 0.165, across + 0.165))
+    gate_y = {}
+    for index, net in enumerate(gate_buses):
+        start = contact - direction * (0.8 + index * (bus_width + bus_space))
+        gate_y[net] = (start, start - direction * bus_width)
+    on_bar = [index for index, net in enumerate(gates) if net == bar and index not in far_heads]
+    for index, net in enumerate(gates):
+        left = x + sd + index * (sd + l)
+        info.gate.append((left, left + l))
+        if index in far_heads:
+            box(cell, "poly", left, min(far_lo, near - direction * 0.13), left + l, max(far_hi, near - direction * 0.13))
+            info.far_heads[index] = box(cell, "li", left, far_lo, left + l, far_hi)
+            cuts(cell, "licon", left + 0.05, far_lo + 0.08, left + l - 0.05, far_hi - 0.08)
+            box(cell, "npc", left - 0.1, far_lo - 0.02, left + l + 0.1, far_hi + 0.02)
+            continue
+        box(cell, "poly", left, min(lo, far + direction * 0.13), left + l, max(hi, far + direction * 0.13))
+        if index in on_bar:
+            continue
+        box(cell, "li", left, lo, left + l, hi)
+        cuts(cell, "licon", left + 0.05, lo + 0.08, left + l - 0.05, hi - 0.08)
+        cuts(cell, "mcon", left + 0.03, lo + 0.08, left + l - 0.03, hi - 0.08)
+        box(cell, "npc", left - 0.1, lo - 0.02, left + l + 0.1, hi + 0.02)
+        info.heads[index] = (left, contact - 0.16, left + l, contact + 0.16)
+        box(cell, "m1", *info.heads[index])
+        if net in gate_y:
+            centre = snap(left + 0.16 + (l - 0.32) * stub)
+            end = gate_y[net][1]
+            box(cell, "m1", centre - 0.16, contact, centre + 0.16, end)
+            cuts(cell, "via", centre - 0.075, min(gate_y[net]) + 0.09, centre + 0.075, max(gate_y[net]) - 0.09)
+            reach.setdefault(("gate", net), []).extend([centre - 0.16, centre + 0.16])
+    if on_bar:
+        left, right = info.gate[on_bar[0]][0], info.gate[on_bar[-1]][1]
+        box(cell, "poly", left, lo, right, hi)
+        box(cell, "li", left, lo, right, hi)
+        cuts(cell, "licon", left + 0.05, lo + 0.08, right - 0.05, hi - 0.08)
+        cuts(cell, "mcon", left + 0.03, lo + 0.08, right - 0.03, hi - 0.08)
+        box(cell, "npc", left - 0.1, lo - 0.02, right + 0.1, hi + 0.02)
+        box(cell, "m1", left, contact - 0.16, right, contact + 0.16)
+        if bar in gate_y:
+            for index in on_bar[::2]:
+                centre = sum(info.gate[index]) / 2
+                box(cell, "m1", centre - 0.16, contact, centre + 0.16, gate_y[bar][1])
+                cuts(cell, "via", centre - 0.075, min(gate_y[bar]) + 0.09, centre + 0.075, max(gate_y[bar]) - 0.09)
+                reach.setdefault(("gate", bar), []).extend([centre - 0.16, centre + 0.16])
+
+    # buses along the row
+    for net, (start, end) in bus_y.items():
+        span = reach[("sd", net)]
+        info.buses[net] = box(cell, "m2", min(span), start, max(span), end)
+    for net, (start, end) in gate_y.items():
+        span = reach[("gate", net)]
+        info.gate_buses[net] = box(cell, "m2", min(span), start, max(span), end)
+    return info
+
+
+# passives
+
+def res_high_po(cell, x, y, w, l):
+    """A vertical res_high_po body of width w (0.69 or 1.41) and marker length l, centred on (x, y).
+    Returns the met1 rectangles of the bottom and top heads."""
+    half = w / 2
+    head = 2.08
+    box(cell, "poly", x - half, y - l / 2 - head, x + half, y + l / 2 + head)
+    box(cell, "polyres", x - half, y - l / 2, x + half, y + l / 2)
+    box(cell, "rpm", x - max(half + 0.2, 0.635), y - l / 2 - head - 0.2, x + max(half + 0.2, 0.635), y + l / 2 + head + 0.2)
+    box(cell, "psdm", x - half - 0.11, y - l / 2 - head - 0.11, x + half + 0.11, y + l / 2 + head + 0.11)
+    box(cell, "npc", x - half - 0.095, y - l / 2 - head - 0.095, x + half + 0.095, y + l / 2 + head + 0.095)
+    slots = [0.0] if w < 1 else [-0.355, 0.355]
+    heads = []
+    for sign in (-1, 1):
+        inner, outer = y + sign * l / 2, y + sign * (l / 2 + 2.0)
+        for offset in slots:
+            box(cell, "licon", x + offset - 0.095, inner, x + offset + 0.095, outer)
+        box(cell, "li", x - half, inner - sign * 0.08, x + half, outer + sign * 0.08)
+        cuts(cell, "mcon", x - half + 0.05, min(inner, outer), x + half - 0.05, max(inner, outer))
+        heads.append(box(cell, "m1", x - half + 0.05, inner - sign * 0.055, x + half - 0.05, outer + sign * 0.05))
+    return heads
+
+
+def mim(cell, x, y, w, l, nx, ny, gap=1.0):
+    """An nx by ny array of cap_mim_m3_1 units of total area w * l on one met3 plate, lower left capm
+    corner at (x, y). Returns the met3 plate and the centre of the array, where a met4 pad joins the
+    top plates.
+
+    Each unit is contacted by a small via3 patch at its corner nearest the centre. Magic counts met4
+    over capm as wiring to the bottom plate, so a top plate fully covered in met4 would add about
+    0.1 fF/um2 to the nets on the top plates."""
+    unit_x, unit_y = snap(w / nx), snap(l / ny)
+    width, height = nx * (unit_x + gap) - gap, ny * (unit_y + gap) - gap
+    plate = box(cell, "m3", x - 0.2, y - 0.2, x + width + 0.2, y + height + 0.2)
+    centre = (snap(x + width / 2), snap(y + height / 2))
+    for i in range(nx):
+        for j in range(ny):
+            left, bottom = x + i * (unit_x + gap), y + j * (unit_y + gap)
+            box(cell, "capm", left, bottom, left + unit_x, bottom + unit_y)
+            px = min(max(centre[0], left + 0.75), left + unit_x - 0.75)
+            py = min(max(centre[1], bottom + 0.75), bottom + unit_y - 0.75)
+            cuts(cell, "via3", px - 0.45, py - 0.45, px + 0.45, py + 0.45)
+            box(cell, "m4", min(px - 0.55, centre[0]), min(py - 0.55, centre[1]),
+                max(px + 0.55, centre[0]), max(py + 0.55, centre[1]))
+    return plate, centre
+
+
+# wiring
+
+def hwire(cell, layer, x0, x1, y, width=0.4):
+    return box(cell, layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vwire(cell, layer, x, y0, y1, width=0.4):
+    return box(cell, layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def via(cell, x, y, low="m1", high="m2", size=0.4):
+    if high in ("m3", "m4"):
+        size = max(size, 0.6)
+    return stack(cell, x - size / 2, y - size / 2, x + size / 2, y + size / 2, low, high)
+
+
+def middle(rect):
+    return (rect[1] + rect[3]) / 2
+
+
+def reach(cell, bus, x, layer="m2"):
+    """Stretches a horizontal bus to x and returns the height of its centre line."""
+    box(cell, layer, min(bus[0], x - 0.2), bus[1], max(bus[2], x + 0.2), bus[3])
+    return middle(bus)
+
+
+def join(cell, x, *buses):
+    """One met1 line at x down through met2 buses, with a via on each."""
+    heights = [reach(cell, bus, x) for bus in buses]
+    vwire(cell, "m1", x, min(heights) - 0.2, max(heights) + 0.2)
+    for y in heights:
+        via(cell, x, y)
+
+
+def tie_dummies(cell, row, left, right):
+    """Runs li1 from the gate heads of the two end fingers out to the tap beside them."""
+    last = len(row.gate) - 1
+    for index, head in row.heads.items():
+        if index == 0:
+            box(cell, "li", left, head[1] - 0.005, head[2], head[3] + 0.005)
+        elif index == last:
+            box(cell, "li", head[0], head[1] - 0.005, right, head[3] + 0.005)
+
+
+def ground(cell, x, y, y_rail):
+    """An li1 strap from a tap at height y to a met1 line at y_rail, with a contact there."""
+    box(cell, "li", x - 0.2, min(y, y_rail) - 0.2, x + 0.2, max(y, y_rail) + 0.2)
+    cuts(cell, "mcon", x - 0.1, y_rail - 0.1, x + 0.1, y_rail + 0.1)
+
+
+def sink_fingers():
+    """Gate and diffusion nets of the nb row, and the fingers gated from the far side.
+
+    Sinks of one drain net share their drain in twos. An odd group leaves one finger over, which
+    shares its drain with an end dummy, or past two of them with a dummy inside the row."""
+    singles = [net for net, count in SINKS if count % 2]
+    pairs = [net for net, count in SINKS for _ in range(count // 2)]
+    inner = singles[1:-1]
+    first = singles[0] if singles else None
+    last = singles[-1] if len(singles) > 1 else None
+    gates, sds, far = ["gnd"], ["gnd", first or "gnd", "gnd"], set()
+    if first:
+        gates.append("nb")
+    for net in pairs:
+        gates += ["nb", "nb"]
+        sds += [net, "gnd"]
+    for net in inner:
+        far.add(len(gates) + 1)
+        gates += ["nb", "gnd"]
+        sds += [net, "gnd"]
+    if last:
+        gates.append("nb")
+        sds += [last]
+    gates.append("gnd")
+    sds.append("gnd")
+    if not first:
+        sds.pop(1)
+    assert len(sds) == len(gates) + 1
+    return gates, sds, far
+
+
+def build(path):
+    library = gdstk.Library("ldo_core")
+    cell = library.new_cell("ldo_core")
+    pair, load, bias, sink = SIZES["pair"], SIZES["load"], SIZES["bias"], SIZES["sink"]
+    shift, cs, mirror, buffer, rz = (SIZES[name] for name in ("shift", "cs", "mirror", "buffer", "rz"))
+    hug = 0.3 + 0.41
+
+    # nb sink row
+    gates, sds, far = sink_fingers()
+    sinks = fet(cell, "nfet_01v8", 5.0, 6.0, sink["w"], sink["l"], gates, sds, bar="nb", far_heads=far,
+                sd_buses=["gnd", "tail", "shift", "gate", "buffer", "pcas"], gate_buses=["nb"])
+    s_left, s_right, s_top = sinks.diff[0] - hug, sinks.diff[2] + hug, sinks.diff[3] + GATE_SIDE + 0.41
+    ring(cell, "p", s_left, sinks.diff[1] - GATE_SIDE - 0.41, s_right, s_top)
+    tie_dummies(cell, sinks, s_left + 0.2, s_right - 0.2)
+    for head in sinks.far_heads.values():
+        box(cell, "li", head[0], head[1], head[2], s_top - 0.2)
+
+    # input pair: row 2 below row 1, ABBA over BAAB, gate buses shared in the middle
+    x_pair, y_pair, gap = 7.5, 34.8, 2 * HEAD + 2.9
+    low = fet(cell, "nfet_01v8_lvt", x_pair, y_pair + pair["w"], pair["w"], pair["l"],
+              ["gnd", "ref", "fb", "fb", "ref", "gnd"], ["tail", "v1", "tail", "diode", "tail", "v1", "tail"],
+              up=False, sd_buses=["tail", "diode", "v1"], gate_buses=["ref", "fb"], stub=0.8, sd=PAIR_SD, strap=PAIR_STRAP)
+    high = fet(cell, "nfet_01v8_lvt", x_pair, y_pair + pair["w"] + gap, pair["w"], pair["l"],
+               ["gnd", "fb", "ref", "ref", "fb", "gnd"], ["tail", "diode", "tail", "v1", "tail", "diode", "tail"],
+               sd_buses=["tail", "diode", "v1"], gate_buses=["fb", "ref"], stub=0.2, sd=PAIR_SD, strap=PAIR_STRAP)
+    left, right = low.diff[0] - hug, low.diff[2] + hug
+    ring(cell, "p", left, low.diff[1] - hug, right, high.diff[3] + hug)
+    centre = y_pair + pair["w"] + gap / 2
+    tap_strip(cell, "p", left + 0.41, centre - 0.205, right - 0.41, centre + 0.205,
+              (left + 0.61, centre - 0.205, right - 0.61, centre + 0.205))
+    tie_dummies(cell, low, left + 0.2, right - 0.2)
+    tie_dummies(cell, high, left + 0.2, right - 0.2)
+
+    # one nwell: ea1 mirror with its cascodes, the cascode bias diode, ea2 mirror
+    y_well, x_load, x_bias, x_mirror, w_top = 97.0, 27.0, 42.5, 47.0, 112.11
+    ea1 = fet(cell, "pfet_01v8", x_load, y_well + load["w"], load["w"], load["l"],
+              ["vin", "pcas", "diode", "diode", "pcas", "pcas", "diode", "diode", "pcas", "vin"],
+              ["vin", "diode", "casd", "vin", "caso", "v1", "caso", "vin", "casd", "diode", "vin"],
+              up=False, sd_buses=["vin", "casd", "caso", "diode", "v1"], gate_buses=["pcas", "diode"])
+    pb = fet(cell, "pfet_01v8", x_bias, y_well + load["w"], bias["w"], bias["l"], ["pcas"], ["vin", "pcas"],
+             up=False, bar="pcas", sd_buses=["vin", "pcas"], gate_buses=["pcas"])
+    ea2 = fet(cell, "pfet_01v8", x_mirror, y_well + mirror["w"], mirror["w"], mirror["l"],
+              ["vin", "mirror", "mirror", "mirror", "mirror", "vin"], ["vin", "mirror", "vin", "gate", "vin", "gate", "vin"],
+              up=False, bar="mirror", sd_buses=["vin", "gate", "mirror"], gate_buses=["mirror"])
+    w_left, w_right = ea1.diff[0] - hug, ea2.diff[2] + hug
+    ring(cell, "n", w_left, y_well - hug, w_right, w_top)
+    strips = (ea1.diff[2] + 0.3, ea2.diff[0] - hug)
+    for x in strips:
+        tap_strip(cell, "n", x, y_well - 0.3, x + 0.41, w_top - 0.41, (x, y_well, x + 0.41, w_top - 0.61))
+    box(cell, "nwell", w_left - 0.18, y_well - hug - 0.18, w_right + 0.18, w_top + 0.18)
+    tie_dummies(cell, ea1, w_left + 0.2, strips[0] + 0.2)
+    tie_dummies(cell, ea2, strips[1] + 0.2, w_right - 0.2)
+
+    # level shift and common source
+    x_b = 45.0
+    follower = fet(cell, "nfet_01v8_lvt", x_b, 88.74, shift["w"], shift["l"], ["v1"] * shift["nf"],
+                   ["shift", "vin"] * (shift["nf"] // 2) + ["shift"], up=False, bar="v1",
+                   sd_buses=["vin", "shift"], gate_buses=["v1"])
+    ring(cell, "p", x_b - hug, follower.diff[1] - hug, follower.diff[2] + hug, follower.diff[3] + GATE_SIDE + 0.41)
+    source = fet(cell, "nfet_01v8_lvt", x_b, 62.0, cs["w"], cs["l"], ["shift"] * cs["nf"],
+                 ["gnd", "mirror"] * (cs["nf"] // 2) + ["gnd"], bar="shift",
+                 sd_buses=["mirror", "gnd"], gate_buses=["shift"])
+    ring(cell, "p", x_b - hug, source.diff[1] - GATE_SIDE - 0.41, source.diff[2] + hug, source.diff[3] + hug)
+
+    # output buffer and nulling resistor
+    buf = fet(cell, "nfet_01v8", 61.0, 8.0, buffer["w"], buffer["l"], ["vout"] * buffer["nf"],
+              ["buffer", "vin"] * (buffer["nf"] // 2) + ["buffer"], bar="vout",
+              sd_buses=["buffer", "vin"], gate_buses=["vout"])
+    ring(cell, "p", buf.diff[0] - hug, buf.diff[1] - GATE_SIDE - 0.41, buf.diff[2] + hug, buf.diff[3] + hug)
+    x_rz, y_rz = 74.0, 13.0
+    bottom_head, top_head = res_high_po(cell, x_rz, y_rz, rz["w"], rz["l"])
+    span = rz["l"] / 2 + 2.08 + 0.7
+    ring(cell, "p", x_rz - rz["w"] / 2 - 1.11, y_rz - span - 0.41, x_rz + rz["w"] / 2 + 1.11, y_rz + span + 0.41)
+
+    # capacitors: Cm2 at the bottom, Cm1 and Cf above it, Cm1 and Cf on one vout plate
+    cm2_plate, cm2_centre = mim(cell, 78.5, 0.25, **SIZES["cm2"])
+    cm1_plate, cm1_centre = mim(cell, 60.0, 62.5, **SIZES["cm1"])
+    cf_plate, cf_centre = mim(cell, cm1_plate[2] + 0.8, 62.5, **SIZES["cf"])
+    box(cell, "m3", cm1_plate[2] - 0.2, cm1_plate[1], cf_plate[0] + 0.2, cm1_plate[3])
+
+    # rails
+    rail_gnd = (0.3, 1.0, 76.8, 2.6)
+    rail_vin = (0.3, 110.5, 58.2, 112.5)
+    for rail in (rail_gnd, rail_vin):
+        box(cell, "m1", *rail)
+        box(cell, "m2", *rail)
+    cuts(cell, "mcon", w_left + 0.5, w_top - 0.35, w_right - 0.5, w_top - 0.06)
+
+    # first stage
+    join(cell, 3.5, sinks.buses["tail"], low.buses["tail"], high.buses["tail"])
+    join(cell, 2.5, low.buses["diode"], high.buses["diode"], ea1.buses["diode"])
+    join(cell, x_load - 2.5, ea1.buses["diode"], ea1.gate_buses["diode"])
+    join(cell, 39.0, low.buses["v1"], high.buses["v1"], ea1.buses["v1"], follower.gate_buses["v1"])
+    join(cell, 41.8, sinks.buses["pcas"], pb.buses["pcas"], ea1.gate_buses["pcas"])
+    reach(cell, pb.gate_buses["pcas"], 41.8)
+
+    # second stage
+    join(cell, ea2.diff[2] + 0.8, ea2.buses["mirror"], ea2.gate_buses["mirror"])
+    join(cell, 55.0, follower.buses["shift"], source.gate_buses["shift"], sinks.buses["shift"])
+    join(cell, 56.0, ea2.buses["mirror"], source.buses["mirror"])
+    join(cell, 57.0, ea2.buses["gate"], sinks.buses["gate"])
+    join(cell, 59.2, sinks.buses["buffer"], buf.buses["buffer"])
+
+    # supplies and taps
+    join(cell, x_load - 1.5, ea1.buses["vin"], rail_vin)
+    join(cell, 46.5, pb.buses["vin"], ea2.buses["vin"])
+    join(cell, 58.0, rail_vin, ea2.buses["vin"], follower.buses["vin"], buf.buses["vin"])
+    join(cell, 43.0, rail_gnd, sinks.buses["gnd"], source.buses["gnd"])
+    vwire(cell, "m1", 43.0, source.buses["gnd"][1], 84.0)
+    for y, start in ((15.0, s_right), (centre, right), (66.0, x_b - hug), (83.0, x_b - hug)):
+        box(cell, "li", min(start, 43.0) - 0.2, y - 0.2, max(start, 43.0) + 0.2, y + 0.2)
+        cuts(cell, "mcon", 42.9, y - 0.1, 43.1, y + 0.1)
+    for x, y in ((20.0, sinks.diff[1] - GATE_SIDE - 0.2), (64.0, buf.diff[1] - GATE_SIDE - 0.2),
+                 (x_rz, y_rz - span - 0.2)):
+        ground(cell, x, y, middle(rail_gnd))
+
+    # buffer, zero and the capacitor plates
+    y_buffer = reach(cell, buf.buses["buffer"], 71.5)
+    vwire(cell, "m1", 71.5, middle(bottom_head) - 0.2, y_buffer + 0.2)
+    via(cell, 71.5, y_buffer)
+    hwire(cell, "m1", 71.5, x_rz, middle(bottom_head))
+    hwire(cell, "m1", x_rz, 77.6, middle(top_head))
+    via(cell, 77.6, middle(top_head), "m1", "m3")
+    hwire(cell, "m3", 77.3, cm2_plate[0] + 0.2, middle(top_head), 0.6)
+
+    x_vout = 71.3
+    y_vout = reach(cell, buf.gate_buses["vout"], x_vout)
+    via(cell, x_vout, y_vout, "m2", "m3")
+    vwire(cell, "m3", x_vout, y_vout - 0.3, cm1_plate[1] + 0.5, 0.6)
+
+    # top plates: gate to Cm2 and on to Cf, v1 to Cm1, each along the gaps between units
+    y_gate = reach(cell, sinks.buses["gate"], 76.5)
+    via(cell, 76.5, y_gate, "m2", "m4")
+    hwire(cell, "m4", 76.2, cm2_centre[0], cm2_centre[1])
+    vwire(cell, "m4", 76.5, min(y_gate, cm2_centre[1]) - 0.2, max(y_gate, cm2_centre[1]) + 0.2)
+    y_jog = cm2_plate[3] + 2.4
+    vwire(cell, "m4", cm2_centre[0], cm2_centre[1], y_jog + 0.2)
+    hwire(cell, "m4", cm2_centre[0] - 0.2, cf_centre[0] + 0.2, y_jog)
+    vwire(cell, "m4", cf_centre[0], y_jog - 0.2, cf_centre[1])
+    y_v1 = reach(cell, follower.gate_buses["v1"], 58.3)
+    via(cell, 58.3, y_v1, "m2", "m4")
+    vwire(cell, "m4", 58.3, min(y_v1, cm1_centre[1]) - 0.2, max(y_v1, cm1_centre[1]) + 0.2)
+    hwire(cell, "m4", 58.1, cm1_centre[0], cm1_centre[1])
+
+    # rail vias, clear of the lines that land on the rails
+    for rail, lines in ((rail_gnd, [43.0]), (rail_vin, [x_load - 1.5, 58.0])):
+        for x in range(2, int(rail[2]) - 1, 4):
+            if all(abs(x + 0.75 - line) > 1.5 for line in lines):
+                cuts(cell, "via", x, rail[1] + 0.3, x + 1.5, rail[3] - 0.3)
+
+    # ports, in the schematic's order
+    port(cell, "m2", "vin", (rail_vin[0], rail_vin[1], rail_vin[0] + 2, rail_vin[3]))
+    port(cell, "m2", "gnd", (rail_gnd[0], rail_gnd[1], rail_gnd[0] + 2, rail_gnd[3]))
+    for net, bus in (("ref", low.gate_buses["ref"]), ("fb", low.gate_buses["fb"]), ("nb", sinks.gate_buses["nb"])):
+        reach(cell, bus, 0.5)
+        port(cell, "m2", net, (0.3, bus[1], 1.3, bus[3]))
+    port(cell, "m2", "gate", (74.0, y_gate - 0.25, 75.0, y_gate + 0.25))
+    port(cell, "m3", "vout", (x_vout - 0.3, 40.0, x_vout + 0.3, 41.0))
+
+    library.write_gds(path)
+    return library, cell
+
+
+if __name__ == "__main__":
+    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+    out.mkdir(parents=True, exist_ok=True)
+    build(out / "ldo_core.gds")

@@ -1,0 +1,102 @@
+"""Extracted wiring capacitance on each net of a cell, from Magic's netlist."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from collections import Counter
+from pathlib import Path
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class WiringError(Exception):
+    """The netlist cannot give a figure."""
+
+
+def parse_value(text: str) -> float:
+    """A SPICE capacitance such as 1.7e-15, 1.7f or 1.7fF, in farads."""
+    body = text.lower()
+    if body.endswith("f") and len(body) > 1 and body[-2] in SUFFIXES:
+        body = body[:-1]
+    scale = 1.0
+    if body and body[-1] in SUFFIXES:
+        scale = SUFFIXES[body[-1]]
+        body = body[:-1]
+    try:
+        return float(body) * scale
+    except ValueError:
+        raise WiringError(f"capacitance {text!r} is not a number") from None
+
+
+def wiring_by_net(lines, cell: str) -> Counter:
+    """Sums the plain capacitors inside .subckt CELL onto both of their nets.
+
+    Devices (MIMs are X lines) are not wiring and are left out. A capacitor line that does not read
+    as name, two nets and a value fails, as does a cell that is missing or never closed."""
+    totals: Counter = Counter()
+    inside = found = False
+    for number, raw in enumerate(lines, 1):
+        fields = raw.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            if inside:
+                return totals
+            continue
+        if not inside or keyword[0] != "c":
+            continue
+        if len(fields) < 4 or "=" in fields[3]:
+            raise WiringError(f"line {number}: {raw.strip()!r} is not a capacitor with two nets and a value")
+        value = parse_value(fields[3])
+        if value < 0:
+            raise WiringError(f"line {number}: negative capacitance {fields[3]}")
+        first, second = fields[1], fields[2]
+        totals[first] += value
+        if second != first:
+            totals[second] += value
+    if not found:
+        raise WiringError(f"no .subckt {cell} in the netlist")
+    raise WiringError(f".subckt {cell} has no .ends")
+
+
+def report(path: Path, cell: str, nets: list[str]) -> dict[str, float]:
+    if not path.is_file():
+        raise WiringError(f"netlist {path} not found")
+    with open(path) as stream:
+        totals = wiring_by_net(stream, cell)
+    missing = [net for net in nets if net not in totals]
+    if missing:
+        raise WiringError(f"no wiring capacitance on {', '.join(missing)} in {cell}")
+    return {f"wiring_{net}_ff": totals[net] * 1e15 for net in nets}
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST")
+    parser.add_argument("nets", nargs="+")
+    args = parser.parse_args(argv)
+
+    netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        print("wiring: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = report(Path(netlist), args.cell, args.nets)
+    except WiringError as error:
+        print(f"wiring: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
