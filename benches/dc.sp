@@ -1,4 +1,4 @@
-* dc: output over line and load, and the levels inside the core
+* dc: output over line and load
 .include netlist/ldo_core.spice
 .include netlist/ldo.spice
 
@@ -30,22 +30,12 @@ op
 let vout_v = v(vout)
 let vout_open_v = v(vout2)
 let r1_delta_uv = 1e6 * (v(vout2) - v(vout))
-let v1_over_tail_v = v(xdut.xopen.xcore.v1) - v(xdut.xopen.xcore.xea1.tail)
 let v1_v = v(xdut.xopen.xcore.v1)
-let diode_v = v(xdut.xopen.xcore.xea1.diode)
-let v1_over_diode_v = v1_v - diode_v
-let mirror_vsd_v = v(vin) - v(xdut.xopen.xcore.xea1.caso)
-let cascode_vsd_v = v(xdut.xopen.xcore.xea1.caso) - v1_v
 let gate_v = v(xdut.xopen.gate)
 echo "vout_v = $&vout_v"
 echo "vout_open_v = $&vout_open_v"
 echo "r1_delta_uv = $&r1_delta_uv"
-echo "v1_over_tail_v = $&v1_over_tail_v"
 echo "v1_v = $&v1_v"
-echo "diode_v = $&diode_v"
-echo "v1_over_diode_v = $&v1_over_diode_v"
-echo "mirror_vsd_v = $&mirror_vsd_v"
-echo "cascode_vsd_v = $&cascode_vsd_v"
 echo "gate_v = $&gate_v"
 
 * line by load

@@ -16,14 +16,15 @@ lbreak fbtap fb 1e9
 cbreak fb 0 1
 
 * 1 A of ac test current into the diode node, so its voltage reads as impedance
-* The name reaches the node inside the flattened core.
-itest 0 xdut.xcore.xea1.diode dc 0 ac 1
+* The core runs extracted, where ldo_ea1's diode node is the flat net xea1_diode, and ngspice
+* joins a top-level element to it by its hierarchical name.
+itest 0 xdut.xcore.xea1_diode dc 0 ac 1
 
 .control
 set num_threads=1
 op
 ac dec 40 10k 1g
-let z_db = db(v(xdut.xcore.xea1.diode))
+let z_db = db(v(xdut.xcore.xea1_diode))
 let flat_db = z_db[0]
 let corner_db = flat_db - 3
 meas ac mirror_pole_hz when z_db = corner_db fall = 1

@@ -59,12 +59,16 @@ while k < length(time) - 1
   end
   let k = k + 1
 end
+* No turning point at all means the kick never reached the output, so nothing is printed.
+* One or two mean the response settles without a second swing, which is a ratio of 0.
 let swing_ratio_pct = 0
 if found ge 3
   let swing_ratio_pct = 100 * abs(e1 - e2) / abs(e1 - e0)
 end
 echo "turning_points = $&found"
-echo "swing_ratio_pct = $&swing_ratio_pct"
+if found ge 1
+  echo "swing_ratio_pct = $&swing_ratio_pct"
+end
 .endc
 
 .end

@@ -24,6 +24,8 @@ let mirror_margin_v = v(vin) - v(xdut.xopen.xcore.xea1.caso) - abs(@m.xdut.xopen
 let cascode_margin_v = v(xdut.xopen.xcore.xea1.caso) - v(xdut.xopen.xcore.v1) - abs(@m.xdut.xopen.xcore.xea1.xmco1.msky130_fd_pr__pfet_01v8[vdsat])
 let buffer_sink_margin_v = v(xdut.xopen.xcore.xcomp.buffer) - @m.xdut.xopen.xcore.xcomp.xmbs1.msky130_fd_pr__nfet_01v8[vdsat]
 let gate_sink_margin_v = v(xdut.xopen.gate) - @m.xdut.xopen.xcore.xea2.xmos1.msky130_fd_pr__nfet_01v8[vdsat]
+let v1_over_diode_v = v(xdut.xopen.xcore.v1) - v(xdut.xopen.xcore.xea1.diode)
+echo "v1_over_diode_v = $&v1_over_diode_v"
 echo "pair_fb_margin_v = $&pair_fb_margin_v"
 echo "pair_ref_margin_v = $&pair_ref_margin_v"
 echo "tail_margin_v = $&tail_margin_v"

@@ -41,8 +41,9 @@ Mirror pole bench
 -----------------
 
 The ac response of the diode node is dominated above the pole by feedthrough from fb through the
-pair, so it never fell 3 dB. The ea1_mirror bench now takes the pole as the diode's gm over the
-sum of the node's capacitances from the operating point.
+pair, so it never fell 3 dB. The first ea1_mirror bench therefore took the pole as the diode's gm over
+the sum of the node's capacitances from the operating point, until the core's devices had to
+leave the decks (see the mirror pole note further down).
 
 Bias start-up
 -------------
@@ -60,3 +61,73 @@ Figure names with dots
 The dc bench first printed line errors under names built from the supply (line_err_1.62v_mv),
 and the sign-off tool did not read them as figures. They are now line_err_low_mv, _mid_mv and
 _high_mv.
+
+Gain margin at fast, 0.5 mA
+---------------------------
+
+The first cut had a phase margin of 59 deg at fast and 0.5 mA but only 4.6 dB of gain margin
+(loop bench). The output pole gm3/CL sits near 10 MHz there, and the inner pair of poles above the
+3.7 MHz crossing was lightly damped. Rz, gm2 and the follower current barely moved it. Cm2
+doubled (6.6 pF) with Cm1 at 6.1 pF, which brings the crossing at fast down to 2.2 MHz, gives
+10.9 dB, and the worst phase margin is 59 deg. PSRR at 1 MHz falls with the slower loop, to
+11.1 dB at slow and 10 mA, under the 12 dB stretch row.
+
+Supply peaking near 30 MHz
+--------------------------
+
+With Cm2 doubled, PSRR at tt and 10 mA fell to -13.7 dB at 33 MHz (first cut: -11.0 dB). At
+10 mA the loop through Cm1, ldo_ea2 and the pass device crosses over near 30 MHz. Cm2 only damps
+it as a capacitor, and above 1/(2 pi (Rz + 1/gm) Cm2), about 5 MHz, Rz and the follower make it
+a resistor, so the loop is left with two integrators. We made three attempts, each run at tt and
+slow, 10 mA, for PSRR and at fast, 0.5 mA, for the gain margin (psrr and loop benches on copies
+of the netlists, schematic).
+
+1. Less resistance in the Cm2 path. Rz shorted gave -5.5 dB, the follower at 40 uA with Rz
+   shorted -2.9 dB, but the gain margin at fast, 0.5 mA fell to 7.8 and 6.2 dB, because Rz's zero
+   is what damps the loop at light load. Twice the Rz gave -25 dB.
+2. A feedforward capacitor Cf from vout straight to the gate. It damps the 10 mA loop with no
+   resistor in the way, and its right-half-plane zero gm3/Cf stays above 500 MHz at 0.5 mA. 0.5,
+   1, 1.5 and 2 pF gave -6.2, -3.6, -2.5 and -2.0 dB with the gain margin from 10.3 down to
+   9.5 dB; 3.2 pF gave -1.2 dB but 9.0 dB and 51 deg. We kept 2 pF with Cm1 at 6.1 pF.
+3. Capacitors to vin at the gate, the follower's output or Rz's far end, ldo_ea2's mirror from
+   1:2 to 1:5, a pass device of 1000 or 2000 um, a larger Cf with a larger Cm2, and an RC on the
+   output. All stayed between -1.2 and -4.3 dB, and the better ones cost gain margin, phase
+   margin or PSRR at 1 MHz.
+
+Each attempt has its own record with every point run (psrr_floor, attempts 1 to 3).
+
+Splitting the supply by block puts nearly all of the ripple through the pass device's source.
+Above about 5 MHz the output follows the supply unless the gate tracks vin to within
+omega CL / gm3 (-22 dB at 6 MHz and 10 mA), and no passive split at the gate comes near that while
+Cm2 hangs on it. What is left is the gain of the fast loops, which these changes trade against
+the gain margin at light load. At 0.5 mA the dip sits near 8 to 9 MHz, where the outer loop is
+past -180 deg with 13 to 15 dB of gain margin, so 1 + T is about -1.6 dB and amplifies an
+open-loop supply gain that is already -0.3 to -0.9 dB there.
+
+The design keeps Cf = 2 pF. The worst PSRR from 1 kHz to 100 MHz is -2.1 dB on the schematic and
+-2.6 dB on the extracted core (fast, 10 mA, 28 MHz), and -1.7 dB at 0.5 mA. The row psrr_floor
+stays open with that figure.
+
+Output centring and the cascode mirror
+--------------------------------------
+
+Without mismatch the first cut spanned 1.1969 to 1.2121 V, following the gap between v1 and the
+mirror's diode node through the load's output conductance. A low-voltage cascode on both sides of
+ldo_ea1's mirror, biased from a narrow pfet diode, took the worst point from +12.1 to +6.8 mV.
+A cascode on the v1 side alone would have left the mirror halves with a Vds mismatch of up to
+0.7 V, worth more than 10 mV at the output. The lvt level shift then lowered v1 by 0.13 V, which
+put every point within 5.7 mV and gave the v1-side cascode 0.22 V of Vsd at slow.
+
+What is left (about 9 mV/V against the gap between v1 and the diode node) is the pair's own
+drain-voltage dependence. A pair at L = 8 um changed it by less than 0.1 mV, and an lvt mirror,
+which lifts the diode node by 0.3 V, drove the diode-side cascode out of saturation at 125 C and
+moved the output by -30 mV at fast, so neither was kept.
+
+Mirror pole read through the pair
+---------------------------------
+
+With device reads gone from the decks, the first try read the mirror pole from the diode node's
+response to ref with fb held. The response rose by 10 dB above 10 MHz, because the long pair's
+charge couples the tail to its drains. The ea1_mirror bench now drives a test current straight
+into the diode node by its hierarchical name and reads the impedance, 12.5 kOhm with its pole at
+143 MHz at tt.

@@ -1,11 +1,10 @@
 Design review
 =============
 
-The findings below came from reading the plan against the requirements before design work, and a
-second set from a later reading of the plan. Neither reading simulated anything. Each finding
-names the failing case, what we changed and the test or run that covers it. All runs named here
-are on the schematic; the drawn core does not exist yet, so nothing here is covered after
-extraction.
+The findings below came from reading the plan against the requirements before design work, a
+second set from a later reading of the plan, and a third from a review of the first cut that ran
+its benches. The first two readings simulated nothing. Each finding
+names the failing case, what we changed and the test or run that covers it. Runs named here are on the schematic unless they say extracted.
 
 Findings on the plan
 --------------------
@@ -31,21 +30,22 @@ Findings on the plan
        much more, because Cm1 keeps ldo_ea2 and the pass device regulating with the outer loop open.
      - breaks model_psrr
      - PSRR is budgeted from the loop gain at 100 kHz and the flat floor of ldo_ea1's load.
-     - psrr prints ``open_supply_gain_100k_db`` with the loop opened at fb (-6.1 dB at tt, 10 mA).
+     - psrr prints ``open_supply_gain_100k_db`` with the loop opened at fb (-14.5 dB at tt, 10 mA,
+       with the cascoded load; -6.1 dB at the first cut).
        The model bench and the patch that moves both figures are not built yet.
    * - R3
      - At fast, a common source alone puts v1 below the pair's common source plus its headroom.
      - breaks regulates at fast
      - ldo_ea2 begins with an nfet_01v8 follower that lifts v1 by one Vgs, and its common source is
        an lvt device so that v1 stays low enough at slow.
-     - dc prints ``pair_fb_margin_v``, ``pair_ref_margin_v``, ``shift_margin_v`` and
-       ``v1_over_tail_v``; regulates passes at fast
+     - margins (``make margins``, schematic) prints ``pair_fb_margin_v``, ``pair_ref_margin_v``,
+       ``shift_margin_v`` and ``shift_sink_margin_v``; regulates passes at fast
    * - R4
      - A large ldo_ea1 mirror load puts a pole and zero doublet near the unity-gain frequency at fast.
      - breaks phase_margin at fast
      - The load is two W=10 L=0.5 fingers a side, 10 um2 a device.
-     - ea1_mirror prints ``mirror_pole_mhz`` (94.9 at tt, 66.3 at slow), held by our row
-       ea1_mirror_pole at 20.5 MHz
+     - ea1_mirror prints ``mirror_pole_mhz`` (71.7 at tt, 51.7 at slow on the extracted core),
+       held by our row ea1_mirror_pole at 20.5 MHz
    * - R5
      - One settling figure over a record with the step and its return picks up the falling edge.
      - falsely fails settling
@@ -57,9 +57,10 @@ Findings on the plan
      - The spread between v1 and the diode node becomes input offset through the pair's output
        conductance.
      - costs margin on vout_low and vout_high
-     - The pair runs at L=4. The output still sits 4.6 mV high at tt.
-     - dc prints ``line_err_low_mv``, ``line_err_mid_mv`` and ``line_err_high_mv`` (7.7, 4.6 and
-       1.7 mV at tt)
+     - The pair runs at L=4, and the cascode of R10 took the rest. The output sits 1.3 mV high at
+       tt.
+     - dc prints ``line_err_low_mv``, ``line_err_mid_mv`` and ``line_err_high_mv`` (2.9, 1.3 and
+       -0.1 mV at tt, extracted core)
 
 Second reading of the plan
 --------------------------
@@ -98,3 +99,81 @@ Second reading of the plan
      - Every bench sizes its load MIM from the corner's capacitance parameters so that it gives
        100 pF at every cap corner.
      - loop at slow and fast
+
+Review of the first cut
+-----------------------
+
+This review ran the first cut's own benches on the schematic at tt, slow and fast, and worked the
+rest by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R7
+     - At fast and 0.5 mA the loop gain hovers 2.6 to 5 dB under unity from 5.6 to 10 MHz while
+       the phase passes -180 deg, so the gain margin is 4.6 dB behind a phase margin of 59 deg.
+     - risks oscillation once extracted
+     - Cm2 doubled to 6.6 pF and Cm1 raised to 6.1 pF (R11).
+     - loop prints ``gm_db``; our row gain_margin (10 dB) at both loads, every corner
+   * - R8
+     - v1 and the mirror's diode node drift apart with temperature and line (+0.72 V at slow,
+       -0.20 V at fast), and the load's output conductance turns that into +12.4 mV of mean output
+       error at -40 C, 3.8 sigma from the +2% limit.
+     - costs yield on vout_high_mismatch
+     - ldo_ea1's mirror is a low-voltage cascode on both sides, and v1 is lowered by an lvt level
+       shift (R10).
+     - dc prints each line point's error and margins (``make margins``) prints
+       ``v1_over_diode_v``; our rows vout_low_centred and vout_high_centred (6 mV) at every corner
+       and temperature; the samples' mean and spread in the README
+   * - R9
+     - PSRR at tt and 10 mA is flat from 10 to 100 kHz (35.7 and 35.3 dB), so ldo_ea1's load sets
+       it there, not the loop. A model without that path reads about 10 dB high.
+     - breaks model_psrr
+     - The cascode of R8 raises this floor (41.5 dB at 10 kHz, 39.9 dB at 100 kHz at tt). The
+       model is to carry the load as a supply path of its own.
+     - psrr prints ``psrr_10k_db``; the model bench is not built yet
+   * - R10
+     - No placement of v1 keeps the pair and the level shift in headroom at both slow and fast
+       while closing the gap of R8, and a longer load alone still leaves 9 to 12 mV/V.
+     - R8's first fix cannot hold
+     - Output resistance at v1 from the cascode instead, with v1 lowered by 0.13 V. The pair's
+       own drain dependence is left, about 9 mV/V against the gap.
+     - dc at every corner and temperature (worst +5.7 and -2.5 mV); margins (``make margins``)
+   * - R11
+     - The output pole gm3/CL is 10 to 11 MHz at fast, 0.5 mA and 125 C, and bounds the damping of
+       the inner pair. Rz, gm2 and the follower current barely move the gain margin.
+     - R7's fix must come from the crossing frequency
+     - The unity-gain frequency is set near a quarter of that pole at fast (2.2 MHz), 1.2 MHz at
+       slow.
+     - loop at every corner and both loads: gain margin 10.9 dB or more, phase margin 59 deg or
+       more
+   * - R12
+     - Once ldo_core is extracted, any deck that reads a device inside it (@m...) voids its run,
+       which takes six binding rows with dc and the ea1_mirror row with its own bench.
+     - breaks six binding rows
+     - dc prints node voltages only. The Vds margins moved to a design-time bench on the schematic
+       (benches/margins.sp, ``make margins``). ea1_mirror injects a test current into the diode
+       node of ``ldo_open`` by name and reads its impedance.
+     - the whole ldo.toml run on the extracted core
+   * - R13
+     - Dummies drawn at the row ends share a drain with live fingers, so LVS counts them, and a
+       dummy on the nb gate line is a live 5 uA sink.
+     - breaks LVS, or stability
+     - Every dummy is in its leaf schematic with the nets it is drawn on and its gate on gnd or
+       vin. The sink row needs a third dummy inside it, because three groups have odd counts.
+     - core.toml LVS; its planted fault draws a sink-row dummy on the nb line, and LVS fails
+   * - R14
+     - PSRR at tt and 10 mA falls to -11.1 dB at 33 MHz, where the logic beside the domain puts
+       its noise, and inner_loop_ringing looks too late to see the ring.
+     - the regulator gains from its supply at tens of MHz
+     - A 2 pF feedforward capacitor from vout to the gate damps the loop through Cm1 at 10 mA.
+       kick also judges the second swing over the first within 100 ns. Three attempts brought
+       the floor to -2.1 dB but not to 0 dB (design notes, supply peaking).
+     - psrr prints ``psrr_min_db`` and ``psrr_min_hz``; our rows psrr_floor (0 dB, open) and
+       inner_loop_damping (20%)
