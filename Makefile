@@ -28,7 +28,7 @@ typical:
 # Vds less Vdsat inside the core, on the schematic, at every corner and both loads
 margins:
 	@for corner in tt slow fast; do \
-		signoff sim design/margins.toml margins --corner $$corner --samples 0 || exit 1; \
+		signoff sim design/margins.toml margins --corner $$corner --samples 0 --at iload=0.0005,0.01 || exit 1; \
 	done
 
 # the specification's crossings, outside CI; doc/crossings.rst records the last run

@@ -116,10 +116,23 @@ layout/plot_layout.py renders the picture above.
 
 ## Crossings
 
-The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and the
-passives against the transistors) run outside CI with `make crossings`, from
-design/crossings.toml. The Crossings document in doc/ has the last table. Every row is met at every crossing
-but psrr_floor, which misses there as it does at the sign-off corners.
+The crossings of the specification's ranges run outside CI with `make crossings`, from
+design/crossings.toml, with the core extracted as in the sign-off run. Every row is met at every
+crossing but psrr_floor, which misses there as it does at the sign-off corners. The worst figures
+of the last run (the Crossings document in doc/ has every row):
+
+| row | ss, 1.62 V, -40 C | ff, 1.62 V, 125 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| output range without mismatch (dc) | 1.1983 to 1.2058 V | 1.1972 to 1.2046 V | 1.1985 to 1.2059 V | 1.1970 to 1.2045 V |
+| phase_margin (loop) | 61.1 deg | 61.3 deg | 57.9 deg | 64.4 deg |
+| gain_margin (loop) | 14.9 dB | 12.6 dB | 13.4 dB | 14.2 dB |
+| psrr_100k (psrr) | 37.1 dB | 39.7 dB | 37.7 dB | 39.8 dB |
+| psrr_1m, stretch (psrr) | 13.7 dB | 15.4 dB | 17.2 dB | 13.6 dB |
+| psrr_floor (psrr) | -2.4 dB, missed | -2.1 dB, missed | -2.7 dB, missed | -2.1 dB, missed |
+| undershoot (loadstep) | 16.5 mV | 22.7 mV | 14.5 mV | 24.3 mV |
+| startup (startup) | 2.6e-5 % | 1.9e-5 % | 9.2e-6 % | 3.5e-5 % |
+| ea1_mirror_pole (ea1_mirror) | 57.9 MHz | 72.3 MHz | 66.3 MHz | 71.0 MHz |
+
 
 ## Use
 
