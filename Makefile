@@ -31,7 +31,7 @@ margins:
 		signoff sim design/margins.toml margins --corner $$corner --samples 0 --at iload=0.0005,0.01 || exit 1; \
 	done
 
-# the specification's crossings, outside CI; doc/crossings.rst records the last run
+# the specification's crossings, outside CI; the Crossings document in doc/ records the last run
 CROSSINGS = ss_cold ff_hot_low ss_passives_low ff_passives_high
 # A missed row makes signoff sim exit non-zero, so the loop logs it and goes on.
 CROSSING_BENCHES = dc loop psrr kick loadstep startup iq noise bias_startup ea1_mirror
