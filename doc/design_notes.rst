@@ -131,3 +131,20 @@ response to ref with fb held. The response rose by 10 dB above 10 MHz, because t
 charge couples the tail to its drains. The ea1_mirror bench now drives a test current straight
 into the diode node by its hierarchical name and reads the impedance, 12.5 kOhm with its pole at
 143 MHz at tt.
+
+Wiring on the MIM top plates
+----------------------------
+
+The first drawing of the core covered each MIM's top plate in met4. Magic counts met4 over capm as
+wiring to the bottom plate, at about 0.1 fF/um2, which put 270 fF on v1 and about 380 fF on gate
+against budgets of 40 and 60 fF. Each MIM unit is now contacted by a small via3 patch at its inner
+corner, with thin met4 along the gaps between units, and the extracted wiring is 38.1 fF on v1
+and 50.5 fF on gate (wiring bench). fb came in at 18.7 fF against 20 fF only after the pair's
+diffusions were widened and their met1 kept to the last 2 um of each finger, away from the gates.
+
+Wire loads in the LVS schematic
+-------------------------------
+
+The estimated wire loads in ldo_core's schematic are ideal capacitors, which LVS refuses to
+compare. They were deleted once the core was drawn, since the extraction now gives that
+capacitance.
