@@ -1,0 +1,188 @@
+import numpy as np
+import pytest
+
+from nowcap.model import (
+    C_FREQUENCY, G_FREQUENCY, HOLD_F, NODES, PORTS, ModelError, Network, OperatingPoint,
+    network_from_holds,
+)
+from nowcap.modelbench import (
+    ModelBenchError, at_frequency, core_names, figures, read_ports, read_psrr,
+)
+
+
+def one_pole(g_supply=1e-3, g_out=1e-1, c_out=1e-9, extra=None):
+    """Every node but vout tied to ground by 1 S; vout fed from vin through g_supply."""
+    size = len(PORTS)
+    conductance = np.eye(size)
+    capacitance = np.zeros((size, size))
+    out = PORTS.index("vout")
+    conductance[out, out] = g_out
+    capacitance[out, out] = c_out
+    conductance[out, 0] = -g_supply
+    for (row, column), value in (extra or {}).items():
+        conductance[PORTS.index(row), PORTS.index(column)] = value
+    return Network(conductance, capacitance)
+
+
+# one pole
+
+def test_one_pole_psrr_known_answer():
+    network = one_pole()
+    assert network.psrr_db(1.0) == pytest.approx(40.0, abs=1e-6)
+    pole = 1e-1 / (2 * np.pi * 1e-9)
+    assert network.psrr_db(pole) == pytest.approx(40.0 + 10 * np.log10(2), abs=1e-6)
+    assert network.psrr_db(100 * pole) == pytest.approx(80.0, abs=0.01)
+
+
+def test_twice_the_supply_path_is_six_db_less():
+    assert one_pole(2e-3).psrr_db(1e3) == pytest.approx(one_pole(1e-3).psrr_db(1e3) - 20 * np.log10(2), abs=1e-9)
+
+
+def test_shares_add_up_and_an_opposing_path_reads_negative():
+    # ldo_ea1's load pushes the opposite way through v1 to vout
+    network = one_pole(extra={("v1", "vin"): 0.25, ("vout", "v1"): -1e-3})
+    shares = network.path_shares(1e3)
+    assert sum(share for _, share in shares.values()) == pytest.approx(100.0)
+    assert shares["pass"][1] == pytest.approx(100 / 0.75)
+    assert shares["ea1_load"][1] == pytest.approx(-100 / 3)
+    assert shares["pass"][0] == pytest.approx(40.0, abs=1e-6)
+    assert shares["ea1_load"][0] == pytest.approx(40.0 - 20 * np.log10(0.25), abs=1e-6)
+    assert network.psrr_without_db(1e3, "ea1_load") == pytest.approx(40.0, abs=1e-6)
+    assert network.psrr_without_db(1e3, "pass") == pytest.approx(shares["ea1_load"][0], abs=1e-9)
+
+
+def test_noise_of_one_node_known_answer():
+    network = one_pole(g_out=1e-2, c_out=0.0)
+    frequencies = np.linspace(10, 1e5, 11)
+    density = {node: np.zeros(11) for node in NODES}
+    density["vout"] = np.full(11, 1e-9)
+    expected = 1e6 * 1e-9 / 1e-2 * np.sqrt(1e5 - 10)
+    assert network.output_noise_uvrms(frequencies, density) == pytest.approx(expected, rel=1e-9)
+    density["vout"] *= 2
+    assert network.output_noise_uvrms(frequencies, density) == pytest.approx(2 * expected, rel=1e-9)
+
+
+# holds
+
+def hold_currents(network):
+    """Hold currents that a network gives with 1 F holds: (1 + Y / jwC) I = -Y."""
+    holds = {}
+    for frequency in (G_FREQUENCY, C_FREQUENCY):
+        admittance = network.admittance(frequency)
+        hold = 2j * np.pi * frequency * HOLD_F
+        current = -np.linalg.solve(np.eye(len(PORTS)) + admittance / hold, admittance)
+        for k, row in enumerate(PORTS):
+            for j, column in enumerate(PORTS):
+                holds[(row, column, frequency)] = current[k, j]
+    return holds
+
+
+def test_holds_give_back_the_network():
+    rng = np.random.default_rng(7)
+    conductance = np.eye(len(PORTS)) * 1e-3 + rng.normal(0, 1e-5, (len(PORTS),) * 2)
+    capacitance = np.eye(len(PORTS)) * 1e-12 + rng.normal(0, 1e-14, (len(PORTS),) * 2)
+    rebuilt = network_from_holds(hold_currents(Network(conductance, capacitance)))
+    assert np.allclose(rebuilt.conductance, conductance, rtol=1e-6, atol=1e-12)
+    assert np.allclose(rebuilt.capacitance, capacitance, rtol=1e-6, atol=1e-20)
+
+
+def test_a_missing_hold_fails():
+    holds = hold_currents(one_pole())
+    del holds[("gate", "vout", C_FREQUENCY)]
+    with pytest.raises(ModelError):
+        network_from_holds(holds)
+
+
+# operating point
+
+def test_divider_error_and_offset_known_answer():
+    op = OperatingPoint(vout=1.2, fb=0.804, ref=0.8)
+    assert op.offset_mv == pytest.approx(4.0)
+    assert op.divider_err_pct == pytest.approx(100 * (0.804 / 1.2 / (2 / 3) - 1))
+    assert op.vout_model == pytest.approx(1.2)
+    assert OperatingPoint(vout=1.2, fb=0.796, ref=0.8).offset_mv == pytest.approx(-4.0)
+    assert OperatingPoint(vout=1.2, fb=0.8, ref=0.8).divider_err_pct == pytest.approx(0.0, abs=1e-9)
+
+
+# readers
+
+def ports_log(network, op=(1.2, 0.801, 0.8)):
+    lines = [f"op vout {op[0]}", f"op fb {op[1]}", f"op ref {op[2]}"]
+    for (row, column, frequency), current in hold_currents(network).items():
+        lines.append(f"hold {row} {column} {frequency:g} {current.real:.17g} {current.imag:.17g}")
+    for node in NODES:
+        lines.append("noise_hz 10 100 1000")
+        lines.append(f"noise {node} 1e-9 1e-9 1e-9")
+    return "\n".join(lines) + "\n"
+
+
+def psrr_log(values_db=(40.0, 40.0, 40.0)):
+    return "psrr_hz 10000 100000 1e+06\npsrr_db " + " ".join(str(v) for v in values_db) + "\n"
+
+
+def test_ports_log_reads_back():
+    network = one_pole()
+    record = read_ports(ports_log(network))
+    assert record.op.offset_mv == pytest.approx(1.0)
+    assert network_from_holds(record.holds).psrr_db(1.0) == pytest.approx(40.0, abs=1e-4)
+    assert list(record.noise_hz) == [10, 100, 1000]
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("op fb", "op fbx"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("noise gate")),
+    lambda text: text.replace("noise v1 1e-9 1e-9 1e-9", "noise v1 1e-9 1e-9"),
+    lambda text: text.replace("hold vout vin 1000", "hold vout vin 1000 x", 1),
+    lambda text: text.replace("hold vout vin 1000", "hold vout vin 1e3q", 1),
+    lambda text: text + "Error: no such vector\n",
+    lambda text: text + "noise simulation(s) aborted\n",
+])
+def test_a_garbled_ports_log_fails(damage):
+    with pytest.raises(ModelBenchError):
+        read_ports(damage(ports_log(one_pole())))
+
+
+def test_a_ports_log_without_one_hold_fails_in_the_model():
+    text = "\n".join(line for line in ports_log(one_pole()).splitlines() if not line.startswith("hold zero buffer 1e+06"))
+    with pytest.raises(ModelError):
+        network_from_holds(read_ports(text).holds)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "psrr_hz 1 2 3\n",
+    "psrr_hz 1 2 3\npsrr_db 1 2\n",
+    "psrr_hz 1 2 3\npsrr_db 1 two 3\n",
+])
+def test_a_garbled_psrr_log_fails(text):
+    with pytest.raises(ModelBenchError):
+        read_psrr(text)
+
+
+def test_a_missing_check_frequency_fails():
+    with pytest.raises(ModelBenchError):
+        at_frequency(np.array([1e4, 2e5]), np.array([1.0, 2.0]), 1e5)
+
+
+@pytest.mark.parametrize("transistors_db", [37.0, 43.0])
+def test_the_error_is_the_distance_either_way(transistors_db):
+    network = one_pole(extra={("buffer", "zero"): -1e-3})
+    record = read_ports(ports_log(network))
+    result = figures(record, network, *read_psrr(psrr_log((transistors_db,) * 3)))
+    assert result["model_psrr_100k_db"] == pytest.approx(network.psrr_db(1e5))
+    assert result["psrr_100k_err_db"] == pytest.approx(abs(network.psrr_db(1e5) - transistors_db))
+    assert result["psrr_100k_err_db"] > 2.9
+    assert result["model_rz_kohm"] == pytest.approx(1.0)
+
+
+def test_a_missing_nulling_resistor_fails():
+    with pytest.raises(ModelError):
+        one_pole().branch("rz_kohm")
+
+
+def test_core_names_follow_the_netlist():
+    deck = "ch_shift xdut.xcore.xea2_shift h_shift 1\nch_v1 xdut.xcore.v1 h_v1 1\n"
+    assert core_names(deck, ".subckt ldo_core vin gnd\nX0 a b\n") == deck
+    schematic = core_names(deck, ".subckt ldo_ea2 vin gnd v1 nb gate\n")
+    assert "xdut.xcore.xea2.shift" in schematic
+    assert "xdut.xcore.v1" in schematic
