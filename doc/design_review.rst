@@ -31,8 +31,11 @@ Findings on the plan
      - breaks model_psrr
      - PSRR is budgeted from the loop gain at 100 kHz and the flat floor of ldo_ea1's load.
      - psrr prints ``open_supply_gain_100k_db`` with the loop opened at fb (-14.5 dB at tt, 10 mA,
-       with the cascoded load; -6.1 dB at the first cut).
-       The model bench and the patch that moves both figures are not built yet.
+       with the cascoded load; -6.1 dB at the first cut). The model bench solves the whole network
+       and prints ``psrr_100k_err_db``, 0.007 dB or less at every corner (extracted). With the
+       planted fault cm1_half_size applied, the model's PSRR at 1 MHz moves from 15.9 to 20.3 dB
+       and the transistors' from 16.0 to 20.4 dB at tt (model bench on a patched copy,
+       extracted), and gain_margin fails.
    * - R3
      - At fast, a common source alone puts v1 below the pair's common source plus its headroom.
      - breaks regulates at fast
@@ -137,7 +140,9 @@ rest by hand.
      - breaks model_psrr
      - The cascode of R8 raises this floor (41.5 dB at 10 kHz, 39.9 dB at 100 kHz at tt). The
        model is to carry the load as a supply path of its own.
-     - psrr prints ``psrr_10k_db``; the model bench is not built yet
+     - psrr prints ``psrr_10k_db``. The model bench prints each path's share at 100 kHz:
+       ldo_ea1's load gives 75 to 85% and the pass device 8 to 16% over the corners. Left
+       without the load's path, the model reads 52.9 dB at tt against 39.7 dB (extracted).
    * - R10
      - No placement of v1 keeps the pair and the level shift in headroom at both slow and fast
        while closing the gap of R8, and a longer load alone still leaves 9 to 12 mV/V.
@@ -177,3 +182,27 @@ rest by hand.
        the floor to -2.1 dB but not to 0 dB (design notes, supply peaking).
      - psrr prints ``psrr_min_db`` and ``psrr_min_hz``; our rows psrr_floor (0 dB, open) and
        inner_loop_damping (20%)
+
+Model bench and planted faults
+------------------------------
+
+The model bench (``model`` in signoff/ldo.toml) runs at every corner in the sign-off run, on the
+extracted core, and is judged by model_psrr. The sign-off run also applies the planted faults to
+copies of the project and reruns the row that each must fail, at every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - fault
+     - slip
+     - caught by
+   * - cm1_half_size
+     - Cm1 at half its area in the schematic and the drawing; moves the model's Cm1 and PSRR
+     - gain_margin, 5.3 dB at fast, 0.5 mA
+   * - divider_segment
+     - one bottom divider segment at half length; moves the model's divider error to -4.5%
+     - regulates, 1.254 to 1.262 V
+   * - sink_dummy_on_nb
+     - a sink-row dummy drawn on the nb gate line (signoff/core.toml)
+     - LVS
