@@ -3,7 +3,7 @@ GMID = build/gmid
 TABLES = $(GMID)/nfet_01v8_lvt.csv $(GMID)/nfet_01v8.csv $(GMID)/pfet_01v8.csv
 BENCHES = dc loop psrr loadstep startup iq noise kick
 
-.PHONY: all gmid sizing typical margins crossings pytest signoff test layout
+.PHONY: all gmid sizing typical margins crossings pytest signoff test layout plots datasheet
 
 all: sizing typical
 
@@ -55,3 +55,12 @@ signoff: layout
 	@cat signoff/pending
 
 test: pytest signoff
+
+# datasheet figures and results table from the last make signoff, outside CI
+plots:
+	$(PYTHON) -m nowcap.plots --runs build/signoff/ldo/spec --out doc
+
+datasheet:
+	$(PYTHON) -m nowcap.datasheet --values build/signoff/ldo/spec/values.csv --config signoff/ldo.toml \
+		--core-values build/signoff/core/spec/values.csv --core-config signoff/core.toml \
+		--out doc/datasheet_table.rst

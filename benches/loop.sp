@@ -52,6 +52,11 @@ if gm_db lt 500
 else
   echo note: phase stays above -180 deg up to 1 GHz, so gm_db is not printed
 end
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_curve.txt gain_db phase_deg
 .endc
 
 .end

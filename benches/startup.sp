@@ -36,6 +36,11 @@ let vout_err_pct = 100 * abs(v20 - op1.vref_run) / op1.vref_run
 let ignd_ua = 1e6 * (-isupply - iout)
 echo "vout_err_pct = $&vout_err_pct"
 echo "ignd_ua = $&ignd_ua"
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup_curve.txt v(vin) v(vout)
 .endc
 
 .end

@@ -1,0 +1,262 @@
+"""Datasheet figures from the curves that a sign-off run leaves in its run folders."""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+from matplotlib.figure import Figure
+from matplotlib.lines import Line2D
+
+from nowcap.loadstep import RECORD_NAME as LOADSTEP_RECORD
+from nowcap.loadstep import LoadstepError, read_record
+
+CORNERS = ("tt", "slow", "fast")
+COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
+LOADS = {"0.0005": "0.5 mA", "0.01": "10 mA"}
+LOAD_STYLES = {"0.0005": "--", "0.01": "-"}
+HEAVY = "0.01"
+
+LOOP_CURVE = "loop_curve.txt"
+STARTUP_CURVE = "startup_curve.txt"
+PSRR_CURVES = "psrr_curves.csv"
+
+SIZE = (6.0, 3.5)
+DPI = 100
+RUN = "signoff run signoff/ldo.toml"
+
+
+class CurveError(Exception):
+    """A run file is missing or cannot be read."""
+
+
+# Run files
+
+def _check_scale(path: Path, name: str, scale: np.ndarray) -> None:
+    if scale.size < 2:
+        raise CurveError(f"{path}: holds {scale.size} rows, too few for a curve")
+    if np.any(np.diff(scale) <= 0):
+        raise CurveError(f"{path}: {name} does not increase")
+
+
+def read_wrdata(path, names: tuple[str, ...]) -> dict[str, np.ndarray]:
+    """Columns by name from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines()]
+    except OSError as error:
+        raise CurveError(f"{path}: cannot be read ({error.strerror})") from None
+    if not lines or not lines[0]:
+        raise CurveError(f"{path}: no header line")
+
+    header, rows = lines[0], lines[1:]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise CurveError(f"{path}: column {missing[0]} is missing from the header {header}")
+    table = np.empty((len(rows), len(header)))
+    for index, row in enumerate(rows):
+        number = index + 2
+        if len(row) != len(header):
+            raise CurveError(f"{path}:{number}: {len(row)} fields, and the header has {len(header)}")
+        try:
+            table[index] = [float(field) for field in row]
+        except ValueError:
+            raise CurveError(f"{path}:{number}: not a number in {row}") from None
+    if not np.all(np.isfinite(table)):
+        raise CurveError(f"{path}: holds a value that is not finite")
+
+    columns = {name: table[:, header.index(name)] for name in names}
+    _check_scale(path, names[0], columns[names[0]])
+    return columns
+
+
+def read_psrr_curves(path) -> dict[str, np.ndarray]:
+    path = Path(path)
+    names = ("frequency_hz", "transistor_psrr_db", "model_psrr_db")
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            if reader.fieldnames is None or any(name not in reader.fieldnames for name in names):
+                raise CurveError(f"{path}: the header is not {','.join(names)}")
+            rows = [[float(row[name]) for name in names] for row in reader]
+    except OSError as error:
+        raise CurveError(f"{path}: cannot be read ({error.strerror})") from None
+    except (TypeError, ValueError) as error:
+        raise CurveError(f"{path}: a row does not parse ({error})") from None
+
+    table = np.array(rows).reshape(-1, len(names))
+    if not np.all(np.isfinite(table)):
+        raise CurveError(f"{path}: holds a value that is not finite")
+    columns = {name: table[:, index] for index, name in enumerate(names)}
+    _check_scale(path, "frequency_hz", columns["frequency_hz"])
+    return columns
+
+
+def read_loadstep(path) -> dict[str, np.ndarray]:
+    try:
+        time, vout, iout = read_record(path)
+    except LoadstepError as error:
+        raise CurveError(str(error)) from None
+    return {"time": time, "vout": vout, "iout": iout}
+
+
+# Loaders, one run folder per corner and load
+
+def load_psrr(runs: Path) -> dict:
+    return {corner: read_psrr_curves(runs / "model" / f"{corner}_iload_{HEAVY}" / PSRR_CURVES)
+            for corner in CORNERS}
+
+
+def load_loop(runs: Path) -> dict:
+    return {(corner, load): read_wrdata(runs / "loop" / f"{corner}_iload_{load}" / LOOP_CURVE,
+                                        ("frequency", "gain_db", "phase_deg"))
+            for corner in CORNERS for load in LOADS}
+
+
+def load_loadstep(runs: Path) -> dict:
+    return {corner: read_loadstep(runs / "loadstep" / corner / LOADSTEP_RECORD) for corner in CORNERS}
+
+
+def load_startup(runs: Path) -> dict:
+    return {(corner, load): read_wrdata(runs / "startup" / f"{corner}_iload_{load}" / STARTUP_CURVE,
+                                        ("time", "v(vin)", "v(vout)"))
+            for corner in CORNERS for load in LOADS}
+
+
+# Figures
+
+def _corner_handles() -> list[Line2D]:
+    return [Line2D([], [], color=COLOURS[corner], label=corner) for corner in CORNERS]
+
+
+def _style_handles(styles: dict[str, str]) -> list[Line2D]:
+    return [Line2D([], [], color="black", linestyle=style, label=label) for label, style in styles.items()]
+
+
+def _finish(figure, path: Path, run: str) -> None:
+    figure.text(0.995, 0.005, run, ha="right", va="bottom", fontsize=6, color="dimgray")
+    figure.savefig(path, dpi=DPI)
+
+
+def draw_psrr(curves: dict, path: Path, run: str) -> None:
+    figure = Figure(figsize=SIZE, layout="constrained")
+    axes = figure.subplots()
+    for corner in CORNERS:
+        curve = curves[corner]
+        axes.semilogx(curve["frequency_hz"], curve["transistor_psrr_db"], color=COLOURS[corner])
+        axes.semilogx(curve["frequency_hz"], curve["model_psrr_db"], color=COLOURS[corner], linestyle="--")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.set_title("Supply rejection at 10 mA", fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(handles=_corner_handles() + _style_handles({"transistors": "-", "model": "--"}),
+                fontsize=7, ncols=2)
+    _finish(figure, path, run)
+
+
+def draw_loop(curves: dict, path: Path, run: str) -> None:
+    figure = Figure(figsize=SIZE, layout="constrained")
+    gain, phase = figure.subplots(2, 1, sharex=True)
+    for (corner, load), curve in curves.items():
+        style = {"color": COLOURS[corner], "linestyle": LOAD_STYLES[load], "linewidth": 1}
+        gain.semilogx(curve["frequency"], curve["gain_db"], **style)
+        phase.semilogx(curve["frequency"], curve["phase_deg"], **style)
+    gain.axhline(0, color="gray", linewidth=0.5)
+    phase.axhline(-180, color="gray", linewidth=0.5)
+    gain.set_ylabel("gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title("Loop gain", fontsize=10)
+    for axes in (gain, phase):
+        axes.grid(True, which="both", alpha=0.3)
+    gain.legend(handles=_corner_handles() + _style_handles({LOADS[load]: LOAD_STYLES[load] for load in LOADS}),
+                fontsize=7, ncols=2)
+    _finish(figure, path, run)
+
+
+def draw_loadstep(records: dict, path: Path, run: str) -> None:
+    figure = Figure(figsize=SIZE, layout="constrained")
+    output, load = figure.subplots(2, 1, sharex=True, height_ratios=[2, 1])
+    for corner in CORNERS:
+        record = records[corner]
+        output.plot(record["time"] * 1e6, record["vout"], color=COLOURS[corner], linewidth=1, label=corner)
+
+    # The load current is the same source at every corner, so the typical one stands for all.
+    load.plot(records["tt"]["time"] * 1e6, records["tt"]["iout"] * 1e3, color="black", linewidth=1)
+    output.set_ylabel("vout (V)")
+    load.set_ylabel("load (mA)")
+    load.set_xlabel("time (us)")
+    output.set_title("Load step, 0.5 to 5 mA with 1 us edges", fontsize=10)
+    for axes in (output, load):
+        axes.grid(True, alpha=0.3)
+    output.legend(fontsize=7)
+    _finish(figure, path, run)
+
+
+def draw_startup(curves: dict, path: Path, run: str) -> None:
+    figure = Figure(figsize=SIZE, layout="constrained")
+    axes = figure.subplots()
+    for corner in CORNERS:
+        supply = curves[(corner, HEAVY)]
+        axes.plot(supply["time"] * 1e6, supply["v(vin)"], color=COLOURS[corner], linestyle=":", linewidth=1)
+        for load in LOADS:
+            curve = curves[(corner, load)]
+            axes.plot(curve["time"] * 1e6, curve["v(vout)"], color=COLOURS[corner], linestyle=LOAD_STYLES[load],
+                      linewidth=1)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("voltage (V)")
+    axes.set_title("Start-up from a 10 us supply ramp", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    styles = {"vin": ":"} | {f"vout, {LOADS[load]}": LOAD_STYLES[load] for load in LOADS}
+    axes.legend(handles=_corner_handles() + _style_handles(styles), fontsize=7, ncols=2, loc="lower right")
+    _finish(figure, path, run)
+
+
+PLOTS = {
+    "psrr": (load_psrr, draw_psrr),
+    "loop": (load_loop, draw_loop),
+    "loadstep": (load_loadstep, draw_loadstep),
+    "startup": (load_startup, draw_startup),
+}
+
+
+def make_plots(runs, out, names=tuple(PLOTS), run: str = RUN) -> list[Path]:
+    """Read every curve first, so a missing file leaves no figure half made."""
+    runs, out = Path(runs), Path(out)
+    curves = {name: PLOTS[name][0](runs) for name in names}
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in names:
+        path = out / f"datasheet_{name}.png"
+        PLOTS[name][1](curves[name], path, run)
+        written.append(path)
+    return written
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m nowcap.plots", description=__doc__)
+    parser.add_argument("--runs", required=True, help="the spec folder of a sign-off run")
+    parser.add_argument("--out", required=True, help="folder for the PNG files")
+    parser.add_argument("--run", default=RUN, help="the command that made the runs, printed on every figure")
+    parser.add_argument("plots", nargs="*", metavar="PLOT",
+                        help=f"figures to make, of {', '.join(PLOTS)} (default: all)")
+    arguments = parser.parse_args(argv)
+    unknown = [name for name in arguments.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"no figure named {unknown[0]}, the figures are {', '.join(PLOTS)}")
+
+    try:
+        written = make_plots(arguments.runs, arguments.out, arguments.plots or list(PLOTS), arguments.run)
+    except CurveError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
