@@ -156,9 +156,9 @@ The first cut of the model kept only the branches that the schematic names (each
 transconductance and output admittance, Cm1, Cm2, Rz, Cf, the pass device's capacitances, the
 divider and the supply path into each node), 39 entries of the measured network. It read 40.15 dB
 at 100 kHz and 16.86 dB at 1 MHz at tt and 10 mA, where the transistors give 39.65 and 16.00 dB
-(model bench, extracted core). Two small entries made up most of the gap: 35 fF from vin into fb,
-through the fb-side pair's gate-drain overlap to the diode node, which the mirror ties to vin, and
-0.65 pF from fb to ref through the pair's gates and tail. A model that drops them is blind to a
-supply path that reaches the pair's input, where the whole loop gain amplifies it. The model now
-keeps every entry of the measured network and names the main ones in its report. It reads within
-0.01 dB of the transistors at 100 kHz and within 0.1 dB at 1 MHz at every corner.
+(port benches at tt, extracted core). Two small entries made up most of the gap: 35 fF from vin
+into fb, through the fb-side pair's gate-drain overlap to the diode node, which the mirror ties to
+vin, and 0.65 pF from fb to ref through the pair's gates and tail. A model that drops them is blind
+to a supply path that reaches the pair's input, where the whole loop gain amplifies it. The model
+now keeps every entry of the measured network and names the main ones in its report. It reads
+within 0.01 dB of the transistors at 100 kHz and within 0.1 dB at 1 MHz at every corner.

@@ -52,25 +52,27 @@ extracted from its layout (capacitance only) and ldo_pass and ldo_bias as schema
 junction areas and estimated wire loads. The sign-off labels such a row "met on the schematic",
 because two of its blocks are not drawn. Worst is over tt, slow and fast and every load or
 temperature the row sets. Rows with mismatch use the sign-off's 30 fixed-seed samples at tt.
+The model column comes from the model bench in the same run, at 10 mA. The datasheet in doc/
+gives every row with its minimum, typical and maximum, the model's figures and the curves.
 
-| row (bench) | tt | worst (where) | limit | status | from |
-|---|---|---|---|---|---|
-| regulates_tt, 1.8 V and 5 mA (dc) | 1.2013 V | | 1.176 to 1.224 V | met | extracted core |
-| regulates, every corner (dc) | 1.2013 V | 1.2056 V (slow) | 1.176 to 1.224 V | met | extracted core |
-| vout_low, line, load, -40 to 125 C (dc) | 1.1977 V | 1.1975 V (fast, 125 C) | at least 1.176 V | met | extracted core |
-| vout_high (dc) | 1.2052 V | 1.2057 V (slow, -40 C) | at most 1.224 V | met | extracted core |
-| vout_low_mismatch, -40 and 125 C (dc) | | 1.1930 V (125 C) | at least 1.176 V | met | extracted core |
-| vout_high_mismatch (dc) | | 1.2130 V (-40 C) | at most 1.224 V | met | extracted core |
-| phase_margin, 0.5 and 10 mA (loop) | 61.8 deg | 58.5 deg (fast, 0.5 mA) | at least 45 deg | met | extracted core |
-| psrr_100k, 10 mA (psrr) | 39.6 dB | 36.4 dB (slow) | at least 24 dB | met | extracted core |
-| psrr_1m, 10 mA, stretch (psrr) | 16.0 dB | 10.8 dB (slow) | at least 12 dB | missed, stretch | extracted core |
-| undershoot, 0.5 to 5 mA in 1 us (loadstep) | 18.6 mV | 19.1 mV (fast) | at most 150 mV | met | extracted core |
-| settling to 1% (loadstep) | 0.080 us | 0.12 us (slow) | at most 5 us | met | extracted core |
-| ground_current, 0.5 mA, from a transient (iq) | 74.7 uA | | at most 120 uA | met | extracted core |
-| startup, 0.5 and 10 mA (startup) | 1.1e-5 % | 3.3e-5 % (fast) | at most 1 % | met | extracted core |
-| bias_startup (bias_startup) | 2.1e-6 % | 2.2e-6 % (slow) | at most 1 % | met | schematic |
-| model_psrr (model) | not built | | at most 3 dB | open | |
-| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 25.1 uVrms | 27.8 uVrms (fast, 10 mA) | at most 40 uVrms | met | extracted core |
+| row (bench) | tt | worst (where) | limit | status | from | model, tt (worst) |
+|---|---|---|---|---|---|---|
+| regulates_tt, 1.8 V and 5 mA (dc) | 1.2013 V | | 1.176 to 1.224 V | met | extracted core |  |
+| regulates, every corner (dc) | 1.2013 V | 1.2056 V (slow) | 1.176 to 1.224 V | met | extracted core |  |
+| vout_low, line, load, -40 to 125 C (dc) | 1.1977 V | 1.1975 V (fast, 125 C) | at least 1.176 V | met | extracted core |  |
+| vout_high (dc) | 1.2052 V | 1.2057 V (slow, -40 C) | at most 1.224 V | met | extracted core |  |
+| vout_low_mismatch, -40 and 125 C (dc) | | 1.1930 V (125 C) | at least 1.176 V | met | extracted core |  |
+| vout_high_mismatch (dc) | | 1.2130 V (-40 C) | at most 1.224 V | met | extracted core |  |
+| phase_margin, 0.5 and 10 mA (loop) | 61.8 deg | 58.5 deg (fast, 0.5 mA) | at least 45 deg | met | extracted core |  |
+| psrr_100k, 10 mA (psrr) | 39.6 dB | 36.4 dB (slow) | at least 24 dB | met | extracted core | 39.65 dB (36.43 dB, slow) |
+| psrr_1m, 10 mA, stretch (psrr) | 16.0 dB | 10.8 dB (slow) | at least 12 dB | missed, stretch | extracted core | 15.93 dB (10.78 dB, slow) |
+| undershoot, 0.5 to 5 mA in 1 us (loadstep) | 18.6 mV | 19.1 mV (fast) | at most 150 mV | met | extracted core |  |
+| settling to 1% (loadstep) | 0.080 us | 0.12 us (slow) | at most 5 us | met | extracted core |  |
+| ground_current, 0.5 mA, from a transient (iq) | 74.7 uA | | at most 120 uA | met | extracted core |  |
+| startup, 0.5 and 10 mA (startup) | 1.1e-5 % | 3.3e-5 % (fast) | at most 1 % | met | extracted core |  |
+| bias_startup (bias_startup) | 2.1e-6 % | 2.2e-6 % (slow) | at most 1 % | met | schematic |  |
+| model_psrr, 10 mA (model) | 0.003 dB | 0.007 dB (slow) | at most 3 dB | met | model against extracted core | |
+| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 25.1 uVrms | 27.8 uVrms (fast, 10 mA) | at most 40 uVrms | met | extracted core | 25.17 uVrms (27.84 uVrms, fast), 10 mA |
 
 Rows of our own, from the design review in doc/:
 
@@ -100,6 +102,19 @@ Two figures fall short. The regulator gains up to 2.6 dB from its supply between
 load. The slower loop that the gain margin needs leaves PSRR at 1 MHz at 10.8 dB at slow, under
 the 12 dB stretch row. The design notes in doc/ tell both stories.
 
+## Model
+
+nowcap/model.py holds the regulator's small-signal network at its operating point: v1, the level
+shift, ldo_ea2's mirror node, gate, vout, the follower's node, the node between Rz and Cm2, fb, ref
+and nb, with vin as the driven port. Its command bench, `model`, holds every node through 1 F
+to an ac source on the whole regulator at the corner, drives one node at a time and reads each
+branch as a conductance at 1 kHz and a capacitance at 1 MHz. It also reads the noise current
+into each node, the offset and the divider ratio, and runs the transistors' PSRR to compare.
+The model matches the transistors within 0.007 dB at 100 kHz and 0.08 dB at 1 MHz, and its
+noise is about 0.2% above .noise. Its use is the breakdown: at 100 kHz ldo_ea1's cascoded load
+carries 75 to 85% of the supply ripple at the output and the pass device 8 to 16%, and without
+the load's path the model would read 47.8 to 55.4 dB.
+
 ## Layout
 
 ![ldo_core](doc/ldo_core_layout.png)
@@ -110,9 +125,19 @@ rows (fb ref ref fb over ref fb fb ref) with a dummy at each row end, ldo_ea1's 
 interdigitated with its cascodes in one nwell, and every nb unit sink sits on one gate line.
 Every dummy is in its leaf schematic with the nets it is drawn on and its gate on gnd or vin.
 `signoff run signoff/core.toml` finds no DRC error in the kit's KLayout deck or Magic's full
-rules, matches the layout to the schematic in netgen and ends SIGNOFF PASS. Its planted fault, a
-sink-row dummy drawn on the nb gate line (tests/cases/faults/sink_dummy_on_nb.patch), fails LVS.
+rules, matches the layout to the schematic in netgen and ends SIGNOFF PASS.
 layout/plot_layout.py renders the picture above.
+
+## Planted faults
+
+Each fault is a patch in tests/cases/faults that the sign-off applies to a copy of the project,
+rerunning the row that must fail at every corner.
+
+| fault | configuration | slip | caught by |
+|---|---|---|---|
+| cm1_half_size | ldo.toml | Cm1 at half its area in the schematic and the drawing; the model's Cm1 and PSRR move with the transistors' | gain_margin, 5.3 dB at fast, 0.5 mA |
+| divider_segment | ldo.toml | one bottom divider segment at half length; the model's divider error moves to -4.5% | regulates, 1.254 to 1.262 V |
+| sink_dummy_on_nb | core.toml | a sink-row dummy drawn on the nb gate line, a live 5 uA sink | LVS |
 
 ## Crossings
 
@@ -137,7 +162,7 @@ of the last run (the Crossings document in doc/ has every row):
 ## Use
 
 The project needs ngspice, Magic, netgen and KLayout, the sky130A kit under $PDK_ROOT (default
-/opt/pdk), Python 3.11 with numpy, pytest and gdstk, GNU make and the sign-off command `signoff`,
+/opt/pdk), Python 3.11 with numpy, pytest, gdstk and matplotlib, GNU make and the sign-off command `signoff`,
 which judges every row. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
@@ -150,6 +175,7 @@ failed is on the pending list.
 | `signoff sim signoff/ldo.toml BENCH --corner tt` | one bench at one corner while designing |
 | `make margins` | Vds less Vdsat of the core's tightest devices on the schematic, every corner (design/margins.toml) |
 | `make crossings` | every bench at the four crossing corners, outside CI, logged to build/crossings.log |
+| `make plots datasheet` | after `make signoff`, the datasheet's curves and its results table in doc/ |
 
 Open items, each with its reason, are listed in signoff/pending and printed by `make test`.
 
@@ -160,8 +186,8 @@ Open items, each with its reason, are listed in signoff/pending and printed by `
 | netlist/ | the subcircuits, and sizing.toml |
 | benches/ | ngspice decks, one for each bench |
 | layout/ | the core's drawing script and its picture script |
-| nowcap/ | gm/ID sweeps and table reader, sizing script, load-step and wiring measurements |
-| tests/ | pytest suite, and the planted fault in tests/cases/faults |
+| nowcap/ | gm/ID sweeps and table reader, sizing script, load-step and wiring measurements, the model and its bench, the datasheet's plots and table |
+| tests/ | pytest suite, and the planted faults in tests/cases/faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | design/ | configurations for design-time runs outside CI (margins, crossings) |
-| doc/ | design review table, design notes, crossings table, the psrr_floor attempt records and the layout picture |
+| doc/ | datasheet with its curves and generated table, design review table, design notes, crossings table, the psrr_floor attempt records and the layout picture |
