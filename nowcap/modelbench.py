@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from nowcap.model import (
-    BRANCHES, C_FREQUENCY, G_FREQUENCY, NODES, PORTS, ModelError, Network, OperatingPoint,
+    C_FREQUENCY, G_FREQUENCY, NODES, PORTS, REPORT, ModelError, Network, OperatingPoint, Regulator,
     network_from_holds,
 )
 
@@ -116,27 +116,29 @@ def at_frequency(frequencies: np.ndarray, values: np.ndarray, frequency: float) 
     return float(values[hits[0]])
 
 
-def figures(record: PortRecord, network: Network, psrr_hz: np.ndarray, psrr_db: np.ndarray) -> dict[str, float]:
+def figures(record: PortRecord, measured: Network, psrr_hz: np.ndarray, psrr_db: np.ndarray) -> dict[str, float]:
+    model = Regulator.from_network(measured)
     result: dict[str, float] = {}
     for label, frequency in CHECK_FREQUENCIES.items():
         transistors = at_frequency(psrr_hz, psrr_db, frequency)
-        model = network.psrr_db(frequency)
-        result[f"psrr_{label}_err_db"] = abs(model - transistors)
-        result[f"model_psrr_{label}_db"] = model
+        predicted = model.psrr_db(frequency)
+        result[f"psrr_{label}_err_db"] = abs(predicted - transistors)
+        result[f"model_psrr_{label}_db"] = predicted
         result[f"transistor_psrr_{label}_db"] = transistors
+    result["model_all_entries_psrr_100k_db"] = measured.psrr_db(1e5)
 
-    for path, (alone_db, share_pct) in network.path_shares(1e5).items():
+    for path, (alone_db, share_pct) in model.path_shares(1e5).items():
         result[f"model_path_{path}_100k_db"] = alone_db
         result[f"model_share_{path}_100k_pct"] = share_pct
-    result["model_psrr_100k_without_ea1_load_db"] = network.psrr_without_db(1e5, "ea1_load")
+    result["model_psrr_100k_without_ea1_load_db"] = model.psrr_without_db(1e5, "ea1_load")
 
     result["model_offset_mv"] = record.op.offset_mv
     result["model_beta"] = record.op.beta
     result["model_divider_err_pct"] = record.op.divider_err_pct
     result["model_vout_v"] = record.op.vout_model
-    result["model_noise_uvrms"] = network.output_noise_uvrms(record.noise_hz, record.noise)
-    for label, *_ in BRANCHES:
-        result[f"model_{label}"] = network.branch(label)
+    result["model_noise_uvrms"] = model.output_noise_uvrms(record.noise_hz, record.noise)
+    for label, *_ in REPORT:
+        result[f"model_{label}"] = model.report(label)
     return result
 
 
@@ -170,10 +172,11 @@ def run_deck(name: str, source: str, run_dir: Path, header: Path, netlist: Path)
     return log
 
 
-def write_curves(path: Path, network: Network, psrr_hz: np.ndarray, psrr_db: np.ndarray) -> None:
+def write_curves(path: Path, measured: Network, psrr_hz: np.ndarray, psrr_db: np.ndarray) -> None:
+    model = Regulator.from_network(measured).network()
     lines = ["frequency_hz,transistor_psrr_db,model_psrr_db"]
     for frequency, transistors in zip(psrr_hz, psrr_db):
-        lines.append(f"{frequency:.6g},{transistors:.4f},{network.psrr_db(frequency):.4f}")
+        lines.append(f"{frequency:.6g},{transistors:.4f},{model.psrr_db(frequency):.4f}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -189,9 +192,9 @@ def main() -> int:
     try:
         record = read_ports(run_deck("model_ports", PORTS_DECK, run_dir, header, netlist))
         psrr_hz, psrr_db = read_psrr(run_deck("model_psrr", PSRR_DECK, run_dir, header, netlist))
-        network = network_from_holds(record.holds)
-        result = figures(record, network, psrr_hz, psrr_db)
-        write_curves(run_dir / CURVES, network, psrr_hz, psrr_db)
+        measured = network_from_holds(record.holds)
+        result = figures(record, measured, psrr_hz, psrr_db)
+        write_curves(run_dir / CURVES, measured, psrr_hz, psrr_db)
     except (ModelBenchError, ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -2,36 +2,36 @@ import numpy as np
 import pytest
 
 from nowcap.model import (
-    C_FREQUENCY, G_FREQUENCY, HOLD_F, NODES, PORTS, ModelError, Network, OperatingPoint,
-    network_from_holds,
+    BRANCHES, C_FREQUENCY, G_FREQUENCY, HOLD_F, NODES, PORTS, ModelError, Network, OperatingPoint,
+    Regulator, branch_places, network_from_holds,
 )
 from nowcap.modelbench import (
     ModelBenchError, at_frequency, core_names, figures, read_ports, read_psrr,
 )
 
 
-def one_pole(g_supply=1e-3, g_out=1e-1, c_out=1e-9, extra=None):
-    """Every node but vout tied to ground by 1 S; vout fed from vin through g_supply."""
-    size = len(PORTS)
-    conductance = np.eye(size)
-    capacitance = np.zeros((size, size))
-    out = PORTS.index("vout")
-    conductance[out, out] = g_out
-    capacitance[out, out] = c_out
-    conductance[out, 0] = -g_supply
-    for (row, column), value in (extra or {}).items():
-        conductance[PORTS.index(row), PORTS.index(column)] = value
-    return Network(conductance, capacitance)
+def one_pole(g_supply=1e-3, g_out=1e-1, c_out=1e-9, **branches):
+    """Every node tied to ground by 1 S but vout, which vin feeds through the pass device's source."""
+    conductance = {name: 1.0 if name.endswith("_self") else 0.0 for name in BRANCHES}
+    capacitance = dict.fromkeys(BRANCHES, 0.0)
+    conductance.update(vout_self=g_out, pass_source=g_supply, **branches)
+    capacitance["vout_self"] = c_out
+    return Regulator(conductance, capacitance)
+
+
+def with_ea1_load(share):
+    """A unit-gain chain from v1 to the gate, and a pass device of 1 mS, so vin reaches vout both ways."""
+    return one_pole(ea1_supply=share, shift_gm=1.0, cs_gm=1.0, mirror_gm=1.0, pass_gm=1e-3)
 
 
 # one pole
 
 def test_one_pole_psrr_known_answer():
-    network = one_pole()
-    assert network.psrr_db(1.0) == pytest.approx(40.0, abs=1e-6)
+    model = one_pole()
+    assert model.psrr_db(1.0) == pytest.approx(40.0, abs=1e-6)
     pole = 1e-1 / (2 * np.pi * 1e-9)
-    assert network.psrr_db(pole) == pytest.approx(40.0 + 10 * np.log10(2), abs=1e-6)
-    assert network.psrr_db(100 * pole) == pytest.approx(80.0, abs=0.01)
+    assert model.psrr_db(pole) == pytest.approx(40.0 + 10 * np.log10(2), abs=1e-6)
+    assert model.psrr_db(100 * pole) == pytest.approx(80.0, abs=0.01)
 
 
 def test_twice_the_supply_path_is_six_db_less():
@@ -39,27 +39,60 @@ def test_twice_the_supply_path_is_six_db_less():
 
 
 def test_shares_add_up_and_an_opposing_path_reads_negative():
-    # ldo_ea1's load pushes the opposite way through v1 to vout
-    network = one_pole(extra={("v1", "vin"): 0.25, ("vout", "v1"): -1e-3})
-    shares = network.path_shares(1e3)
+    model = with_ea1_load(0.25)
+    shares = model.path_shares(1e3)
     assert sum(share for _, share in shares.values()) == pytest.approx(100.0)
     assert shares["pass"][1] == pytest.approx(100 / 0.75)
     assert shares["ea1_load"][1] == pytest.approx(-100 / 3)
     assert shares["pass"][0] == pytest.approx(40.0, abs=1e-6)
     assert shares["ea1_load"][0] == pytest.approx(40.0 - 20 * np.log10(0.25), abs=1e-6)
-    assert network.psrr_without_db(1e3, "ea1_load") == pytest.approx(40.0, abs=1e-6)
-    assert network.psrr_without_db(1e3, "pass") == pytest.approx(shares["ea1_load"][0], abs=1e-9)
+    assert model.psrr_without_db(1e3, "ea1_load") == pytest.approx(40.0, abs=1e-6)
+    assert model.psrr_without_db(1e3, "pass") == pytest.approx(shares["ea1_load"][0], abs=1e-9)
+
+
+def test_a_swapped_load_path_moves_the_psrr():
+    # the same path with the opposite sign adds to the pass device's ripple
+    assert with_ea1_load(-0.25).psrr_db(1e3) == pytest.approx(40.0 - 20 * np.log10(1.25), abs=1e-6)
+    assert with_ea1_load(0.25).psrr_db(1e3) == pytest.approx(40.0 - 20 * np.log10(0.75), abs=1e-6)
 
 
 def test_noise_of_one_node_known_answer():
-    network = one_pole(g_out=1e-2, c_out=0.0)
+    model = one_pole(g_out=1e-2, c_out=0.0)
     frequencies = np.linspace(10, 1e5, 11)
     density = {node: np.zeros(11) for node in NODES}
     density["vout"] = np.full(11, 1e-9)
     expected = 1e6 * 1e-9 / 1e-2 * np.sqrt(1e5 - 10)
-    assert network.output_noise_uvrms(frequencies, density) == pytest.approx(expected, rel=1e-9)
+    assert model.output_noise_uvrms(frequencies, density) == pytest.approx(expected, rel=1e-9)
     density["vout"] *= 2
-    assert network.output_noise_uvrms(frequencies, density) == pytest.approx(2 * expected, rel=1e-9)
+    assert model.output_noise_uvrms(frequencies, density) == pytest.approx(2 * expected, rel=1e-9)
+
+
+# branches
+
+def test_every_branch_stands_in_the_equations():
+    places = branch_places()
+    assert all(places[name] for name in BRANCHES)
+    assert {name for name, where in places.items() if len(where) == 2} == {"divider", "cm1", "cm2", "rz"}
+
+
+def test_branches_read_back_from_their_network():
+    rng = np.random.default_rng(3)
+    model = Regulator({name: float(value) for name, value in zip(BRANCHES, rng.uniform(1e-6, 1e-3, len(BRANCHES)))},
+                      {name: float(value) for name, value in zip(BRANCHES, rng.uniform(1e-15, 1e-12, len(BRANCHES)))})
+    again = Regulator.from_network(model.network())
+    for name in BRANCHES:
+        assert again.conductance[name] == pytest.approx(model.conductance[name], rel=1e-12)
+        assert again.capacitance[name] == pytest.approx(model.capacitance[name], rel=1e-12)
+
+
+def test_gains_read_positive_with_the_nodal_signs():
+    # a transconductance that pulls its node down stands as +Y in the measured matrix
+    measured = one_pole().network()
+    measured.conductance[PORTS.index("vout"), PORTS.index("gate")] = 60e-3
+    measured.conductance[PORTS.index("v1"), PORTS.index("fb")] = -111e-6
+    model = Regulator.from_network(measured)
+    assert model.report("pass_gm_ms") == pytest.approx(60.0)
+    assert model.report("gm1_us") == pytest.approx(111.0)
 
 
 # holds
@@ -87,7 +120,7 @@ def test_holds_give_back_the_network():
 
 
 def test_a_missing_hold_fails():
-    holds = hold_currents(one_pole())
+    holds = hold_currents(one_pole().network())
     del holds[("gate", "vout", C_FREQUENCY)]
     with pytest.raises(ModelError):
         network_from_holds(holds)
@@ -121,10 +154,9 @@ def psrr_log(values_db=(40.0, 40.0, 40.0)):
 
 
 def test_ports_log_reads_back():
-    network = one_pole()
-    record = read_ports(ports_log(network))
+    record = read_ports(ports_log(one_pole().network()))
     assert record.op.offset_mv == pytest.approx(1.0)
-    assert network_from_holds(record.holds).psrr_db(1.0) == pytest.approx(40.0, abs=1e-4)
+    assert Regulator.from_network(network_from_holds(record.holds)).psrr_db(1.0) == pytest.approx(40.0, abs=1e-4)
     assert list(record.noise_hz) == [10, 100, 1000]
 
 
@@ -139,11 +171,11 @@ def test_ports_log_reads_back():
 ])
 def test_a_garbled_ports_log_fails(damage):
     with pytest.raises(ModelBenchError):
-        read_ports(damage(ports_log(one_pole())))
+        read_ports(damage(ports_log(one_pole().network())))
 
 
 def test_a_ports_log_without_one_hold_fails_in_the_model():
-    text = "\n".join(line for line in ports_log(one_pole()).splitlines() if not line.startswith("hold zero buffer 1e+06"))
+    text = "\n".join(line for line in ports_log(one_pole().network()).splitlines() if not line.startswith("hold zero buffer 1e+06"))
     with pytest.raises(ModelError):
         network_from_holds(read_ports(text).holds)
 
@@ -166,18 +198,18 @@ def test_a_missing_check_frequency_fails():
 
 @pytest.mark.parametrize("transistors_db", [37.0, 43.0])
 def test_the_error_is_the_distance_either_way(transistors_db):
-    network = one_pole(extra={("buffer", "zero"): -1e-3})
-    record = read_ports(ports_log(network))
-    result = figures(record, network, *read_psrr(psrr_log((transistors_db,) * 3)))
-    assert result["model_psrr_100k_db"] == pytest.approx(network.psrr_db(1e5))
-    assert result["psrr_100k_err_db"] == pytest.approx(abs(network.psrr_db(1e5) - transistors_db))
+    model = one_pole(rz=1e-3)
+    record = read_ports(ports_log(model.network()))
+    result = figures(record, network_from_holds(record.holds), *read_psrr(psrr_log((transistors_db,) * 3)))
+    assert result["model_psrr_100k_db"] == pytest.approx(model.psrr_db(1e5), abs=1e-6)
+    assert result["psrr_100k_err_db"] == pytest.approx(abs(model.psrr_db(1e5) - transistors_db), abs=1e-6)
     assert result["psrr_100k_err_db"] > 2.9
     assert result["model_rz_kohm"] == pytest.approx(1.0)
 
 
 def test_a_missing_nulling_resistor_fails():
     with pytest.raises(ModelError):
-        one_pole().branch("rz_kohm")
+        one_pole().report("rz_kohm")
 
 
 def test_core_names_follow_the_netlist():
