@@ -118,16 +118,18 @@ current is specified at tt only.
 Model
 -----
 
-nowcap/model.py holds the regulator's small-signal network at its operating point, with nodes ref,
-fb, nb, v1, shift, mirror, gate, vout, buffer and zero, and vin as the driven port. The model bench
-(``model``, run by ``signoff run signoff/ldo.toml`` at each corner and 10 mA) holds every node
-through 1 F to an ac source, drives one node at a time and reads the current into each hold.
-Conductances are read at 1 kHz and capacitances at 1 MHz, so each branch is one g + jwC, and the
-model solves the nodal equations for PSRR at any frequency. The same bench reads the noise current
-into each held node with .noise, the operating point for offset and divider ratio, and runs the
-transistors' own PSRR to compare.
+nowcap/model.py writes the regulator's small-signal network as one node equation each for ref,
+fb, nb, v1, shift, mirror, gate, vout, buffer and zero, with vin as the driven port. Its 38
+branches are named after what carries them, for example gm1 from fb into v1, Cm1 between v1 and
+vout, Rz between the follower and the node under Cm2, and ea1_supply, the supply conductance of
+ldo_ea1's load into v1. The model bench (``model``, run by ``signoff run signoff/ldo.toml`` at
+each corner and 10 mA) holds every node of the whole regulator through 1 F to an ac source,
+drives one node at a time and reads the current into each hold. Conductances are read at 1 kHz
+and capacitances at 1 MHz, so each branch is one g + jwC, and the model solves its equations for
+PSRR at any frequency. The same bench reads the noise current into each held node with .noise,
+the operating point for offset and divider ratio, and runs the transistors' own PSRR to compare.
 
-Because its branches are lumped from the same circuit, the model reproduces the transistors closely
+Because its branches are lumped from the same circuit, the model follows the transistors closely
 up to a few MHz. What it adds is the breakdown. Each supply path can be switched off alone, which
 shows that ldo_ea1's cascoded load, not the pass device, sets PSRR at 100 kHz.
 
@@ -141,36 +143,36 @@ shows that ldo_ea1's cascoded load, not the pass device, sets PSRR at 100 kHz.
      - fast
    * - PSRR at 10 kHz, model / transistors (dB)
      - 41.49 / 41.49
-     - 38.95 / 38.95
+     - 38.94 / 38.95
      - 42.80 / 42.80
    * - PSRR at 100 kHz, model / transistors (dB)
-     - 39.65 / 39.65
-     - 36.43 / 36.42
-     - 41.40 / 41.40
+     - 39.63 / 39.65
+     - 36.42 / 36.42
+     - 41.38 / 41.40
    * - PSRR at 1 MHz, model / transistors (dB)
-     - 15.93 / 16.00
-     - 10.78 / 10.85
-     - 20.17 / 20.24
+     - 15.92 / 16.00
+     - 10.74 / 10.85
+     - 20.18 / 20.24
    * - share of the output's supply ripple at 100 kHz: ldo_ea1's load
-     - 81.0%
-     - 75.1%
-     - 84.9%
+     - 80.5%
+     - 74.7%
+     - 84.3%
    * - share at 100 kHz: pass device's source
-     - 12.4%
-     - 16.4%
-     - 7.8%
-   * - share at 100 kHz: followers' drains and pair coupling
-     - 8.6%
-     - 10.7%
-     - 8.7%
+     - 11.9%
+     - 15.8%
+     - 7.4%
+   * - share at 100 kHz: the two followers' drains and the pair's gate-drain coupling into fb
+     - 9.2%
+     - 11.4%
+     - 9.3%
    * - share at 100 kHz: ldo_ea2's mirror, and nb
-     - -1.0%, -1.0%
-     - -1.8%, -0.3%
-     - 0.3%, -1.6%
+     - -0.7%, -1.0%
+     - -1.5%, -0.3%
+     - 0.5%, -1.5%
    * - PSRR at 100 kHz with ldo_ea1's load path left out (dB)
-     - 52.87
-     - 47.85
-     - 55.35
+     - 52.29
+     - 47.46
+     - 54.59
    * - ldo_ea1 input offset at the operating point (mV)
      - 0.91
      - 3.77
@@ -180,19 +182,19 @@ shows that ldo_ea1's cascoded load, not the pass device, sets PSRR at 100 kHz.
      - 0.0001
      - -0.0003
    * - output noise, 10 Hz to 100 kHz, model / .noise (uVrms)
-     - 25.17 / 25.13
-     - 23.67 / 23.62
-     - 27.84 / 27.79
+     - 25.15 / 25.13
+     - 23.63 / 23.62
+     - 27.82 / 27.79
 
-A share is the path's output ripple projected on the total, so the shares add up to 100% and a path
-that cancels part of another reads negative. The offset is the systematic one that the loop holds
-at 10 mA. The random offset is in the mismatch rows above. The model's noise sums the held nodes'
-noise currents as uncorrelated, which leaves the small correlation of the divider's and Rz's noise
-between their two ends out.
+A share is the path's output ripple projected on the total, so the shares add up to 100% and a
+path that cancels part of another reads negative. The offset is the systematic one that the loop
+holds at 10 mA. The random offset is in the mismatch rows above. The model's noise sums the held
+nodes' noise currents as uncorrelated, which leaves out the small correlation of the divider's and
+Rz's noise between their two ends.
 
 The model's branches at tt include gm1 = 111 uS, an output conductance at v1 of 0.60 uS and a
-supply conductance of ldo_ea1's load of 0.62 uS, Cm1 = 6.12 pF, Cm2 = 6.58 pF and Rz = 2.88 kOhm, a
-buffer gm of 452 uS and a pass device gm of 60 mS.
+supply conductance of ldo_ea1's load of 0.62 uS, Cm1 = 6.12 pF, Cm2 = 6.58 pF and Rz =
+2.88 kOhm, a buffer gm of 452 uS and a pass device gm of 60 mS.
 
 Curves
 ------

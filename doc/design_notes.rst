@@ -156,9 +156,12 @@ The first cut of the model kept only the branches that the schematic names (each
 transconductance and output admittance, Cm1, Cm2, Rz, Cf, the pass device's capacitances, the
 divider and the supply path into each node), 39 entries of the measured network. It read 40.15 dB
 at 100 kHz and 16.86 dB at 1 MHz at tt and 10 mA, where the transistors give 39.65 and 16.00 dB
-(port benches at tt, extracted core). Two small entries made up most of the gap: 35 fF from vin
-into fb, through the fb-side pair's gate-drain overlap to the diode node, which the mirror ties to
-vin, and 0.65 pF from fb to ref through the pair's gates and tail. A model that drops them is blind
-to a supply path that reaches the pair's input, where the whole loop gain amplifies it. The model
-now keeps every entry of the measured network and names the main ones in its report. It reads
-within 0.01 dB of the transistors at 100 kHz and within 0.1 dB at 1 MHz at every corner.
+(port benches at tt, extracted core). Two small entries made up most of the gap. One is 35 fF
+from vin into fb, through the fb-side pair's gate-drain overlap to the diode node, which the
+mirror ties to vin. The other is 0.65 pF from fb to ref through the pair's gates and tail. A
+model that drops them is blind to a supply path that reaches the pair's input, where the whole
+loop gain amplifies it. Both are now branches of the model (fb_supply and ref_fb), with nb's
+coupling to the gate through the output sinks (nb_gate). With these 38 branches the model reads
+within 0.02 dB of the transistors at 100 kHz and 0.11 dB at 1 MHz at every corner, and the bench
+prints the PSRR of the whole measured network beside it (model_all_entries_psrr_100k_db), which
+differs from the model's by 0.02 dB at most.

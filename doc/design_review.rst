@@ -32,7 +32,7 @@ Findings on the plan
      - PSRR is budgeted from the loop gain at 100 kHz and the flat floor of ldo_ea1's load.
      - psrr prints ``open_supply_gain_100k_db`` with the loop opened at fb (-14.5 dB at tt, 10 mA,
        with the cascoded load; -6.1 dB at the first cut). The model bench solves the whole network
-       and prints ``psrr_100k_err_db``, 0.007 dB or less at every corner (extracted). With the
+       and prints ``psrr_100k_err_db``, 0.02 dB or less at every corner (extracted). With the
        planted fault cm1_half_size applied, the model's PSRR at 1 MHz moves from 15.9 to 20.3 dB
        and the transistors' from 16.0 to 20.4 dB at tt (model bench on a patched copy,
        extracted), and gain_margin fails.
@@ -141,8 +141,8 @@ rest by hand.
      - The cascode of R8 raises this floor (41.5 dB at 10 kHz, 39.9 dB at 100 kHz at tt). The
        model is to carry the load as a supply path of its own.
      - psrr prints ``psrr_10k_db``. The model bench prints each path's share at 100 kHz:
-       ldo_ea1's load gives 75 to 85% and the pass device 8 to 16% over the corners. Left
-       without the load's path, the model reads 52.9 dB at tt against 39.7 dB (extracted).
+       ldo_ea1's load gives 75 to 84% and the pass device 7 to 16% over the corners. Left
+       without the load's path, the model reads 52.3 dB at tt against 39.6 dB (extracted).
    * - R10
      - No placement of v1 keeps the pair and the level shift in headroom at both slow and fast
        while closing the gap of R8, and a longer load alone still leaves 9 to 12 mV/V.

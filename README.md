@@ -64,15 +64,15 @@ gives every row with its minimum, typical and maximum, the model's figures and t
 | vout_low_mismatch, -40 and 125 C (dc) | | 1.1930 V (125 C) | at least 1.176 V | met | extracted core |  |
 | vout_high_mismatch (dc) | | 1.2130 V (-40 C) | at most 1.224 V | met | extracted core |  |
 | phase_margin, 0.5 and 10 mA (loop) | 61.8 deg | 58.5 deg (fast, 0.5 mA) | at least 45 deg | met | extracted core |  |
-| psrr_100k, 10 mA (psrr) | 39.6 dB | 36.4 dB (slow) | at least 24 dB | met | extracted core | 39.65 dB (36.43 dB, slow) |
-| psrr_1m, 10 mA, stretch (psrr) | 16.0 dB | 10.8 dB (slow) | at least 12 dB | missed, stretch | extracted core | 15.93 dB (10.78 dB, slow) |
+| psrr_100k, 10 mA (psrr) | 39.6 dB | 36.4 dB (slow) | at least 24 dB | met | extracted core | 39.63 dB (36.42 dB, slow) |
+| psrr_1m, 10 mA, stretch (psrr) | 16.0 dB | 10.8 dB (slow) | at least 12 dB | missed, stretch | extracted core | 15.92 dB (10.74 dB, slow) |
 | undershoot, 0.5 to 5 mA in 1 us (loadstep) | 18.6 mV | 19.1 mV (fast) | at most 150 mV | met | extracted core |  |
 | settling to 1% (loadstep) | 0.080 us | 0.12 us (slow) | at most 5 us | met | extracted core |  |
 | ground_current, 0.5 mA, from a transient (iq) | 74.7 uA | | at most 120 uA | met | extracted core |  |
 | startup, 0.5 and 10 mA (startup) | 1.1e-5 % | 3.3e-5 % (fast) | at most 1 % | met | extracted core |  |
 | bias_startup (bias_startup) | 2.1e-6 % | 2.2e-6 % (slow) | at most 1 % | met | schematic |  |
-| model_psrr, 10 mA (model) | 0.003 dB | 0.007 dB (slow) | at most 3 dB | met | model against extracted core | |
-| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 25.1 uVrms | 27.8 uVrms (fast, 10 mA) | at most 40 uVrms | met | extracted core | 25.17 uVrms (27.84 uVrms, fast), 10 mA |
+| model_psrr, 10 mA (model) | 0.015 dB | 0.020 dB (fast) | at most 3 dB | met | model against extracted core | |
+| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 25.1 uVrms | 27.8 uVrms (fast, 10 mA) | at most 40 uVrms | met | extracted core | 25.15 uVrms (27.82 uVrms, fast), 10 mA |
 
 Rows of our own, from the design review in doc/:
 
@@ -104,16 +104,17 @@ the 12 dB stretch row. The design notes in doc/ tell both stories.
 
 ## Model
 
-nowcap/model.py holds the regulator's small-signal network at its operating point: v1, the level
-shift, ldo_ea2's mirror node, gate, vout, the follower's node, the node between Rz and Cm2, fb, ref
-and nb, with vin as the driven port. Its command bench, `model`, holds every node through 1 F
-to an ac source on the whole regulator at the corner, drives one node at a time and reads each
+nowcap/model.py writes the regulator's small-signal network as one node equation each for v1,
+the level shift, ldo_ea2's mirror node, gate, vout, the follower's node, the node between Rz and
+Cm2, fb, ref and nb, with vin as the driven port. Its 38 branches are named (gm1, Cm1, Rz, the
+load's supply conductance and so on). Its command bench, `model`, holds every node of the whole
+regulator through 1 F to an ac source at the corner, drives one node at a time and reads each
 branch as a conductance at 1 kHz and a capacitance at 1 MHz. It also reads the noise current
 into each node, the offset and the divider ratio, and runs the transistors' PSRR to compare.
-The model matches the transistors within 0.007 dB at 100 kHz and 0.08 dB at 1 MHz, and its
-noise is about 0.2% above .noise. Its use is the breakdown: at 100 kHz ldo_ea1's cascoded load
-carries 75 to 85% of the supply ripple at the output and the pass device 8 to 16%, and without
-the load's path the model would read 47.8 to 55.4 dB.
+The model matches the transistors within 0.02 dB at 100 kHz and 0.11 dB at 1 MHz, and its noise
+is within 0.15% of .noise. Its use is the breakdown: at 100 kHz ldo_ea1's cascoded load carries
+75 to 84% of the supply ripple at the output and the pass device 7 to 16%, and without the
+load's path the model would read 47.5 to 54.6 dB.
 
 ## Layout
 
