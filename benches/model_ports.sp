@@ -52,12 +52,13 @@ hn_zero n_zero 0 vh_zero 1
 .control
 set num_threads=1
 op
-let vout_v = v(vout)
-let fb_v = v(fb)
-let ref_v = v(ref)
-echo op vout $&vout_v
-echo op fb $&fb_v
-echo op ref $&ref_v
+
+* echo gives six digits, too few for the divider ratio, so the operating point is printed
+set numdgt=12
+let op_vout = v(vout)
+let op_fb = v(fb)
+let op_ref = v(ref)
+print op_vout op_fb op_ref
 
 * one column of the network a node: drive it, read the current into every hold
 foreach column vin ref fb nb v1 shift mirror gate vout buffer zero

@@ -60,10 +60,10 @@ def read_ports(text: str) -> PortRecord:
         if not fields:
             continue
         tag = fields[0]
-        if tag == "op":
-            if len(fields) != 3:
+        if tag.startswith("op_"):
+            if len(fields) != 3 or fields[1] != "=":
                 raise ModelBenchError(f"garbled operating point line: {line.strip()}")
-            op[fields[1]] = numbers(fields[2:], line)[0]
+            op[tag[3:]] = numbers(fields[2:], line)[0]
         elif tag == "hold":
             if len(fields) != 6 or fields[1] not in PORTS or fields[2] not in PORTS:
                 raise ModelBenchError(f"garbled hold line: {line.strip()}")
@@ -116,8 +116,8 @@ def at_frequency(frequencies: np.ndarray, values: np.ndarray, frequency: float) 
     return float(values[hits[0]])
 
 
-def figures(record: PortRecord, measured: Network, psrr_hz: np.ndarray, psrr_db: np.ndarray) -> dict[str, float]:
-    model = Regulator.from_network(measured)
+def figures(record: PortRecord, measured: Network, model: Regulator, psrr_hz: np.ndarray,
+            psrr_db: np.ndarray) -> dict[str, float]:
     result: dict[str, float] = {}
     for label, frequency in CHECK_FREQUENCIES.items():
         transistors = at_frequency(psrr_hz, psrr_db, frequency)
@@ -172,11 +172,11 @@ def run_deck(name: str, source: str, run_dir: Path, header: Path, netlist: Path)
     return log
 
 
-def write_curves(path: Path, measured: Network, psrr_hz: np.ndarray, psrr_db: np.ndarray) -> None:
-    model = Regulator.from_network(measured).network()
+def write_curves(path: Path, model: Regulator, psrr_hz: np.ndarray, psrr_db: np.ndarray) -> None:
+    network = model.network()
     lines = ["frequency_hz,transistor_psrr_db,model_psrr_db"]
     for frequency, transistors in zip(psrr_hz, psrr_db):
-        lines.append(f"{frequency:.6g},{transistors:.4f},{model.psrr_db(frequency):.4f}")
+        lines.append(f"{frequency:.6g},{transistors:.4f},{network.psrr_db(frequency):.4f}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -193,8 +193,9 @@ def main() -> int:
         record = read_ports(run_deck("model_ports", PORTS_DECK, run_dir, header, netlist))
         psrr_hz, psrr_db = read_psrr(run_deck("model_psrr", PSRR_DECK, run_dir, header, netlist))
         measured = network_from_holds(record.holds)
-        result = figures(record, measured, psrr_hz, psrr_db)
-        write_curves(run_dir / CURVES, measured, psrr_hz, psrr_db)
+        model = Regulator.from_network(measured)
+        result = figures(record, measured, model, psrr_hz, psrr_db)
+        write_curves(run_dir / CURVES, model, psrr_hz, psrr_db)
     except (ModelBenchError, ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -140,7 +140,7 @@ def test_divider_error_and_offset_known_answer():
 # readers
 
 def ports_log(network, op=(1.2, 0.801, 0.8)):
-    lines = [f"op vout {op[0]}", f"op fb {op[1]}", f"op ref {op[2]}"]
+    lines = [f"op_vout = {op[0]}", f"op_fb = {op[1]}", f"op_ref = {op[2]}"]
     for (row, column, frequency), current in hold_currents(network).items():
         lines.append(f"hold {row} {column} {frequency:g} {current.real:.17g} {current.imag:.17g}")
     for node in NODES:
@@ -161,7 +161,8 @@ def test_ports_log_reads_back():
 
 
 @pytest.mark.parametrize("damage", [
-    lambda text: text.replace("op fb", "op fbx"),
+    lambda text: text.replace("op_fb =", "op_fbx ="),
+    lambda text: text.replace("op_ref = 0.8", "op_ref 0.8"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("noise gate")),
     lambda text: text.replace("noise v1 1e-9 1e-9 1e-9", "noise v1 1e-9 1e-9"),
     lambda text: text.replace("hold vout vin 1000", "hold vout vin 1000 x", 1),
@@ -200,7 +201,8 @@ def test_a_missing_check_frequency_fails():
 def test_the_error_is_the_distance_either_way(transistors_db):
     model = one_pole(rz=1e-3)
     record = read_ports(ports_log(model.network()))
-    result = figures(record, network_from_holds(record.holds), *read_psrr(psrr_log((transistors_db,) * 3)))
+    measured = network_from_holds(record.holds)
+    result = figures(record, measured, Regulator.from_network(measured), *read_psrr(psrr_log((transistors_db,) * 3)))
     assert result["model_psrr_100k_db"] == pytest.approx(model.psrr_db(1e5), abs=1e-6)
     assert result["psrr_100k_err_db"] == pytest.approx(abs(model.psrr_db(1e5) - transistors_db), abs=1e-6)
     assert result["psrr_100k_err_db"] > 2.9
