@@ -4,7 +4,8 @@ nowcap-ldo datasheet
 nowcap-ldo is a capless low-dropout regulator for SKY130. It makes 1.2 V from a 1.62 to 1.98 V
 supply for a processor's clock and PLL domain, for loads of 0.5 to 10 mA from -40 to 125 C, with
 only the domain's 100 pF of on-chip decoupling at its output. Its main figure is supply rejection
-at 100 kHz: 36.4 dB or more at 10 mA at every corner.
+at 100 kHz: 36.4 dB or more at 10 mA at every corner (psrr bench, extracted core, ``signoff run
+signoff/ldo.toml``).
 
 The loop has three gain stages. An nfet_01v8_lvt pair with a cascoded pfet mirror load (ldo_ea1)
 drives a level shift and common source into a 1:3 pfet mirror (ldo_ea2), which drives the gate of a
@@ -95,8 +96,9 @@ power-down or trim pin in this version.
 Start-up needs no sequencing. While vin ramps, the start-up capacitor in ldo_bias kicks the beta
 multiplier into its running state, and the loop takes over once ldo_ea1 has headroom. Until it
 does, vout follows vin up. For a 10 us ramp from 0 V the output peaks at 1.30 to 1.50 V, highest at
-slow and 0.5 mA, before it settles to 1.2 V near the end of the ramp (start-up curves below). A
-load that cannot take vin during the first microseconds of power-up needs its own hold-off.
+slow and 0.5 mA, before it settles to 1.2 V near the end of the ramp (startup bench, extracted
+core, ``signoff run signoff/ldo.toml``; start-up curves below). A load that cannot take vin during
+the first microseconds of power-up needs its own hold-off.
 
 Characteristics
 ---------------
@@ -178,19 +180,20 @@ shows that ldo_ea1's cascoded load, not the pass device, sets PSRR at 100 kHz.
      - 3.77
      - -1.66
    * - divider ratio error (%)
-     - -0.0002
-     - 0.0001
-     - -0.0003
+     - below 1e-7
+     - below 1e-7
+     - below 1e-7
    * - output noise, 10 Hz to 100 kHz, model / .noise (uVrms)
      - 25.15 / 25.13
      - 23.63 / 23.62
      - 27.82 / 27.79
 
-A share is the path's output ripple projected on the total, so the shares add up to 100% and a
-path that cancels part of another reads negative. The offset is the systematic one that the loop
-holds at 10 mA. The random offset is in the mismatch rows above. The model's noise sums the held
-nodes' noise currents as uncorrelated, which leaves out the small correlation of the divider's and
-Rz's noise between their two ends.
+A share is the path's output ripple projected on the total, so the shares add up to 100% and a path
+that cancels part of another reads negative. The offset is the systematic one that the loop holds
+at 10 mA. The random offset is in the mismatch rows above. The divider's six segments are alike, so
+its ratio is 2/3 to the model's precision; the planted fault that shortens one segment moves the
+error to -4.5%. The model's noise sums the held nodes' noise currents as uncorrelated, which leaves
+out the small correlation of the divider's and Rz's noise between their two ends.
 
 The model's branches at tt include gm1 = 111 uS, an output conductance at v1 of 0.60 uS and a
 supply conductance of ldo_ea1's load of 0.62 uS, Cm1 = 6.12 pF, Cm2 = 6.58 pF and Rz =

@@ -165,3 +165,12 @@ coupling to the gate through the output sinks (nb_gate). With these 38 branches 
 within 0.02 dB of the transistors at 100 kHz and 0.11 dB at 1 MHz at every corner, and the bench
 prints the PSRR of the whole measured network beside it (model_all_entries_psrr_100k_db), which
 differs from the model's by 0.02 dB at most.
+
+Divider error at the print's resolution
+---------------------------------------
+
+The model bench first printed the operating point with ngspice's echo, which gives six digits.
+The divider error then read -0.0002, 0.0001 and -0.0003% at tt, slow and fast, which is the
+rounding of fb and vout, not the divider. The port bench now prints the operating point with
+twelve digits, and the error reads below 1e-7% at every corner, as six equal segments should
+(model bench, extracted core).

@@ -104,17 +104,17 @@ the 12 dB stretch row. The design notes in doc/ tell both stories.
 
 ## Model
 
-nowcap/model.py writes the regulator's small-signal network as one node equation each for v1,
-the level shift, ldo_ea2's mirror node, gate, vout, the follower's node, the node between Rz and
-Cm2, fb, ref and nb, with vin as the driven port. Its 38 branches are named (gm1, Cm1, Rz, the
-load's supply conductance and so on). Its command bench, `model`, holds every node of the whole
-regulator through 1 F to an ac source at the corner, drives one node at a time and reads each
-branch as a conductance at 1 kHz and a capacitance at 1 MHz. It also reads the noise current
-into each node, the offset and the divider ratio, and runs the transistors' PSRR to compare.
-The model matches the transistors within 0.02 dB at 100 kHz and 0.11 dB at 1 MHz, and its noise
-is within 0.15% of .noise. Its use is the breakdown: at 100 kHz ldo_ea1's cascoded load carries
-75 to 84% of the supply ripple at the output and the pass device 7 to 16%, and without the
-load's path the model would read 47.5 to 54.6 dB.
+nowcap/model.py writes the regulator's small-signal network as one node equation each for v1, the
+level shift, ldo_ea2's mirror node, gate, vout, the follower's node, the node between Rz and Cm2,
+fb, ref and nb, with vin as the driven port. Its 38 branches are named (gm1, Cm1, Rz, the load's
+supply conductance and so on). Its command bench, `model`, holds every node of the whole regulator
+through 1 F to an ac source at the corner, drives one node at a time and reads each branch as a
+conductance at 1 kHz and a capacitance at 1 MHz. It also reads the noise current into each node,
+the offset and the divider ratio, and runs the transistors' PSRR to compare. In `signoff run
+signoff/ldo.toml`, with the core extracted, the model matches the transistors within 0.02 dB at 100
+kHz and 0.11 dB at 1 MHz, and its noise is within 0.15% of .noise. Its use is the breakdown: at 100
+kHz ldo_ea1's cascoded load carries 75 to 84% of the supply ripple at the output and the pass
+device 7 to 16%, and without the load's path the model would read 47.5 to 54.6 dB.
 
 ## Layout
 
@@ -132,12 +132,13 @@ layout/plot_layout.py renders the picture above.
 ## Planted faults
 
 Each fault is a patch in tests/cases/faults that the sign-off applies to a copy of the project,
-rerunning the row that must fail at every corner.
+rerunning the row that must fail at every corner. The figures that catch them are from `signoff run
+signoff/ldo.toml` and `signoff run signoff/core.toml`, with the core extracted.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | cm1_half_size | ldo.toml | Cm1 at half its area in the schematic and the drawing; the model's Cm1 and PSRR move with the transistors' | gain_margin, 5.3 dB at fast, 0.5 mA |
-| divider_segment | ldo.toml | one bottom divider segment at half length; the model's divider error moves to -4.5% | regulates, 1.254 to 1.262 V |
+| divider_segment | ldo.toml | one bottom divider segment at half length; the model's divider error moves to -4.5% (model bench on a patched copy, tt) | regulates, 1.254 to 1.262 V |
 | sink_dummy_on_nb | core.toml | a sink-row dummy drawn on the nb gate line, a live 5 uA sink | LVS |
 
 ## Crossings
