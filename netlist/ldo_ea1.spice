@@ -1,5 +1,5 @@
 * ldo_ea1: first stage, lvt pair with a low-voltage cascode pfet mirror load
-.subckt ldo_ea1 vin gnd ref fb nb v1
+.subckt ldo_ea1 vin gnd ref fb nb v1 on onb sense
 
 * mirror, two fingers a device, diode side on fb
 * gm/ID 16.5 at 5 uA; L=0.5 keeps the diode node up for the fb-side pair at slow
@@ -32,9 +32,19 @@ XMRF2 v1 ref tail gnd sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50
 XMRF3 v1 ref tail gnd sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMRF4 v1 ref tail gnd sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* tail, two unit sinks (10 uA)
-XMT1 tail nb gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMT2 tail nb gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail, a fixed 3 uA and a share of the pass current
+* The fixed part sets the unity-gain frequency at fast, 125 C, 0.1 mA near a quarter of the output
+* pole there. The share, 3/16 of the sense finger's 1/150, adds about 1/800 of the pass current.
+XMT1 tail nb gnd gnd sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMA1 tail sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMA2 tail sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMA3 tail sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* power-down, v1 to gnd and the cascodes off
+* pcas at vin also cuts the path from the diode node through the pair, which conducts when
+* vout is held up from outside and fb sits at ref.
+XSV1 v1 onb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPC pcas on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dummies, gates off, on the nets they are drawn on
 * The pair's end dummies share a drain with the end fingers and sit at negative Vgs from tail.
