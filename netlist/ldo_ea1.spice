@@ -1,5 +1,5 @@
 * ldo_ea1: first stage, lvt pair with a low-voltage cascode pfet mirror load
-.subckt ldo_ea1 vin gnd ref fb nb v1 on onb sense
+.subckt ldo_ea1 vin gnd ref fb nb v1 run runb sense
 
 * mirror, two fingers a device, diode side on fb
 * gm/ID 16.5 at 5 uA; L=0.5 keeps the diode node up for the fb-side pair at slow
@@ -43,8 +43,8 @@ XMA3 tail sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58
 * power-down, v1 to gnd and the cascodes off
 * pcas at vin also cuts the path from the diode node through the pair, which conducts when
 * vout is held up from outside and fb sits at ref.
-XSV1 v1 onb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSPC pcas on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSV1 v1 runb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPC pcas run vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dummies, gates off, on the nets they are drawn on
 * The pair's end dummies share a drain with the end fingers and sit at negative Vgs from tail.

@@ -1,5 +1,5 @@
 * ldo_ea2: level shift, common source and pfet mirror into the pass gate
-.subckt ldo_ea2 vin gnd v1 nb gate on onb
+.subckt ldo_ea2 vin gnd v1 nb gate run runb
 
 * level shift, lifts v1 by one Vgs above the common source's gate
 * lvt and wide, so v1 sits about 0.13 V lower and leaves room for ldo_ea1's cascode at slow
@@ -24,8 +24,8 @@ XMOS2 gate nb gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps
 XMOS3 gate nb gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * power-down, shift to gnd and the mirror off
-XSSH shift onb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSMR mirror on vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSSH shift runb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSMR mirror run vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dummies, gates off, on the nets they are drawn on
 XMDS2 shift gnd gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58

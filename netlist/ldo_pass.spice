@@ -1,9 +1,51 @@
-* ldo_pass: pass device and feedback divider
-.subckt ldo_pass vin gnd gate vout fbtap
+* ldo_pass: pass device, sense finger, feedback divider, power-down switches and light-load preload
+.subckt ldo_pass vin gnd gate vout fbtap nb run on onb sense
 
-* pass device, 150 fingers of 10 um at L=0.5
+* pass device, 149 fingers of 10 um at L=0.5, and the sense finger as the 150th
 * Vsg 1.38 V at 10 mA at the slow corner, gate near 4 pF
-XMP vout gate vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=150
+XMP vout gate vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=149
+XMS sdrain gate vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* sense cascode, holds the sense finger's drain near vout
+* The replica diode runs 1 uA from vout, so the cascode (four times wider) matches its Vsg
+* at 4 uA of sense current, about 0.6 mA of load; 0.5 to 10 mA moves sdrain by tens of mV.
+XMSC sense cbias sdrain vin sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCB cbias cbias vout vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCS cbias nb gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sense diode, 16 units, 0.04 to 4.2 uA a unit from 0.1 to 10 mA
+XMD1 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD2 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD3 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD4 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD5 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD6 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD7 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD8 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD9 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD10 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD11 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD12 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD13 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD14 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD15 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD16 sense sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* light-load preload, 100 times (1 uA less half the sense current)
+* It draws about 75 uA with no load and turns off once the pass device carries 0.3 mA.
+XMRS pref nb gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRD pref pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRO pdiode pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSB1 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSB2 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSB3 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSB4 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSB5 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSB6 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSB7 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSB8 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPD pdiode pdiode gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL vout pdiode gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10
 
 * divider, 2:1 from 40 kOhm unit segments, 5 uA at 1.2 V
 XRT1 vout top1 gnd sky130_fd_pr__res_high_po_0p69 l=84
@@ -15,5 +57,30 @@ XRB4 bot3 gnd gnd sky130_fd_pr__res_high_po_0p69 l=84
 
 * speed-up capacitor across the top leg, Rtop*Ctop = Rbot*Cfb with Cfb near 0.8 pF
 XCT vout fbtap sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* power-down: gate to vin, output discharged through 2 kOhm
+* The pull-up outruns ldo_ea2's 15 uA sink by far, so nothing can hold the gate down.
+XMPU gate on vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD vout discharge gnd sky130_fd_pr__res_high_po_1p41 l=8.2
+XMDN discharge onb gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* soft start, a current into fbtap that fades once the gate is released
+* While run is high and on is low, XSD takes six nb units and XSS mirrors them into fbtap, so fb
+* sits above ref and ldo_ea1 lifts v1 above its working level. From on, XSK and XSD let go, ssg
+* rises at Ir/Css and the current fades over several us, so the loop takes vout up along a ramp.
+* Ir and the initial current both follow nb, so the ramp's length changes little over the corners.
+XSS fbtap ssg vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSD ssg ssg onb vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSK1 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSK2 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSK3 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSK4 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSK5 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSK6 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCSS ssg gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XSSR ssg run vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIS iramp nb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMID iramp iramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIO ssg iramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ldo_pass
