@@ -13,7 +13,10 @@ SIZES = {
     "pair": {"w": 25, "l": 4},              # ldo_ea1 XMFB1-4, XMRF1-4, nfet_01v8_lvt
     "load": {"w": 10, "l": 0.5},            # ldo_ea1 XMLD1-2, XMLO1-2, XMCD1-2, XMCO1-2, pfet_01v8
     "bias": {"w": 1, "l": 2},               # ldo_ea1 XMPB, pfet_01v8
-    "sink": {"w": 20, "l": 2},              # every nb unit sink, nfet_01v8
+    "sink": {"w": 20, "l": 2},              # nb unit sinks XMSS, XMOS1-3, XMBS1-4, XMPS, dummies XMDS1-3, nfet_01v8
+    "tail": {"w": 6, "l": 2, "nf": 2},      # ldo_ea1 XMT1 (w=12), nfet_01v8
+    "share": {"w": 5, "l": 2},              # ldo_ea1 XMA1-3, dummies XMDA1-2, nfet_01v8
+    "switch": {"w": 1, "l": 0.5},           # ldo_ea1 XSV1, XSPC and ldo_ea2 XSSH, XSMR, nfet_01v8 and pfet_01v8
     "shift": {"w": 10, "l": 1, "nf": 4},    # ldo_ea2 XMSH, nfet_01v8_lvt
     "cs": {"w": 10, "l": 1, "nf": 2},       # ldo_ea2 XMCS, nfet_01v8_lvt
     "mirror": {"w": 2.5, "l": 0.5},         # ldo_ea2 XMMD, XMMO1-3, pfet_01v8
@@ -25,7 +28,7 @@ SIZES = {
 }
 
 # unit sinks on the nb line as (drain net, count)
-SINKS = [("shift", 1), ("tail", 2), ("gate", 3), ("buffer", 4), ("pcas", 1)]
+SINKS = [("shift", 1), ("gate", 3), ("buffer", 4), ("pcas", 1)]
 
 GRID = 0.005
 LAYERS = {
@@ -41,6 +44,7 @@ CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2"
 BORDER = {"mcon": 0.06, "via": 0.09, "via2": 0.09, "via3": 0.09}
 HEAD = 0.52            # gate contact centre from the diffusion edge
 GATE_SIDE = 0.985      # nearest tap on the gate contact side
+BUS_GAP = 2.5          # between two facing rows whose first two buses share tracks
 
 # Wide diffusions, and met1 only over the last 2 um of each, keep the drain and tail contacts of the
 # input pair off its gates: fb and ref each carry under 20 fF of extracted wiring that way.
@@ -321,6 +325,20 @@ def join(cell, x, *buses):
         via(cell, x, y)
 
 
+def drop(cell, row, index, bus):
+    """Carries the met1 strip of one source or drain of a row on to a met2 bus, with a via there."""
+    x0, x1 = row.sd[index]
+    y = middle(bus)
+    box(cell, "m1", x0, min(y, row.diff[1] + 0.04), x1, max(y, row.diff[3] - 0.04))
+    via(cell, (x0 + x1) / 2, y)
+
+
+def tie_source(cell, row, index, x, y0, y1):
+    """Runs li1 from the strip of one source or drain of a row to x, over the heights y0 to y1."""
+    centre = sum(row.sd[index]) / 2
+    box(cell, "li", min(x, centre - 0.085), y0, max(x, centre + 0.085), y1)
+
+
 def tie_dummies(cell, row, left, right):
     """Runs li1 from the gate heads of the two end fingers out to the tap beside them."""
     last = len(row.gate) - 1
@@ -372,18 +390,31 @@ def build(path):
     library = gdstk.Library("ldo_core")
     cell = library.new_cell("ldo_core")
     pair, load, bias, sink = SIZES["pair"], SIZES["load"], SIZES["bias"], SIZES["sink"]
+    tail, share, switch = SIZES["tail"], SIZES["share"], SIZES["switch"]
     shift, cs, mirror, buffer, rz = (SIZES[name] for name in ("shift", "cs", "mirror", "buffer", "rz"))
     hug = 0.3 + 0.41
 
     # nb sink row
     gates, sds, far = sink_fingers()
     sinks = fet(cell, "nfet_01v8", 5.0, 6.0, sink["w"], sink["l"], gates, sds, bar="nb", far_heads=far,
-                sd_buses=["gnd", "tail", "shift", "gate", "buffer", "pcas"], gate_buses=["nb"])
+                sd_buses=["gnd", "shift", "gate", "buffer", "pcas"], gate_buses=["nb"])
     s_left, s_right, s_top = sinks.diff[0] - hug, sinks.diff[2] + hug, sinks.diff[3] + GATE_SIDE + 0.41
     ring(cell, "p", s_left, sinks.diff[1] - GATE_SIDE - 0.41, s_right, s_top)
     tie_dummies(cell, sinks, s_left + 0.2, s_right - 0.2)
     for head in sinks.far_heads.values():
         box(cell, "li", head[0], head[1], head[2], s_top - 0.2)
+
+    # ldo_ea1 tail: the fixed sink below the share row, both rows on one pair of gnd and tail buses
+    # The row's outer strips must stay clear of the gnd line at x = 43 and the vin line at x = 58.
+    x_tail = 44.0
+    fixed = fet(cell, "nfet_01v8", x_tail, 6.0, tail["w"], tail["l"], ["nb"] * tail["nf"], ["gnd", "tail", "gnd"],
+                bar="nb", sd_buses=["gnd", "tail"], gate_buses=["nb"])
+    share_row = fet(cell, "nfet_01v8", x_tail, fixed.diff[3] + BUS_GAP + share["w"], share["w"], share["l"],
+                    ["gnd", "sense", "sense", "sense", "gnd"], ["gnd", "tail", "gnd", "tail", "gnd", "tail"],
+                    up=False, bar="sense", sd_buses=["tail", "gnd"], gate_buses=["sense"])
+    t_left, t_right = x_tail - hug, share_row.diff[2] + hug
+    ring(cell, "p", t_left, fixed.diff[1] - GATE_SIDE - 0.41, t_right, share_row.diff[3] + GATE_SIDE + 0.41)
+    tie_dummies(cell, share_row, t_left + 0.2, t_right - 0.2)
 
     # input pair: row 2 below row 1, ABBA over BAAB, gate buses shared in the middle
     x_pair, y_pair, gap = 7.5, 34.8, 2 * HEAD + 2.9
@@ -432,6 +463,21 @@ def build(path):
                  sd_buses=["mirror", "gnd"], gate_buses=["shift"])
     ring(cell, "p", x_b - hug, source.diff[1] - GATE_SIDE - 0.41, source.diff[2] + hug, source.diff[3] + hug)
 
+    # power-down shunts right of the follower's ring, sources on that ring
+    x_shunt = 52.6
+    shunt_shift = fet(cell, "nfet_01v8", x_shunt, 76.0, switch["w"], switch["l"], ["onb"], ["gnd", "shift"])
+    shunt_v1 = fet(cell, "nfet_01v8", x_shunt, 88.0, switch["w"], switch["l"], ["onb"], ["gnd", "v1"])
+    f_right, f_bottom = follower.diff[2] + hug, follower.diff[1] - hug
+    tie_source(cell, shunt_shift, 0, f_right - 0.2, shunt_shift.diff[1] + 0.6, f_bottom + 0.3)
+    tie_source(cell, shunt_v1, 0, f_right - 0.2, shunt_v1.diff[1] + 0.3, shunt_v1.diff[1] + 0.7)
+
+    # power-down pull-ups in the nwell, beside the pcas line and over ea2's mirror gate bus
+    y_pull = 103.5
+    pull_pcas = fet(cell, "pfet_01v8", 38.6, y_pull, switch["w"], switch["l"], ["on"], ["vin", "pcas"], up=False)
+    pull_mirror = fet(cell, "pfet_01v8", 51.75, y_pull, switch["w"], switch["l"], ["on"], ["mirror", "vin"], up=False)
+    tie_source(cell, pull_pcas, 0, strips[0] + 0.2, y_pull - 0.7, y_pull - 0.3)
+    tie_source(cell, pull_mirror, 1, w_right - 0.2, y_pull - 0.7, y_pull - 0.3)
+
     # output buffer and nulling resistor
     buf = fet(cell, "nfet_01v8", 61.0, 8.0, buffer["w"], buffer["l"], ["vout"] * buffer["nf"],
               ["buffer", "vin"] * (buffer["nf"] // 2) + ["buffer"], bar="vout",
@@ -457,7 +503,9 @@ def build(path):
     cuts(cell, "mcon", w_left + 0.5, w_top - 0.35, w_right - 0.5, w_top - 0.06)
 
     # first stage
-    join(cell, 3.5, sinks.buses["tail"], low.buses["tail"], high.buses["tail"])
+    join(cell, 3.5, low.buses["tail"], high.buses["tail"])
+    join(cell, 38.0, low.buses["tail"], fixed.buses["tail"])
+    reach(cell, sinks.gate_buses["nb"], fixed.gate_buses["nb"][0])
     join(cell, 2.5, low.buses["diode"], high.buses["diode"], ea1.buses["diode"])
     join(cell, x_load - 2.5, ea1.buses["diode"], ea1.gate_buses["diode"])
     join(cell, 39.0, low.buses["v1"], high.buses["v1"], ea1.buses["v1"], follower.gate_buses["v1"])
@@ -471,17 +519,23 @@ def build(path):
     join(cell, 57.0, ea2.buses["gate"], sinks.buses["gate"])
     join(cell, 59.2, sinks.buses["buffer"], buf.buses["buffer"])
 
+    # power-down
+    drop(cell, shunt_v1, 1, follower.gate_buses["v1"])
+    drop(cell, shunt_shift, 1, follower.buses["shift"])
+    drop(cell, pull_mirror, 0, ea2.gate_buses["mirror"])
+    box(cell, "m1", pull_pcas.sd[1][0], y_pull - 0.7, 41.8, y_pull - 0.3)
+
     # supplies and taps
     join(cell, x_load - 1.5, ea1.buses["vin"], rail_vin)
     join(cell, 46.5, pb.buses["vin"], ea2.buses["vin"])
     join(cell, 58.0, rail_vin, ea2.buses["vin"], follower.buses["vin"], buf.buses["vin"])
-    join(cell, 43.0, rail_gnd, sinks.buses["gnd"], source.buses["gnd"])
+    join(cell, 43.0, rail_gnd, fixed.buses["gnd"], sinks.buses["gnd"], source.buses["gnd"])
     vwire(cell, "m1", 43.0, source.buses["gnd"][1], 84.0)
-    for y, start in ((15.0, s_right), (centre, right), (66.0, x_b - hug), (83.0, x_b - hug)):
+    for y, start in ((15.0, s_right), (15.0, t_left), (centre, right), (66.0, x_b - hug), (83.0, x_b - hug)):
         box(cell, "li", min(start, 43.0) - 0.2, y - 0.2, max(start, 43.0) + 0.2, y + 0.2)
         cuts(cell, "mcon", 42.9, y - 0.1, 43.1, y + 0.1)
-    for x, y in ((20.0, sinks.diff[1] - GATE_SIDE - 0.2), (64.0, buf.diff[1] - GATE_SIDE - 0.2),
-                 (x_rz, y_rz - span - 0.2)):
+    for x, y in ((20.0, sinks.diff[1] - GATE_SIDE - 0.2), (52.0, fixed.diff[1] - GATE_SIDE - 0.2),
+                 (64.0, buf.diff[1] - GATE_SIDE - 0.2), (x_rz, y_rz - span - 0.2)):
         ground(cell, x, y, middle(rail_gnd))
 
     # buffer, zero and the capacitor plates
@@ -512,6 +566,17 @@ def build(path):
     vwire(cell, "m4", 58.3, min(y_v1, cm1_centre[1]) - 0.2, max(y_v1, cm1_centre[1]) + 0.2)
     hwire(cell, "m4", 58.1, cm1_centre[0], cm1_centre[1])
 
+    # on and onb on met3 from the left edge down to the switch gates
+    y_on, y_onb = middle(pull_pcas.heads[0]), 8.0
+    hwire(cell, "m3", 0.6, sum(pull_mirror.gate[0]) / 2 + 0.2, y_on)
+    for row in (pull_pcas, pull_mirror):
+        via(cell, sum(row.gate[0]) / 2, y_on, "m1", "m3")
+    x_onb = sum(shunt_v1.gate[0]) / 2
+    hwire(cell, "m3", 0.6, x_onb + 0.2, y_onb)
+    vwire(cell, "m3", x_onb, y_onb - 0.2, middle(shunt_v1.heads[0]) + 0.2)
+    for row in (shunt_shift, shunt_v1):
+        via(cell, x_onb, middle(row.heads[0]), "m1", "m3")
+
     # rail vias, clear of the lines that land on the rails
     for rail, lines in ((rail_gnd, [43.0]), (rail_vin, [x_load - 1.5, 58.0])):
         for x in range(2, int(rail[2]) - 1, 4):
@@ -526,6 +591,13 @@ def build(path):
         port(cell, "m2", net, (0.3, bus[1], 1.3, bus[3]))
     port(cell, "m2", "gate", (74.0, y_gate - 0.25, 75.0, y_gate + 0.25))
     port(cell, "m3", "vout", (x_vout - 0.3, 40.0, x_vout + 0.3, 41.0))
+    for net, y in (("on", y_on), ("onb", y_onb)):
+        box(cell, "m2", 0.3, y - 0.25, 1.3, y + 0.25)
+        via(cell, 0.8, y, "m2", "m3")
+        port(cell, "m2", net, (0.3, y - 0.25, 1.3, y + 0.25))
+    sense = share_row.gate_buses["sense"]
+    reach(cell, sense, 0.5)
+    port(cell, "m2", "sense", (0.3, sense[1], 1.3, sense[3]))
 
     library.write_gds(path)
     return library, cell
