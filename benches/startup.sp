@@ -1,4 +1,4 @@
-* startup: output 10 us after a 10 us supply ramp from 0 V, and the ground current once settled
+* startup: output 10 us after a 10 us supply ramp from 0 V, its overshoot, and the ground current once settled
 .include netlist/ldo_core.spice
 .include netlist/ldo.spice
 
@@ -30,11 +30,14 @@ echo op output $&vop V, reference $&vref_run V
 tran 5n 40u 0 20n
 meas tran v20 find v(vout) at = 20u
 meas tran vend find v(vout) at = 40u
+meas tran vpeak max v(vout) from = 0 to = 40u
 meas tran isupply avg i(vsup) from = 30u to = 40u
 meas tran iout avg i(vsense) from = 30u to = 40u
 let vout_err_pct = 100 * abs(v20 - op1.vref_run) / op1.vref_run
 let ignd_ua = 1e6 * (-isupply - iout)
+let overshoot_mv = 1e3 * (vpeak - vend)
 echo "vout_err_pct = $&vout_err_pct"
+echo "overshoot_mv = $&overshoot_mv"
 echo "ignd_ua = $&ignd_ua"
 
 * curve for the datasheet

@@ -465,16 +465,16 @@ def build(path):
 
     # power-down shunts right of the follower's ring, sources on that ring
     x_shunt = 52.6
-    shunt_shift = fet(cell, "nfet_01v8", x_shunt, 76.0, switch["w"], switch["l"], ["onb"], ["gnd", "shift"])
-    shunt_v1 = fet(cell, "nfet_01v8", x_shunt, 88.0, switch["w"], switch["l"], ["onb"], ["gnd", "v1"])
+    shunt_shift = fet(cell, "nfet_01v8", x_shunt, 76.0, switch["w"], switch["l"], ["runb"], ["gnd", "shift"])
+    shunt_v1 = fet(cell, "nfet_01v8", x_shunt, 88.0, switch["w"], switch["l"], ["runb"], ["gnd", "v1"])
     f_right, f_bottom = follower.diff[2] + hug, follower.diff[1] - hug
     tie_source(cell, shunt_shift, 0, f_right - 0.2, shunt_shift.diff[1] + 0.6, f_bottom + 0.3)
     tie_source(cell, shunt_v1, 0, f_right - 0.2, shunt_v1.diff[1] + 0.3, shunt_v1.diff[1] + 0.7)
 
     # power-down pull-ups in the nwell, beside the pcas line and over ea2's mirror gate bus
     y_pull = 103.5
-    pull_pcas = fet(cell, "pfet_01v8", 38.6, y_pull, switch["w"], switch["l"], ["on"], ["vin", "pcas"], up=False)
-    pull_mirror = fet(cell, "pfet_01v8", 51.75, y_pull, switch["w"], switch["l"], ["on"], ["mirror", "vin"], up=False)
+    pull_pcas = fet(cell, "pfet_01v8", 38.6, y_pull, switch["w"], switch["l"], ["run"], ["vin", "pcas"], up=False)
+    pull_mirror = fet(cell, "pfet_01v8", 51.75, y_pull, switch["w"], switch["l"], ["run"], ["mirror", "vin"], up=False)
     tie_source(cell, pull_pcas, 0, strips[0] + 0.2, y_pull - 0.7, y_pull - 0.3)
     tie_source(cell, pull_mirror, 1, w_right - 0.2, y_pull - 0.7, y_pull - 0.3)
 
@@ -566,16 +566,16 @@ def build(path):
     vwire(cell, "m4", 58.3, min(y_v1, cm1_centre[1]) - 0.2, max(y_v1, cm1_centre[1]) + 0.2)
     hwire(cell, "m4", 58.1, cm1_centre[0], cm1_centre[1])
 
-    # on and onb on met3 from the left edge down to the switch gates
-    y_on, y_onb = middle(pull_pcas.heads[0]), 8.0
-    hwire(cell, "m3", 0.6, sum(pull_mirror.gate[0]) / 2 + 0.2, y_on)
+    # run and runb on met3 from the left edge down to the switch gates
+    y_run, y_runb = middle(pull_pcas.heads[0]), 8.0
+    hwire(cell, "m3", 0.6, sum(pull_mirror.gate[0]) / 2 + 0.2, y_run)
     for row in (pull_pcas, pull_mirror):
-        via(cell, sum(row.gate[0]) / 2, y_on, "m1", "m3")
-    x_onb = sum(shunt_v1.gate[0]) / 2
-    hwire(cell, "m3", 0.6, x_onb + 0.2, y_onb)
-    vwire(cell, "m3", x_onb, y_onb - 0.2, middle(shunt_v1.heads[0]) + 0.2)
+        via(cell, sum(row.gate[0]) / 2, y_run, "m1", "m3")
+    x_runb = sum(shunt_v1.gate[0]) / 2
+    hwire(cell, "m3", 0.6, x_runb + 0.2, y_runb)
+    vwire(cell, "m3", x_runb, y_runb - 0.2, middle(shunt_v1.heads[0]) + 0.2)
     for row in (shunt_shift, shunt_v1):
-        via(cell, x_onb, middle(row.heads[0]), "m1", "m3")
+        via(cell, x_runb, middle(row.heads[0]), "m1", "m3")
 
     # rail vias, clear of the lines that land on the rails
     for rail, lines in ((rail_gnd, [43.0]), (rail_vin, [x_load - 1.5, 58.0])):
@@ -591,7 +591,7 @@ def build(path):
         port(cell, "m2", net, (0.3, bus[1], 1.3, bus[3]))
     port(cell, "m2", "gate", (74.0, y_gate - 0.25, 75.0, y_gate + 0.25))
     port(cell, "m3", "vout", (x_vout - 0.3, 40.0, x_vout + 0.3, 41.0))
-    for net, y in (("on", y_on), ("onb", y_onb)):
+    for net, y in (("run", y_run), ("runb", y_runb)):
         box(cell, "m2", 0.3, y - 0.25, 1.3, y + 0.25)
         via(cell, 0.8, y, "m2", "m3")
         port(cell, "m2", net, (0.3, y - 0.25, 1.3, y + 0.25))
