@@ -77,7 +77,7 @@ XSK3 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40
 XSK4 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSK5 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSK6 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCSS ssg gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCSS ssg vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XSSR ssg run vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIS iramp nb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMID iramp iramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
