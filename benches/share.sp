@@ -28,6 +28,9 @@ let iout = i(vload)
 let ishare = -i(vshare)
 meas dc share_light find ishare when iout = 0.5m
 meas dc share_heavy find ishare when iout = 10m
+let lift = 1e3 * (v(xpass.sdrain) - v(vout))
+meas dc lift_light_mv find lift when iout = 0.5m
+meas dc lift_heavy_mv find lift when iout = 10m
 let share_light_per_800 = 800 * share_light / 0.5m
 let share_heavy_per_800 = 800 * share_heavy / 10m
 echo "share_light_per_800 = $&share_light_per_800"

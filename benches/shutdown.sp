@@ -2,8 +2,9 @@
 .include netlist/ldo_core.spice
 .include netlist/ldo.spice
 
-* en held low through the driver's impedance
-ven ensrc 0 0
+* en through the driver's impedance: low for the operating point, and in the transient
+* high until 10 us, so every node starts from where regulation left it
+ven ensrc 0 dc 0 pwl(0 {vdd} 10u {vdd} 10.02u 0)
 ren ensrc en 1k
 
 * output free, discharged by the regulator itself
@@ -34,11 +35,11 @@ echo "free_op_ua = $&free_op_ua"
 echo "held_op_ua = $&held_op_ua"
 echo "hold_op_ma = $&hold_op_ma"
 
-* A node that the operating point leaves floating drifts for milliseconds, so the current is
-* also read at the end of a long transient from 0 V.
-tran 1u 2m 0 10u
-meas tran free_tran avg i(vsup) from = 1.9m to = 2m
-meas tran held_tran avg i(vsup2) from = 1.9m to = 2m
+* A node that nothing drives keeps its charge for milliseconds, so the current is also read
+* 2 ms after en falls.
+tran 1u 2.01m 0 10u
+meas tran free_tran avg i(vsup) from = 1.91m to = 2.01m
+meas tran held_tran avg i(vsup2) from = 1.91m to = 2.01m
 let free_tran_ua = -1e6 * free_tran
 let held_tran_ua = -1e6 * held_tran
 echo "free_tran_ua = $&free_tran_ua"

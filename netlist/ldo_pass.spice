@@ -7,10 +7,11 @@ XMP vout gate vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 
 XMS sdrain gate vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * sense cascode, holds the sense finger's drain near vout
-* The replica diode runs 1 uA from vout, so the cascode (four times wider) matches its Vsg
-* at 4 uA of sense current, about 0.6 mA of load; 0.5 to 10 mA moves sdrain by tens of mV.
-XMSC sense cbias sdrain vin sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCB cbias cbias vout vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt, so the replica's Vsg leaves its 1 uA sink in saturation. The cascode is twenty times
+* the replica's width, so their current densities meet near 3 mA; sdrain then sits 40 to 80 mV
+* under vout at 0.5 mA and 110 to 120 mV over it at 10 mA.
+XMSC sense cbias sdrain vin sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMCB cbias cbias vout vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCS cbias nb gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sense diode, 16 units, 0.04 to 4.2 uA a unit from 0.1 to 10 mA

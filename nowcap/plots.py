@@ -20,6 +20,9 @@ LOADS = {"0.0005": "0.5 mA", "0.01": "10 mA"}
 LOAD_STYLES = {"0.0005": "--", "0.01": "-"}
 HEAVY = "0.01"
 
+# loads of the margin sweep, from no load to 10 mA (make loadmargins)
+MARGIN_LOADS = ("0", "2e-05", "5e-05", "0.0001", "0.0002", "0.0005", "0.001", "0.002", "0.005", "0.01")
+
 LOOP_CURVE = "loop_curve.txt"
 STARTUP_CURVE = "startup_curve.txt"
 PSRR_CURVES = "psrr_curves.csv"
@@ -103,6 +106,33 @@ def read_loadstep(path) -> dict[str, np.ndarray]:
     return {"time": time, "vout": vout, "iout": iout}
 
 
+def read_margins(path) -> dict[str, np.ndarray]:
+    """Phase and gain margin against load from the values.csv of one corner's loop sweep."""
+    path = Path(path)
+    margins: dict[str, dict[float, float]] = {"phase_margin": {}, "gain_margin": {}}
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise CurveError(f"{path}: cannot be read ({error.strerror})") from None
+    for number, row in enumerate(rows, start=2):
+        if row.get("row") not in margins:
+            continue
+        where = (row.get("where") or "").split()
+        loads = [field.removeprefix("iload=") for field in where if field.startswith("iload=")]
+        try:
+            value = float(row["value"])
+            load = float(loads[0])
+        except (IndexError, KeyError, TypeError, ValueError):
+            raise CurveError(f"{path}:{number}: no load or value in {row}") from None
+        margins[row["row"]][load] = value
+    loads = sorted(margins["phase_margin"])
+    if [float(load) for load in MARGIN_LOADS] != loads or sorted(margins["gain_margin"]) != loads:
+        raise CurveError(f"{path}: the loads {loads} are not the sweep's {list(MARGIN_LOADS)}")
+    return {"load": np.array(loads), "phase_margin": np.array([margins["phase_margin"][load] for load in loads]),
+            "gain_margin": np.array([margins["gain_margin"][load] for load in loads])}
+
+
 # Loaders, one run folder per corner and load
 
 def load_psrr(runs: Path) -> dict:
@@ -124,6 +154,10 @@ def load_startup(runs: Path) -> dict:
     return {(corner, load): read_wrdata(runs / "startup" / f"{corner}_iload_{load}" / STARTUP_CURVE,
                                         ("time", "v(vin)", "v(vout)"))
             for corner in CORNERS for load in LOADS}
+
+
+def load_margins(runs: Path) -> dict:
+    return {corner: read_margins(runs / f"{corner}.csv") for corner in CORNERS}
 
 
 # Figures
@@ -215,15 +249,41 @@ def draw_startup(curves: dict, path: Path, run: str) -> None:
     _finish(figure, path, run)
 
 
+def draw_margins(curves: dict, path: Path, run: str) -> None:
+    figure = Figure(figsize=SIZE, layout="constrained")
+    phase, gain = figure.subplots(2, 1, sharex=True)
+    for corner in CORNERS:
+        curve = curves[corner]
+
+        # no load sits at the left edge of the log axis
+        load = np.maximum(curve["load"], 1e-5) * 1e3
+        phase.semilogx(load, curve["phase_margin"], color=COLOURS[corner], marker=".", linewidth=1)
+        gain.semilogx(load, curve["gain_margin"], color=COLOURS[corner], marker=".", linewidth=1)
+    phase.axhline(45, color="gray", linewidth=0.5)
+    gain.axhline(6, color="gray", linewidth=0.5)
+    phase.set_ylabel("phase margin (deg)")
+    gain.set_ylabel("gain margin (dB)")
+    gain.set_xlabel("load (mA), no load drawn at 0.01 mA")
+    phase.set_title("Loop margins against load", fontsize=10)
+    for axes in (phase, gain):
+        axes.grid(True, which="both", alpha=0.3)
+    phase.legend(handles=_corner_handles(), fontsize=7, ncols=3)
+    _finish(figure, path, run)
+
+
 PLOTS = {
     "psrr": (load_psrr, draw_psrr),
     "loop": (load_loop, draw_loop),
     "loadstep": (load_loadstep, draw_loadstep),
     "startup": (load_startup, draw_startup),
+    "margins": (load_margins, draw_margins),
 }
 
+# figures from the sign-off run, and the one from the margin sweep
+SIGNOFF_PLOTS = ("psrr", "loop", "loadstep", "startup")
 
-def make_plots(runs, out, names=tuple(PLOTS), run: str = RUN) -> list[Path]:
+
+def make_plots(runs, out, names=SIGNOFF_PLOTS, run: str = RUN) -> list[Path]:
     """Read every curve first, so a missing file leaves no figure half made."""
     runs, out = Path(runs), Path(out)
     curves = {name: PLOTS[name][0](runs) for name in names}
@@ -242,14 +302,14 @@ def main(argv=None) -> int:
     parser.add_argument("--out", required=True, help="folder for the PNG files")
     parser.add_argument("--run", default=RUN, help="the command that made the runs, printed on every figure")
     parser.add_argument("plots", nargs="*", metavar="PLOT",
-                        help=f"figures to make, of {', '.join(PLOTS)} (default: all)")
+                        help=f"figures to make, of {', '.join(PLOTS)} (default: {', '.join(SIGNOFF_PLOTS)})")
     arguments = parser.parse_args(argv)
     unknown = [name for name in arguments.plots if name not in PLOTS]
     if unknown:
         parser.error(f"no figure named {unknown[0]}, the figures are {', '.join(PLOTS)}")
 
     try:
-        written = make_plots(arguments.runs, arguments.out, arguments.plots or list(PLOTS), arguments.run)
+        written = make_plots(arguments.runs, arguments.out, arguments.plots or list(SIGNOFF_PLOTS), arguments.run)
     except CurveError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@ import pytest
 from matplotlib.image import imread
 
 from nowcap import plots
-from nowcap.plots import CORNERS, CurveError, make_plots, read_wrdata
+from nowcap.plots import CORNERS, MARGIN_LOADS, CurveError, make_plots, read_margins, read_wrdata
 
 FREQUENCY = np.logspace(0, 9, 91)
 TIME = np.linspace(0, 45e-6, 451)
@@ -43,7 +43,7 @@ def runs(tmp_path):
 
 def test_all_figures(runs, tmp_path):
     written = make_plots(runs, tmp_path / "doc")
-    assert [path.name for path in written] == [f"datasheet_{name}.png" for name in plots.PLOTS]
+    assert [path.name for path in written] == [f"datasheet_{name}.png" for name in plots.SIGNOFF_PLOTS]
     for path in written:
         assert path.stat().st_size < 100_000
         assert imread(path).shape[:2] == (350, 600)
@@ -78,3 +78,51 @@ def test_wrdata_checks(tmp_path, text):
     path.write_text(text)
     with pytest.raises(CurveError, match="loop_curve.txt"):
         read_wrdata(path, ("frequency", "gain_db", "phase_deg"))
+
+
+def write_margins(path, rows):
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},{unit},extracted" for row, where, value, unit in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def margin_rows(corner, phase=lambda load: 60 + 100 * load, gain=lambda load: 8 + 1000 * load):
+    """Phase and gain margin rows at every load of the sweep, heaviest first as the sign-off lists them."""
+    rows = []
+    for load in reversed(MARGIN_LOADS):
+        rows.append(("phase_margin", f"{corner} iload={load}", phase(float(load)), "deg"))
+        rows.append(("gain_margin", f"{corner} iload={load}", gain(float(load)), "dB"))
+        rows.append(("light_load_pm", f"{corner} iload={load}", 0.0, "deg"))
+    return rows
+
+
+def test_margins_known_values(tmp_path):
+    path = tmp_path / "tt.csv"
+    write_margins(path, margin_rows("tt"))
+    margins = read_margins(path)
+    assert list(margins["load"]) == sorted(float(load) for load in MARGIN_LOADS)
+    assert margins["phase_margin"][0] == pytest.approx(60)
+    assert margins["phase_margin"][-1] == pytest.approx(61)
+    assert margins["gain_margin"][-1] == pytest.approx(18)
+    assert margins["gain_margin"][list(margins["load"]).index(0.0001)] == pytest.approx(8.1)
+
+
+def test_margins_figure(tmp_path):
+    for corner in CORNERS:
+        write_margins(tmp_path / f"{corner}.csv", margin_rows(corner))
+    code = plots.main(["--runs", str(tmp_path), "--out", str(tmp_path / "doc"), "margins"])
+    assert code == 0
+    assert imread(tmp_path / "doc" / "datasheet_margins.png").shape[:2] == (350, 600)
+
+
+@pytest.mark.parametrize("damage", ["missing-load", "garbled", "no-file"])
+def test_margins_bad_file(tmp_path, damage):
+    path = tmp_path / "slow.csv"
+    rows = margin_rows("slow")
+    if damage == "missing-load":
+        rows = [row for row in rows if not row[1].endswith("iload=0.0002")]
+    elif damage == "garbled":
+        rows[0] = ("phase_margin", "slow iload=0.01", "sixty", "deg")
+    if damage != "no-file":
+        write_margins(path, rows)
+    with pytest.raises(CurveError, match="slow.csv"):
+        read_margins(path)
