@@ -33,6 +33,8 @@ vh_buffer h_buffer 0 dc 0 ac 0
 ch_buffer xdut.xcore.xcomp_buffer h_buffer 1
 vh_zero h_zero 0 dc 0 ac 0
 ch_zero xdut.xcore.xcomp_zero h_zero 1
+vh_sense h_sense 0 dc 0 ac 0
+ch_sense xdut.sense h_sense 1
 
 * noise current into each held node, as a voltage across 1 Ohm
 * .noise wants an input source with an ac value; this one is joined to nothing else.
@@ -48,6 +50,7 @@ hn_gate n_gate 0 vh_gate 1
 hn_vout n_vout 0 vh_vout 1
 hn_buffer n_buffer 0 vh_buffer 1
 hn_zero n_zero 0 vh_zero 1
+hn_sense n_sense 0 vh_sense 1
 
 .control
 set num_threads=1
@@ -61,11 +64,11 @@ let op_ref = v(ref)
 print op_vout op_fb op_ref
 
 * one column of the network a node: drive it, read the current into every hold
-foreach column vin ref fb nb v1 shift mirror gate vout buffer zero
+foreach column vin ref fb nb v1 shift mirror gate vout buffer zero sense
   alter vh_$column acmag = 1
   foreach frequency 1e3 1e6
     ac lin 1 $frequency $frequency
-    foreach row vin ref fb nb v1 shift mirror gate vout buffer zero
+    foreach row vin ref fb nb v1 shift mirror gate vout buffer zero sense
       let current_re = real(i(vh_$row))
       let current_im = imag(i(vh_$row))
       echo hold $row $column $frequency $&current_re $&current_im
@@ -76,7 +79,7 @@ foreach column vin ref fb nb v1 shift mirror gate vout buffer zero
 end
 
 * noise current density into each hold
-foreach row ref fb nb v1 shift mirror gate vout buffer zero
+foreach row ref fb nb v1 shift mirror gate vout buffer zero sense
   noise v(n_$row) vnoise_input dec 10 10 100k
   setplot noise1
   let density = onoise_spectrum

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 SUPPLY = "vin"
-NODES = ("ref", "fb", "nb", "v1", "shift", "mirror", "gate", "vout", "buffer", "zero")
+NODES = ("ref", "fb", "nb", "v1", "shift", "mirror", "gate", "vout", "buffer", "zero", "sense")
 PORTS = (SUPPLY,) + NODES
 
 VREF = 0.8
@@ -43,14 +43,18 @@ def kcl(y: Values, v: Values) -> dict[str, complex]:
     """
     return {
         # reference pin, its 10 kOhm and the pair's gates
-        "ref": y.ref_fb * v.fb - y.ref_self * v.ref,
+        # The tail share reaches ref and fb only through the tail node and the pair's Cgs, so
+        # share_ref and share_fb read as capacitance.
+        "ref": y.ref_fb * v.fb - y.share_ref * v.sense - y.ref_self * v.ref,
         # feedback tap
-        "fb": y.divider * v.vout + y.fb_supply * v.vin - y.fb_self * v.fb,
+        "fb": y.divider * v.vout + y.fb_supply * v.vin - y.share_fb * v.sense - y.fb_self * v.fb,
         # bias line
         "nb": y.bias_supply * v.vin + y.nb_gate * v.gate - y.nb_self * v.nb,
         # ldo_ea1 into v1, and Cm1
+        # share_v1 is the common-mode leak of the tail share, and its sign follows the mirror's
+        # balance (negative at slow).
         "v1": (y.gm1 * v.fb - y.gm1_ref * v.ref + y.ea1_supply * v.vin - y.ea1_tail * v.nb
-               + y.cm1 * v.vout + y.follower_gate * v.shift - y.v1_self * v.v1),
+               - y.share_v1 * v.sense + y.cm1 * v.vout + y.follower_gate * v.shift - y.v1_self * v.v1),
         # ldo_ea2 level shift
         "shift": y.shift_gm * v.v1 - y.shift_sink * v.nb + y.shift_supply * v.vin - y.shift_self * v.shift,
         # ldo_ea2 common source into the mirror diode
@@ -67,25 +71,33 @@ def kcl(y: Values, v: Values) -> dict[str, complex]:
                    + y.rz * v.zero - y.buffer_self * v.buffer),
         # between Rz and Cm2
         "zero": y.rz * v.buffer + y.cm2 * v.gate - y.zero_self * v.zero,
+        # sense finger through its cascode into the sense diode
+        # Coupling through the cascode shows up as negative C in the sense row's branches.
+        "sense": (-y.sense_gm * v.gate + y.sense_supply * v.vin - y.sense_cascode * v.vout
+                  - y.sense_self * v.sense),
     }
 
 
 BRANCHES = (
-    "ref_self", "ref_fb",
-    "fb_self", "divider", "fb_supply",
+    "ref_self", "ref_fb", "share_ref",
+    "fb_self", "divider", "fb_supply", "share_fb",
     "nb_self", "bias_supply", "nb_gate",
-    "v1_self", "gm1", "gm1_ref", "ea1_supply", "ea1_tail", "cm1", "follower_gate",
+    "v1_self", "gm1", "gm1_ref", "ea1_supply", "ea1_tail", "share_v1", "cm1", "follower_gate",
     "shift_self", "shift_gm", "shift_sink", "shift_supply",
     "mirror_self", "cs_gm", "mirror_supply",
     "gate_self", "mirror_gm", "gate_supply", "gate_sink", "gate_vout", "cm2",
     "vout_self", "pass_gm", "pass_source", "buffer_gate",
     "buffer_self", "buffer_gm", "buffer_supply", "buffer_sink", "rz",
     "zero_self",
+    "sense_self", "sense_gm", "sense_supply", "sense_cascode",
 )
 
 # The supply branches, grouped by the device that carries vin
+# The sense finger is one finger of the pass array and is kept in its path. Taken apart, the two
+# read as large shares of opposite sign (70 and -64% at tt), since the sense current follows the
+# pass device's Vsg and the loop moves the gate for both.
 SUPPLY_PATHS = {
-    "pass": ("pass_source",),
+    "pass": ("pass_source", "sense_supply"),
     "ea2": ("mirror_supply", "gate_supply"),
     "ea1_load": ("ea1_supply",),
     "nb": ("bias_supply",),
@@ -110,6 +122,12 @@ REPORT = (
     ("rz_kohm", "rz", "r", 1e-3),
     ("cm2_pf", "cm2", "c", 1e12),
     ("vout_pf", "vout_self", "c", 1e12),
+    ("sense_gm_us", "sense_gm", "g", 1e6),
+    ("sense_cascode_us", "sense_cascode", "g", 1e6),
+    ("sense_diode_us", "sense_self", "g", 1e6),
+    ("sense_pf", "sense_self", "c", 1e12),
+    ("share_v1_us", "share_v1", "g", 1e6),
+    ("share_fb_ff", "share_fb", "c", 1e15),
 )
 
 

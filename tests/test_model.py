@@ -1,9 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from nowcap.model import (
-    BRANCHES, C_FREQUENCY, G_FREQUENCY, HOLD_F, NODES, PORTS, ModelError, Network, OperatingPoint,
-    Regulator, branch_places, network_from_holds,
+    BRANCHES, C_FREQUENCY, G_FREQUENCY, HOLD_F, NODES, PORTS, SUPPLY_PATHS, ModelError, Network,
+    OperatingPoint, Regulator, branch_places, network_from_holds,
 )
 from nowcap.modelbench import (
     ModelBenchError, at_frequency, core_names, figures, read_ports, read_psrr,
@@ -22,6 +24,12 @@ def one_pole(g_supply=1e-3, g_out=1e-1, c_out=1e-9, **branches):
 def with_ea1_load(share):
     """A unit-gain chain from v1 to the gate, and a pass device of 1 mS, so vin reaches vout both ways."""
     return one_pole(ea1_supply=share, shift_gm=1.0, cs_gm=1.0, mirror_gm=1.0, pass_gm=1e-3)
+
+
+def with_sense(supply, share, gm=0.0, source=0.0):
+    """The same chain, with vin reaching v1 through the sense node and the tail share."""
+    return one_pole(g_supply=source, sense_supply=supply, sense_gm=gm, share_v1=share,
+                    shift_gm=1.0, cs_gm=1.0, mirror_gm=1.0, pass_gm=1e-3)
 
 
 # one pole
@@ -56,6 +64,39 @@ def test_a_swapped_load_path_moves_the_psrr():
     assert with_ea1_load(0.25).psrr_db(1e3) == pytest.approx(40.0 - 20 * np.log10(0.75), abs=1e-6)
 
 
+# sense path
+
+def test_sense_path_known_answer():
+    # vout = 0.01 * supply * share, so 0.25 gives 40 - 20 log 0.25 dB
+    assert with_sense(0.5, 0.5).psrr_db(1e3) == pytest.approx(40.0 - 20 * np.log10(0.25), abs=1e-6)
+
+
+def test_twice_the_sense_supply_is_six_db_less():
+    once, twice = with_sense(0.25, 0.5).psrr_db(1e3), with_sense(0.5, 0.5).psrr_db(1e3)
+    assert twice == pytest.approx(once - 20 * np.log10(2), abs=1e-9)
+
+
+def test_a_swapped_tail_share_moves_the_psrr():
+    # with the pass device's 1 mS beside it, the share adds to or takes from its ripple
+    assert with_sense(0.5, 0.5, source=1e-3).psrr_db(1e3) == pytest.approx(40.0 - 20 * np.log10(1.25), abs=1e-6)
+    assert with_sense(0.5, -0.5, source=1e-3).psrr_db(1e3) == pytest.approx(40.0 - 20 * np.log10(0.75), abs=1e-6)
+
+
+def test_the_gate_feeds_the_sense_finger():
+    # sense = 0.5 (vin - gate) and gate = v1 = -0.5 sense, so vout = 0.01 / 3
+    model = with_sense(0.5, 0.5, gm=0.5)
+    assert model.psrr_db(1e3) == pytest.approx(40.0 + 20 * np.log10(3), abs=1e-6)
+
+
+def test_the_sense_finger_counts_with_the_pass_device():
+    assert "sense_supply" in SUPPLY_PATHS["pass"]
+    assert "sense" not in SUPPLY_PATHS
+    shares = with_sense(0.5, 0.5, source=1e-3).path_shares(1e3)
+    assert shares["pass"][1] == pytest.approx(100.0)
+    assert shares["pass"][0] == pytest.approx(40.0 - 20 * np.log10(1.25), abs=1e-6)
+    assert sum(share for _, share in shares.values()) == pytest.approx(100.0)
+
+
 def test_noise_of_one_node_known_answer():
     model = one_pole(g_out=1e-2, c_out=0.0)
     frequencies = np.linspace(10, 1e5, 11)
@@ -75,6 +116,16 @@ def test_every_branch_stands_in_the_equations():
     assert {name for name, where in places.items() if len(where) == 2} == {"divider", "cm1", "cm2", "rz"}
 
 
+def test_sense_branches_stand_where_the_circuit_puts_them():
+    places = branch_places()
+    assert places["sense_gm"] == [("sense", "gate", -1.0)]
+    assert places["sense_supply"] == [("sense", "vin", 1.0)]
+    assert places["sense_cascode"] == [("sense", "vout", -1.0)]
+    assert places["sense_self"] == [("sense", "sense", -1.0)]
+    assert {row for name in ("share_v1", "share_fb", "share_ref") for row, column, _ in places[name]
+            if column == "sense"} == {"v1", "fb", "ref"}
+
+
 def test_branches_read_back_from_their_network():
     rng = np.random.default_rng(3)
     model = Regulator({name: float(value) for name, value in zip(BRANCHES, rng.uniform(1e-6, 1e-3, len(BRANCHES)))},
@@ -90,9 +141,13 @@ def test_gains_read_positive_with_the_nodal_signs():
     measured = one_pole().network()
     measured.conductance[PORTS.index("vout"), PORTS.index("gate")] = 60e-3
     measured.conductance[PORTS.index("v1"), PORTS.index("fb")] = -111e-6
+    measured.conductance[PORTS.index("sense"), PORTS.index("gate")] = 338e-6
+    measured.capacitance[PORTS.index("fb"), PORTS.index("sense")] = 806e-15
     model = Regulator.from_network(measured)
     assert model.report("pass_gm_ms") == pytest.approx(60.0)
     assert model.report("gm1_us") == pytest.approx(111.0)
+    assert model.report("sense_gm_us") == pytest.approx(338.0)
+    assert model.report("share_fb_ff") == pytest.approx(806.0)
 
 
 # holds
@@ -164,6 +219,7 @@ def test_ports_log_reads_back():
     lambda text: text.replace("op_fb =", "op_fbx ="),
     lambda text: text.replace("op_ref = 0.8", "op_ref 0.8"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("noise gate")),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("noise sense")),
     lambda text: text.replace("noise v1 1e-9 1e-9 1e-9", "noise v1 1e-9 1e-9"),
     lambda text: text.replace("hold vout vin 1000", "hold vout vin 1000 x", 1),
     lambda text: text.replace("hold vout vin 1000", "hold vout vin 1e3q", 1),
@@ -175,10 +231,20 @@ def test_a_garbled_ports_log_fails(damage):
         read_ports(damage(ports_log(one_pole().network())))
 
 
-def test_a_ports_log_without_one_hold_fails_in_the_model():
-    text = "\n".join(line for line in ports_log(one_pole().network()).splitlines() if not line.startswith("hold zero buffer 1e+06"))
+@pytest.mark.parametrize("missing", ["hold zero buffer 1e+06", "hold sense gate 1000", "hold fb sense 1e+06"])
+def test_a_ports_log_without_one_hold_fails_in_the_model(missing):
+    text = "\n".join(line for line in ports_log(one_pole().network()).splitlines() if not line.startswith(missing))
     with pytest.raises(ModelError):
         network_from_holds(read_ports(text).holds)
+
+
+def test_the_port_deck_holds_every_node():
+    deck = (Path(__file__).parents[1] / "benches" / "model_ports.sp").read_text()
+    held = [line.split()[0][3:] for line in deck.splitlines() if line.startswith("ch_")]
+    assert held == list(PORTS)
+    sweeps = [line.split()[2:] for line in deck.splitlines() if line.strip().startswith("foreach ")]
+    assert sweeps.count(list(PORTS)) == 2
+    assert list(NODES) in sweeps
 
 
 @pytest.mark.parametrize("text", [
@@ -220,3 +286,4 @@ def test_core_names_follow_the_netlist():
     schematic = core_names(deck, ".subckt ldo_ea2 vin gnd v1 nb gate\n")
     assert "xdut.xcore.xea2.shift" in schematic
     assert "xdut.xcore.v1" in schematic
+    assert core_names("ch_sense xdut.sense h_sense 1\n", ".subckt ldo_ea2 vin\n") == "ch_sense xdut.sense h_sense 1\n"
