@@ -3,7 +3,7 @@ GMID = build/gmid
 TABLES = $(GMID)/nfet_01v8_lvt.csv $(GMID)/nfet_01v8.csv $(GMID)/pfet_01v8.csv
 BENCHES = dc loop psrr loadstep startup iq noise kick
 
-.PHONY: all gmid sizing typical margins crossings pytest signoff test layout plots datasheet
+.PHONY: all gmid sizing typical margins crossings bias pytest signoff test layout plots datasheet
 
 all: sizing typical
 
@@ -43,6 +43,13 @@ crossings:
 				|| echo "crossings: $$bench at $$corner missed a row or did not run"; \
 		done; \
 	done 2>&1 | tee build/crossings.log
+
+# ldo_bias alone on the schematic (enable, deglitch, ready, power-down) at the three corners and the crossings
+bias:
+	@for corner in tt slow fast $(CROSSINGS); do \
+		signoff sim design/bias.toml bias_enable --corner $$corner --samples 0 \
+			|| echo "bias: bias_enable at $$corner did not run"; \
+	done
 
 pytest: gmid
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,10 @@
 vsup src 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup src vin 0.5
 
-xbias vin 0 nb ldo_bias
+* en tied to vin, ref from 0.8 V through the specification's 10 kOhm
+vref refsrc 0 0.8
+rref refsrc ref 10k
+xbias vin 0 vin ref nb on onb ldo_bias
 
 * regulator sink fingers on nb, finger 1 is measured
 vdrain1 drain1 0 0.6
