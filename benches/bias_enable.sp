@@ -27,7 +27,7 @@ ehalf half 0 vin 0 0.5
 vref refsrc 0 0.8
 rref refsrc ref 10k
 
-xdut vin 0 en ref nb on onb ldo_bias
+xdut vin 0 en ref nb run runb on onb ldo_bias
 
 * switch gates on on and onb
 xcon on 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -10,7 +10,7 @@ rsup src vin 0.5
 * en tied to vin, ref from 0.8 V through the specification's 10 kOhm
 vref refsrc 0 0.8
 rref refsrc ref 10k
-xbias vin 0 vin ref nb on onb ldo_bias
+xbias vin 0 vin ref nb run runb on onb ldo_bias
 
 * regulator sink fingers on nb, finger 1 is measured
 vdrain1 drain1 0 0.6

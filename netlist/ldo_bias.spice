@@ -1,5 +1,5 @@
 * ldo_bias: beta-multiplier current reference with enable, deglitch, start-up and ready
-.subckt ldo_bias vin gnd en ref nb on onb
+.subckt ldo_bias vin gnd en ref nb run runb on onb
 
 * unit diode and 8x source-degenerated pair
 XMN0 nb nb gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, 5 uA at gm/ID 20
@@ -41,10 +41,11 @@ XOKR bok denb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XOKIP bokb bok vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
 XOKIN bokb bok gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 
-* ready delay, a copy of the bias current charging a small MIM
-* Without bias current rdy is never charged, so ready cannot rise.
+* ready delay, a copy of the bias current charging a MIM
+* Without bias current rdy is never charged, so ready cannot rise. The delay also gives ldo_ea1
+* time to lift v1 while run is high and the pass gate is still held.
 XRDP rdy np vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.3 uA copy
-XRDC rdy gnd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, 0.12 to 0.21 us after bok, once the start-up overshoot has passed
+XRDC rdy gnd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, 0.4 to 0.6 us after bok
 XRDN rdy bokb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears rdy while bok is low
 XRDIP rdyb rdy vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
 XRDIN rdyb rdy gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
@@ -157,5 +158,11 @@ XODP on ond vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XODN on ond gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ driver
 XOBP onb on vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 0.2 pF in a few ns
 XOBN onb on gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ driver
+
+* run and runb, the deglitched en for the core's shunts and the soft start
+XRUP run denb vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 0.2 pF in a few ns
+XRUN run denb gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ driver
+XRBP runb den vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 0.2 pF in a few ns
+XRBN runb den gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ driver
 
 .ends ldo_bias
