@@ -174,3 +174,101 @@ The divider error then read -0.0002, 0.0001 and -0.0003% at tt, slow and fast, w
 rounding of fb and vout, not the divider. The port bench now prints the operating point with
 twelve digits, and the error reads below 1e-7% at every corner, as six equal segments should
 (model bench, extracted core).
+
+Fixed tail for light load
+-------------------------
+
+With ldo_ea1's fixed tail at one 5 uA unit plus the load share, the loop bench at fast and 0.1 mA
+read a gain margin of 5.0 dB on the schematic, under the 6 dB of our row, because the output pole
+falls with the load while gm1/Cm1 does not. A W=12 L=2 sink (about 3 uA) gives 8.2 dB there on the
+schematic and 10.5 dB with the core extracted, and the share brings gm1 back up at 10 mA, where
+PSRR at 1 MHz rose from 10.8 to 14.9 dB at slow.
+
+Turn-on overshoot from v1 at gnd
+--------------------------------
+
+The first enable released every shunt and the pass gate on one edge. v1 starts at gnd, ldo_ea2's
+common source is off, and its output sink pulls the gate down, so vout rose at 1.6 V/us while v1
+could only follow it through Cm1. The output overshot by 219 mV at 0.5 mA and 345 mV at 10 mA
+(enable bench, tt, scratch bias). The shunts now release on run, a short time before the gate
+releases on on, and a soft-start current holds fb above ref over that time, so ldo_ea1 lifts v1
+above its working level before the pass gate is let go.
+
+Tail share in the soft start
+----------------------------
+
+With v1 lifted first and the gate released alone, 0.5 mA turned on cleanly (9 mV), but 10 mA
+still overshot by 139 mV at tt and 162 mV at slow (enable bench, scratch bias). The gate has to cross about 0.8 V before the
+pass device conducts, and ldo_ea1 slews v1 through its working level meanwhile, at a rate that the
+load share raises to 2.5 V/us at 10 mA. A soft start that ramps the target instead of the gate
+keeps ldo_ea1 out of slew: XSS injects a current into fbtap that fades from on, and the loop
+follows it up from 0 V.
+
+Soft-start ramp over the corners
+--------------------------------
+
+A pfet injection whose gate was restored through a resistor faded when its Vsg fell to Vth, so the
+ramp took twice as long at fast as at slow. A 20 MOhm restore overshot by 34 mV at slow and settled
+only to 2.2% at fast; 40 MOhm missed settling at tt and fast by far. The injection now starts from a
+mirror of four nb units (XSD, XSK) and ssg is charged by a current from nb, which is high where
+Vth is low. At first XSS and XSD were W=1 L=4, too weak to take the sink's current at slow, so
+fb never rose above ref and the output overshot by 215 to 286 mV there. They are now W=4 L=1.
+
+The restore current then set a narrow window. With XMIS at L=3 the enable bench overshot 66 mV
+at fast and 10 mA; at L=4 the start-up bench missed 1% at slow (3.9%), because ready comes late on
+a 10 us ramp at 1.62 V. Four sink units in place of six, just over the 13 uA that holds fb at ref
+with vout at 0 V at slow, cut the wait before the fade, and L=3.5 meets both rows at every corner
+and at the four crossings (start-up error 0.46% at worst, slow, 10 mA, schematic pass and bias).
+
+Sense cascode out of its bias
+-----------------------------
+
+The replica diode of the sense cascode was a pfet_01v8 at 1 uA, which needs about 1.1 V of Vsg
+with its body on vin, so its nb sink sat in triode and the sense finger's drain stood 250 to
+290 mV above vout at 10 mA. At slow the sense finger was in triode and gave 0.77 of its share. The
+replica and cascode are now pfet_01v8_lvt, the cascode twenty times the replica's width, and the
+share bench reads 0.94 to 1.02 of 1/800 at 0.5 and 10 mA at every corner.
+
+Model without the sense node
+----------------------------
+
+With the sense node not held, the model bench missed model_psrr at tt (3.36 dB at 100 kHz, 10
+mA, extracted core). The sense node itself has no low pole (about 110 MHz), but its effect landed
+in matrix entries that no named branch carried, chiefly gate and vin into ref and fb through the
+tail and the pair's Cgs. The model now holds sense, with the sense finger's gm, its supply and
+cascode branches and the share's branches into v1, fb and ref, and agrees within 0.03 dB.
+
+Shutdown current read from an operating point
+---------------------------------------------
+
+With the v1 shunt left out, the shutdown bench read 0.04 uA at tt from an operating point, under
+the 1 uA row, because the pair with ref at 0.8 V and the off tail sinks hold v1 near gnd at dc.
+From regulation, though, v1 keeps its charge for milliseconds after en falls and the level shift
+conducts into its own shunt: 25 uA 2 ms later at tt. The bench's transient now starts regulating
+and drops en at 10 us, so a node that nothing drives is seen as it is left.
+
+Enable logic in ldo_bias
+------------------------
+
+Several failures were met while the enable was built, on the bias alone (design/bias.toml):
+
+- an nfet of W=0.42 L=20 lands in a model bin with a negative Pclm at ss and gave a NaN
+  operating point at slow, so the bias detector's leaker is L=15;
+- the start-up pfet of 0.42/4 took 1.2 us to start the core at slow, so it is W=1 L=1;
+- at -40 C the en Schmitt trigger fell at 0.26 vin, so its pfet stack is W=4 with a W=0.42 L=4
+  feedback pfet, for 0.33 vin;
+- on a 1 ms supply ramp the comparator read ready at 0.9 to 1.16 V, where its pfets had no
+  headroom and its nfets still ran, so the stage polarities now read "not ready" in that state;
+- a footer switch in the vin divider let the tap rise to vin with en low and drew 15 to 32 uA,
+  so the switch is at the top of the divider;
+- ngspice's reset drops method=gear, so the bench sets it again after every reset, and the
+  trapezoidal rule made the supply current ring by microamps;
+- on first rose while the bias current was still three to four times its final value, so the
+  ready delay holds it back.
+
+Tail strip on the vin line
+--------------------------
+
+The first placement of the new tail block put the share row's rightmost tail strip on the met1 vin
+line at x = 58, which would have shorted tail to vin. The zoomed layout plot showed it before any
+sign-off run. The block now starts at x = 44, 0.89 um clear of the gnd line at x = 43 and of vin.

@@ -132,16 +132,18 @@ XRB22 db21 db22 gnd sky130_fd_pr__res_high_po_0p35 l=44 $ bottom leg
 XRB23 db22 gnd gnd sky130_fd_pr__res_high_po_0p35 l=44 $ bottom leg
 XSHY dvh o2 dtop vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts XRH while o2 is low
 
-* vin comparator, tap against ref, 1 uA tail from nb
+* vin comparator, tap against ref, biased from ref and a leaker
+* Nothing here hangs on nb, because a comparator that turns with the bias left the operating point
+* to ngspice's transient fallback at slow in most benches; ready still waits for the bias through rdy.
 * Below about 1.2 V the pfets starve, so every node is arranged to read not ready when they do:
 * o1 low, XC2N off and o2 high.
-XCT ct nb gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/5 unit, 1 uA
+XCT ct ref gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail from ref, like XOKL, so the comparator does not move with nb
 XCA cd tap ct gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom at slow
 XCB o1 ref ct gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XCA
 XCPD cd cd vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode on the tap side, 0.5 uA
 XCPO o1 cd vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output, o1 rises once tap passes ref
 XC2N o2 o1 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ common source, pulls o2 low when vin is good
-XC2P o2 np vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.3 uA copy of the bias as its load
+XC2P o2 gnd vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leaker load, also free of nb
 XCR1 o1 denb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds XC2N off when off
 XCR2 o2 den vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ o2 high reads not ready
 XVKP vok o2 vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
