@@ -3,7 +3,7 @@ GMID = build/gmid
 TABLES = $(GMID)/nfet_01v8_lvt.csv $(GMID)/nfet_01v8.csv $(GMID)/pfet_01v8.csv
 BENCHES = dc loop psrr loadstep startup iq noise kick ea1_mirror noload enable shutdown loadsweep share bias_startup model
 
-.PHONY: all install gmid sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins
+.PHONY: all install gmid sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints
 
 all: install sizing typical
 
@@ -77,6 +77,16 @@ test: pytest signoff
 # datasheet figures and results table from the last make signoff, outside CI
 plots:
 	$(PYTHON) -m nowcap.plots --runs build/signoff/ldo/spec --out doc
+
+# gate and v1 over the load, and the tail share against the load, at every corner, outside CI
+loadprints: layout
+	@mkdir -p build
+	@for corner in tt slow fast; do \
+		for bench in loadsweep share; do \
+			signoff sim signoff/ldo.toml $$bench --corner $$corner --samples 0 || exit 1; \
+			grep "^point" build/signoff/ldo.sim.$$bench/spec/$$bench/$$corner/run.log || true; \
+		done; \
+	done 2>&1 | tee build/loadprints.log
 
 # phase and gain margin from no load to 10 mA at each corner, extracted core, outside CI
 MARGIN_LOADS = 0,2e-05,5e-05,0.0001,0.0002,0.0005,0.001,0.002,0.005,0.01

@@ -4,8 +4,9 @@ nowcap-ldo datasheet
 nowcap-ldo is a capless low-dropout regulator for SKY130. It makes 1.2 V from a 1.62 to 1.98 V
 supply for a processor's clock and PLL domain, for loads of 0.5 to 10 mA from -40 to 125 C, with
 only the domain's 100 pF of on-chip decoupling at its output. Its main figure is supply rejection
-at 100 kHz: 36.4 dB or more at 10 mA at every corner (psrr bench, extracted core, ``signoff run
-signoff/ldo.toml``).
+at 100 kHz: 37.4 dB or more at 10 mA at every corner (psrr bench, extracted core, ``signoff run
+signoff/ldo.toml``). An en pin powers it down to 0.034 uA or less, and the loop follows its load,
+so it is stable from no external load to 10 mA.
 
 The loop has three gain stages. An nfet_01v8_lvt pair with a cascoded pfet mirror load (ldo_ea1)
 drives a level shift and common source into a 1:3 pfet mirror (ldo_ea2), which drives the gate of a
@@ -13,9 +14,16 @@ drives a level shift and common source into a 1:3 pfet mirror (ldo_ea2), which d
 their improved form. Cm1 (6.1 pF) runs from the output to v1. Cm2 (6.6 pF) reaches the pass gate
 from an nfet source follower that senses the output, through a 2.8 kOhm nulling resistor, so no
 right-half-plane zero is left. A 2 pF capacitor Cf from the output to the gate damps the loop at 10
-mA above 5 MHz, where Cm2 looks resistive. A beta multiplier (ldo_bias) with a capacitor-kicked
-start-up biases every sink at 5 uA a unit. The divider is 2:1 in res_high_po, so the output is 1.5
-times the reference.
+mA above 5 MHz, where Cm2 looks resistive. A beta multiplier (ldo_bias) with a level start-up
+biases every sink at 5 uA a unit. The divider is 2:1 in res_high_po, so the output is 1.5 times
+the reference.
+
+ldo_ea1's tail is a fixed 3 uA sink plus a share of the pass current. One 10 um finger of the pass
+array is the sense device. Its drain is held near vout by an lvt cascode, and its current (1/150
+of the pass current) runs into a 16-unit nfet diode, of which ldo_ea1 mirrors 3 units, so the share
+is about 1/800 of the pass current. The loop's unity-gain frequency therefore rises with the load,
+like the output pole it must stay under. With no external load, a preload of about 75 uA, which
+the sense current turns off before 0.3 mA, keeps the output pole up.
 
 The amplifier and compensation core (ldo_core, 149 by 119 um) is drawn and extracted. The pass
 device, divider and bias are schematics.
@@ -45,6 +53,10 @@ Pins
    * - gnd
      - ground
      - ground and substrate
+   * - en
+     - input
+     - enable, CMOS at vin level (high above 0.7 vin, low below 0.3 vin); high regulates, low powers
+       down. Tie it to vin to regulate whenever the supply is up.
 
 Operating conditions
 --------------------
@@ -68,8 +80,13 @@ Operating conditions
      - 0.8
      -
      - V
-   * - load current
+   * - load current, specified
      - 0.5
+     -
+     - 10
+     - mA
+   * - load current, stable and regulating
+     - 0
      -
      - 10
      - mA
@@ -84,21 +101,31 @@ Operating conditions
      - 125
      - C
 
-Below 0.5 mA the regulator is not characterised. The loop is designed for an on-chip load
-capacitance close to 100 pF, and a large external capacitor is not expected.
+The specification's rows hold from 0.5 to 10 mA. Below 0.5 mA, and with no external load, our
+own rows hold the loop's margins at 0.1 mA and the ringing and output with no load. The loop is
+designed for an on-chip load capacitance close to 100 pF, and a large external capacitor is not
+expected.
 
 Modes of use
 ------------
 
-The regulator has one mode. It regulates from the moment its supply is up, and there is no enable,
-power-down or trim pin in this version.
+en low powers the regulator down. The bias line nb goes to gnd and the mirror gate np to vin, v1
+and ldo_ea2's level shift are shunted to gnd, ldo_ea1's cascode gate and ldo_ea2's mirror gate
+are pulled to vin, the pass gate is pulled to vin and vout is discharged through 2 kOhm. Every
+node then sits at a rail, and the supply current is 0.034 uA or less at every corner, with vout
+free and with vout held at 1.2 V from outside (shutdown bench). A supply that holds vout up draws
+about 0.6 mA through the discharge resistor.
 
-Start-up needs no sequencing. While vin ramps, the start-up capacitor in ldo_bias kicks the beta
-multiplier into its running state, and the loop takes over once ldo_ea1 has headroom. Until it
-does, vout follows vin up. For a 10 us ramp from 0 V the output peaks at 1.30 to 1.50 V, highest at
-slow and 0.5 mA, before it settles to 1.2 V near the end of the ramp (startup bench, extracted
-core, ``signoff run signoff/ldo.toml``; start-up curves below). A load that cannot take vin during
-the first microseconds of power-up needs its own hold-off.
+en passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns glitch moves vout by 0.005 mV or
+less (enable bench, 10 mA). Once the deglitched en is high the bias starts, and on rises when the
+bias detector has seen current for about 0.5 us and vin is above 1.53 V (1.50 V falling), where
+ldo_ea1 has headroom at the slow corner. Only then are the pass gate and the discharge released.
+Meanwhile a soft-start current into fbtap holds fb above ref, so ldo_ea1 lifts v1 above its
+working level. From on, that current fades over several microseconds and the loop brings vout up
+along the ramp without overshoot, within 1% of final 20 us after en rises (0.0007% at worst) and on
+a 10 us supply ramp with en tied to vin (0.56% at worst, slow, 0.5 mA, 10 us after the ramp). A
+second turn-on after 5 us low starts exactly as the first. After en falls, the unloaded output is
+under 0.1 V within 2.24 us.
 
 Characteristics
 ---------------
@@ -112,19 +139,19 @@ noise in a transient.
 
 .. include:: datasheet_table.rst
 
-Two rows are short of their limits. The regulator gains up to 2.6 dB from its supply between 7 and
-30 MHz (lowest PSRR, our own row), which three recorded attempts could not cure without losing gain
-margin at light load. PSRR at 1 MHz is 10.8 dB at slow against the 12 dB stretch row. The ground
-current is specified at tt only.
+One row is short of its limit. The regulator gains up to 2.7 dB from its supply between 7 and 30
+MHz (lowest PSRR, our own row), which three recorded attempts could not cure without losing gain
+margin at light load. The ground current is specified at tt only.
 
 Model
 -----
 
 nowcap/model.py writes the regulator's small-signal network as one node equation each for ref,
-fb, nb, v1, shift, mirror, gate, vout, buffer and zero, with vin as the driven port. Its 38
+fb, nb, v1, shift, mirror, gate, vout, buffer, zero and sense, with vin as the driven port. Its 45
 branches are named after what carries them, for example gm1 from fb into v1, Cm1 between v1 and
-vout, Rz between the follower and the node under Cm2, and ea1_supply, the supply conductance of
-ldo_ea1's load into v1. The model bench (``model``, run by ``signoff run signoff/ldo.toml`` at
+vout, Rz between the follower and the node under Cm2, ea1_supply, the supply conductance of
+ldo_ea1's load into v1, sense_gm, the sense finger's transconductance from the gate, and the tail
+share's branches from sense into v1, fb and ref. The model bench (``model``, run by ``signoff run signoff/ldo.toml`` at
 each corner and 10 mA) holds every node of the whole regulator through 1 F to an ac source,
 drives one node at a time and reads the current into each hold. Conductances are read at 1 kHz
 and capacitances at 1 MHz, so each branch is one g + jwC, and the model solves its equations for
@@ -144,60 +171,61 @@ shows that ldo_ea1's cascoded load, not the pass device, sets PSRR at 100 kHz.
      - slow
      - fast
    * - PSRR at 10 kHz, model / transistors (dB)
-     - 41.49 / 41.49
-     - 38.94 / 38.95
-     - 42.80 / 42.80
+     - 41.79 / 41.79
+     - 39.03 / 39.03
+     - 42.87 / 42.87
    * - PSRR at 100 kHz, model / transistors (dB)
-     - 39.63 / 39.65
-     - 36.42 / 36.42
-     - 41.38 / 41.40
+     - 40.29 / 40.32
+     - 37.33 / 37.35
+     - 41.50 / 41.53
    * - PSRR at 1 MHz, model / transistors (dB)
-     - 15.92 / 16.00
-     - 10.74 / 10.85
-     - 20.18 / 20.24
+     - 18.19 / 18.22
+     - 14.49 / 14.53
+     - 20.67 / 20.69
    * - share of the output's supply ripple at 100 kHz: ldo_ea1's load
+     - 83.1%
      - 80.5%
-     - 74.7%
-     - 84.3%
-   * - share at 100 kHz: pass device's source
-     - 11.9%
-     - 15.8%
-     - 7.4%
+     - 84.2%
+   * - share at 100 kHz: pass device's source, with the sense finger
+     - 8.2%
+     - 6.5%
+     - 6.3%
    * - share at 100 kHz: the two followers' drains and the pair's gate-drain coupling into fb
-     - 9.2%
-     - 11.4%
      - 9.3%
+     - 13.7%
+     - 9.6%
    * - share at 100 kHz: ldo_ea2's mirror, and nb
-     - -0.7%, -1.0%
-     - -1.5%, -0.3%
-     - 0.5%, -1.5%
+     - -0.3%, -0.3%
+     - -0.6%, -0.1%
+     - 0.6%, -0.7%
    * - PSRR at 100 kHz with ldo_ea1's load path left out (dB)
-     - 52.29
-     - 47.46
-     - 54.59
+     - 53.26
+     - 49.26
+     - 54.49
    * - ldo_ea1 input offset at the operating point (mV)
-     - 0.91
-     - 3.77
-     - -1.66
+     - 1.01
+     - 3.72
+     - -1.59
    * - divider ratio error (%)
-     - below 1e-7
-     - below 1e-7
-     - below 1e-7
+     - 7e-6
+     - 6e-6
+     - 2e-4
    * - output noise, 10 Hz to 100 kHz, model / .noise (uVrms)
-     - 25.15 / 25.13
-     - 23.63 / 23.62
-     - 27.82 / 27.79
+     - 24.10 / 24.06
+     - 21.76 / 21.72
+     - 27.47 / 27.42
 
 A share is the path's output ripple projected on the total, so the shares add up to 100% and a path
 that cancels part of another reads negative. The offset is the systematic one that the loop holds
 at 10 mA. The random offset is in the mismatch rows above. The divider's six segments are alike, so
-its ratio is 2/3 to the model's precision; the planted fault that shortens one segment moves the
-error to -4.5%. The model's noise sums the held nodes' noise currents as uncorrelated, which leaves
+its ratio is 2/3 within 2 parts per million. The planted fault that shortens one segment moves
+the error to -4.5%. The model's noise sums the held nodes' noise currents as uncorrelated, which leaves
 out the small correlation of the divider's and Rz's noise between their two ends.
 
-The model's branches at tt include gm1 = 111 uS, an output conductance at v1 of 0.60 uS and a
-supply conductance of ldo_ea1's load of 0.62 uS, Cm1 = 6.12 pF, Cm2 = 6.58 pF and Rz =
-2.88 kOhm, a buffer gm of 452 uS and a pass device gm of 60 mS.
+The model's branches at tt and 10 mA include gm1 = 161 uS (the tail carries its share of the
+load there), an output conductance at v1 of 0.83 uS and a supply conductance of ldo_ea1's load of
+0.87 uS, Cm1 = 6.12 pF, Cm2 = 6.58 pF and Rz = 2.88 kOhm, a buffer gm of 452 uS, a pass device gm
+of 60 mS, a sense finger gm of 388 uS and 1.4 pF on sense.
 
 Curves
 ------
@@ -219,4 +247,10 @@ Output for a 0.5 to 5 mA load step with 1 us edges.
 
 .. image:: datasheet_startup.png
 
-Start-up from a 10 us supply ramp at 0.5 and 10 mA.
+Start-up from a 10 us supply ramp at 0.5 and 10 mA, en tied to vin.
+
+.. image:: datasheet_margins.png
+
+Phase and gain margin at ten loads from no load to 10 mA at the three corners, extracted core
+(``make loadmargins``, which runs the loop bench through ``signoff sim``). The gain margin is
+lowest with no load, 6.5 dB at fast.

@@ -272,3 +272,19 @@ Tail strip on the vin line
 The first placement of the new tail block put the share row's rightmost tail strip on the met1 vin
 line at x = 58, which would have shorted tail to vin. The zoomed layout plot showed it before any
 sign-off run. The block now starts at x = 44, 0.89 um clear of the gnd line at x = 43 and of vin.
+
+Operating points through the transient fallback
+-----------------------------------------------
+
+With the enable logic in place, ngspice found most operating points at slow, and many in the dc
+bench at every corner, only through its transient fallback, and that fallback stops after 10 us,
+partway through the enable sequence and the soft start. The dc bench then read 1.179 V at slow,
+125 C and 1.62 V, where a 40 us start-up transient settles at 1.200 V, and ea1_mirror read a pole
+of 18 kHz at slow. The source was ldo_bias's vin comparator: its tail came from nb and its
+second stage's load from np, so its output turned with the bias while Newton moved through the
+bias's zero and running states, and with an ideal vok every run converged. The comparator now
+takes its tail from a leaker on ref and its second-stage load from a leaker pfet, which brought
+the fallbacks in 13 scratch runs (mostly slow, and dc decks) from 62 to 2. The rest stay, mostly in the
+dc bench's repeated operating points, and signoff/ldo.toml runs the fallback for 60 us, so the
+state is settled: in every dc run without mismatch the plain and the joined copies of the
+regulator agree within 0.4 uV.

@@ -199,10 +199,125 @@ copies of the project and reruns the row that each must fail, at every corner:
      - caught by
    * - cm1_half_size
      - Cm1 at half its area in the schematic and the drawing; moves the model's Cm1 and PSRR
-     - gain_margin, 5.3 dB at fast, 0.5 mA
+     - light_load_gm at 0.1 mA (gain_margin at 0.5 mA until the load-following tail gave it
+       17 dB or more)
    * - divider_segment
      - one bottom divider segment at half length; moves the model's divider error to -4.5%
      - regulates, 1.254 to 1.262 V
    * - sink_dummy_on_nb
      - a sink-row dummy drawn on the nb gate line (signoff/core.toml)
      - LVS
+   * - v1_shunt_missing
+     - the power-down shunt on v1 left out of the schematic and the drawing
+     - shutdown_current, from the transient after en falls with vout held at 1.2 V
+
+Review of the second landing, and the plan for power-down and the load range
+----------------------------------------------------------------------------
+
+R15 to R19 came from running the landed regulator as a new user would and from benches beyond
+the sign-off set, R20 to R24 from a reading of the plan for power-down and the load-following
+loop that simulated nothing, and R25 to R29 from a review of the core's drawing that ran its
+sign-off and Magic's extraction. R25 to R29 stay open for the drawing of the whole regulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R15
+     - Below the load range the loop oscillates: gain margin 0.1 dB at fast and 0.1 mA, and every
+       corner rings with no external load, because gm1/Cm1 is fixed while gm3/CL falls with the load.
+     - supply oscillates when the domain is in reset
+     - ldo_ea1's tail is a fixed 3 uA sink plus a share of the pass current from a sense finger
+       (R23, R24), and a preload of about 75 uA holds the output pole up with no load.
+     - our rows light_load_pm and light_load_gm at 0.1 mA; noload with no_load_ring and
+       no_load_vout; ``make loadmargins`` plots both margins from no load to 10 mA
+   * - R16
+     - On a 10 us supply ramp vout follows vin to 1.30 to 1.45 V before the loop takes hold.
+     - overshoot on every power-up
+     - The pass gate is held at vin and vout discharged until en and ready are both high, and a
+       soft-start current into fbtap then fades, so the loop brings vout up along a ramp.
+     - our rows startup_overshoot and enable_overshoot (60 mV)
+   * - R17
+     - The model's branches are read from the whole regulator, so its agreement holds by
+       construction.
+     - the model checks little
+     - Open: the three-stage transfer function from block benches belongs to the trim and model
+       work. The model now takes the sense path as branches of its own.
+     - model bench at every corner
+   * - R18
+     - ``make`` installed nothing and stopped at the first bench with a missed row.
+     - the README's main command fails
+     - ``make`` installs the packages that pyproject names, gdstk among them, runs every bench at
+       tt and then lists the rows that missed; a bench that reports an error fails it.
+     - ``make`` on a clean clone, in CI
+   * - R19
+     - PSRR at 1 MHz was 10.8 dB at slow, under the 12 dB stretch row, with the loop at 10 mA as slow
+       as at 0.5 mA.
+     - stretch row missed
+     - The tail share raises the unity-gain frequency at 10 mA.
+     - psrr_1m at every corner
+   * - R20
+     - A share of the pass current into ldo_ea2's sinks is positive feedback at dc and latches.
+     - latch
+     - The share goes into ldo_ea1's tail only.
+     - loadsweep prints gate and v1 from 0 to 10 mA at every corner (``make loadprints``)
+   * - R21
+     - With en low and vout held at 1.2 V, v1 floats, the level shift lifts and the common source
+       conducts up to 100 uA after milliseconds of drift.
+     - shutdown current far over 1 uA
+     - v1 and shift are shunted to gnd, ldo_ea2's mirror and ldo_ea1's cascode gate pulled to
+       vin, the pass gate to vin, nb to gnd. Pulling pcas rather than the diode node to vin cuts
+       the path from vin through the pair that conducts when vout is held up.
+     - our row shutdown_current, from an operating point and 2 ms after en falls from
+       regulation, output free and held; the planted fault v1_shunt_missing
+   * - R22
+     - A gate pull-up on en alone never engages with en tied to vin, so R16 stays.
+     - R16 stays
+     - The gate and the discharge are released on on, which is en (deglitched) and ready: the
+       bias detector, a ready delay and a comparator of vin against ref (1.53 V rising, 30 mV of
+       hysteresis).
+     - startup_overshoot with en tied to vin; the locked startup row at slow
+   * - R23
+     - A fixed tail cannot both keep margin at fast, 0.1 mA and meet PSRR at 1 MHz at slow, 10 mA,
+       and with no load no share reaches the 0.2 MHz output pole.
+     - budgets could not all hold
+     - Fixed tail of 3 uA (sized at fast, 0.1 mA), share of 1/800 (sized at slow, 10 mA), and the
+       preload, which turns off once the pass device carries 0.3 mA.
+     - loop at 0.1 mA, psrr_1m at slow, noload, ground_current
+   * - R24
+     - A small sense device sits in another model bin and at another Vsd, and reads 1.3 to 1.5 times
+       high at slow.
+     - loop rows off budget
+     - One whole 10 um finger of the pass array, its drain held near vout by an lvt cascode biased
+       from a replica diode on vout, into a 16-unit nfet diode; ldo_ea1 mirrors 3 of 16.
+     - share prints the share against the load at 0.5 and 10 mA (``make loadprints``)
+   * - R25
+     - The core's p tap rings are li1 only, tied to gnd once.
+     - substrate noise and a weak latch-up hold
+     - Open, for the drawing of the whole regulator. The new tail ring has two gnd ties.
+     - the redrawn core's DRC and LVS
+   * - R26
+     - gate and vout pins sit inside the core, fb and ref at the far edge from the divider.
+     - extra wiring on fb at the top level
+     - Open, for the drawing of the whole regulator.
+     - the top drawing's extracted wiring
+   * - R27
+     - 813 um2 of diffusion lies over 6 um from a contacted tap.
+     - top-level latch-up DRC
+     - Open, for the drawing of the whole regulator. Every device added here is within 6 um of a tap.
+     - top cell DRC
+   * - R28
+     - Wires over Cm1 in met4 and met5 are booked on vout, not on v1.
+     - hidden coupling onto v1 and gate
+     - Open, for the drawing of the whole regulator.
+     - the top drawing
+   * - R29
+     - The ea1 mirror row's nwell edge is 0.89 um from its left end and 28 um from its right.
+     - small well-proximity offset
+     - Open, for the drawing of the whole regulator.
+     - the redrawn core's LVS

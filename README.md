@@ -15,6 +15,11 @@ Rz leaves a left-half-plane zero in its place. At 10 mA Cm2 looks resistive abov
 a small feedforward capacitor Cf from the output to the gate damps the loop through Cm1 there. A
 beta multiplier (ldo_bias) biases every current sink.
 
+An en pin powers the regulator down, and the loop follows its load. ldo_ea1's tail is a fixed
+3 uA plus about 1/800 of the pass current, taken from one finger of the pass array, so the loop is
+slow where the output pole is low (light load) and fast where it is high (10 mA). A preload of
+about 75 uA holds the output pole up with no external load and turns off before 0.3 mA.
+
 ```
  vin ──┬──────────────┬──────────────────────┬──────────────────┐
        │              │                      │             Mpass (pfet_01v8)
@@ -31,18 +36,34 @@ beta multiplier (ldo_bias) biases every current sink.
 
 | cell | ports | contents |
 |---|---|---|
-| ldo_bias | vin gnd nb | beta multiplier in weak inversion with a res_high_po Rb, and a capacitor-kicked start-up |
-| ldo_ea1 | vin gnd ref fb nb v1 | nfet_01v8_lvt pair (four fingers a side), fb on the diode side of a pfet_01v8 mirror cascoded on both sides, the cascode bias, nfet tail, dummies |
-| ldo_ea2 | vin gnd v1 nb gate | nfet_01v8_lvt follower that lifts v1 by one Vgs, lvt common source, pfet_01v8 mirror 1:3 against an nfet sink, dummies |
+| ldo_bias | vin gnd en ref nb run runb on onb | beta multiplier in weak inversion with a res_high_po Rb and a level start-up; en input Schmitt trigger with a 0.9 us deglitch; bias detector, ready delay and a comparator of vin against ref; the power-down lines |
+| ldo_ea1 | vin gnd ref fb nb v1 run runb sense | nfet_01v8_lvt pair (four fingers a side), fb on the diode side of a pfet_01v8 mirror cascoded on both sides, the cascode bias, a 3 uA tail sink and three share fingers on sense, the v1 shunt and cascode pull-up, dummies |
+| ldo_ea2 | vin gnd v1 nb gate run runb | nfet_01v8_lvt follower that lifts v1 by one Vgs, lvt common source, pfet_01v8 mirror 1:3 against an nfet sink, the shift shunt and mirror pull-up, dummies |
 | ldo_comp | vin gnd vout v1 gate nb | Cm1 (6.1 pF), the nfet_01v8 output buffer with its sink, Rz (2.8 kOhm), Cm2 (6.6 pF) and Cf (2 pF) |
-| ldo_pass | vin gnd gate vout fbtap | pass device (1500 um at L = 0.5 um), res_high_po divider from 40 kOhm unit segments, speed-up MIM |
-| ldo_core | vin gnd ref fb nb gate vout | ldo_ea1, ldo_ea2 and ldo_comp, the drawn cell |
-| ldo_open | vin ref vout gnd fbtap fb | the whole regulator with its loop open between fbtap and fb, with the wire loads between blocks |
-| ldo | vin ref vout gnd | ldo_open with fbtap and fb joined, the IP itself |
+| ldo_pass | vin gnd gate vout fbtap nb run on onb sense | pass device (149 fingers of 10 um at L = 0.5 um) and the sense finger with its lvt cascode and 16-unit diode, res_high_po divider from 40 kOhm unit segments, speed-up MIM, light-load preload, soft-start current into fbtap, gate pull-up and a 2 kOhm output discharge |
+| ldo_core | vin gnd ref fb nb gate vout run runb sense | ldo_ea1, ldo_ea2 and ldo_comp, the drawn cell |
+| ldo_open | vin ref vout gnd fbtap fb en | the whole regulator with its loop open between fbtap and fb, with the wire loads between blocks |
+| ldo | vin ref vout gnd en | ldo_open with fbtap and fb joined, the IP itself |
 
 The netlists are hand-written and live in netlist/, one subcircuit a file. Device sizes come from
 gm/ID tables that `make gmid` sweeps in ngspice, and netlist/sizing.toml lists the gm/ID and
 current behind each device.
+
+## Modes
+
+| mode | en | what the blocks do |
+|---|---|---|
+| power-down | low | nb at gnd, np at vin, v1 and shift at gnd, ldo_ea1's cascode gate and ldo_ea2's mirror gate at vin, pass gate at vin, vout discharged through 2 kOhm, comparator divider off |
+| waiting | high, not ready | bias running, shunts released, a soft-start current into fbtap holds fb above ref so ldo_ea1 lifts v1, pass gate still at vin, vout still discharged |
+| soft start | high and ready | gate and discharge released, the soft-start current fades over several us and the loop takes vout up along the ramp |
+| regulating | high | every switch off; the tail share follows the load and the preload covers light load |
+
+en is a CMOS input at vin level. It passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns
+glitch changes nothing. run and runb are the deglitched en. on (and onb) rises once run is high,
+the bias detector has seen current for about 0.5 us, and vin is above 1.53 V (30 mV of
+hysteresis), which is where ldo_ea1 has headroom at slow. Every switch is a shunt to a rail, so
+none sits in the signal path when the regulator runs. Held up from outside with en low, vout
+draws about 0.6 mA through the discharge resistor, from that supply and not from vin.
 
 ## Results
 
@@ -59,69 +80,88 @@ gives every row with its minimum, typical and maximum, the model's figures and t
 |---|---|---|---|---|---|---|
 | regulates_tt, 1.8 V and 5 mA (dc) | 1.2013 V | | 1.176 to 1.224 V | met | extracted core |  |
 | regulates, every corner (dc) | 1.2013 V | 1.2056 V (slow) | 1.176 to 1.224 V | met | extracted core |  |
-| vout_low, line, load, -40 to 125 C (dc) | 1.1977 V | 1.1975 V (fast, 125 C) | at least 1.176 V | met | extracted core |  |
-| vout_high (dc) | 1.2052 V | 1.2057 V (slow, -40 C) | at most 1.224 V | met | extracted core |  |
-| vout_low_mismatch, -40 and 125 C (dc) | | 1.1930 V (125 C) | at least 1.176 V | met | extracted core |  |
-| vout_high_mismatch (dc) | | 1.2130 V (-40 C) | at most 1.224 V | met | extracted core |  |
-| phase_margin, 0.5 and 10 mA (loop) | 61.8 deg | 58.5 deg (fast, 0.5 mA) | at least 45 deg | met | extracted core |  |
-| psrr_100k, 10 mA (psrr) | 39.6 dB | 36.4 dB (slow) | at least 24 dB | met | extracted core | 39.63 dB (36.42 dB, slow) |
-| psrr_1m, 10 mA, stretch (psrr) | 16.0 dB | 10.8 dB (slow) | at least 12 dB | missed, stretch | extracted core | 15.92 dB (10.74 dB, slow) |
-| undershoot, 0.5 to 5 mA in 1 us (loadstep) | 18.6 mV | 19.1 mV (fast) | at most 150 mV | met | extracted core |  |
-| settling to 1% (loadstep) | 0.080 us | 0.12 us (slow) | at most 5 us | met | extracted core |  |
-| ground_current, 0.5 mA, from a transient (iq) | 74.7 uA | | at most 120 uA | met | extracted core |  |
-| startup, 0.5 and 10 mA (startup) | 1.1e-5 % | 3.3e-5 % (fast) | at most 1 % | met | extracted core |  |
-| bias_startup (bias_startup) | 2.1e-6 % | 2.2e-6 % (slow) | at most 1 % | met | schematic |  |
-| model_psrr, 10 mA (model) | 0.015 dB | 0.020 dB (fast) | at most 3 dB | met | model against extracted core | |
-| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 25.1 uVrms | 27.8 uVrms (fast, 10 mA) | at most 40 uVrms | met | extracted core | 25.15 uVrms (27.82 uVrms, fast), 10 mA |
+| vout_low, line, load, -40 to 125 C (dc) | 1.1969 V | 1.1966 V (fast, 125 C) | at least 1.176 V | met | extracted core |  |
+| vout_high (dc) | 1.2052 V | 1.2056 V (slow, -40 C) | at most 1.224 V | met | extracted core |  |
+| vout_low_mismatch, -40 and 125 C (dc) | | 1.1913 V (125 C) | at least 1.176 V | met | extracted core |  |
+| vout_high_mismatch (dc) | | 1.2112 V (-40 C) | at most 1.224 V | met | extracted core |  |
+| phase_margin, 0.5 and 10 mA (loop) | 59.1 deg | 57.1 deg (slow, 10 mA) | at least 45 deg | met | extracted core |  |
+| psrr_100k, 10 mA (psrr) | 40.3 dB | 37.4 dB (slow) | at least 24 dB | met | extracted core | 40.29 dB (37.33 dB, slow) |
+| psrr_1m, 10 mA, stretch (psrr) | 18.2 dB | 14.5 dB (slow) | at least 12 dB | met, stretch | extracted core | 18.19 dB (14.49 dB, slow) |
+| undershoot, 0.5 to 5 mA in 1 us (loadstep) | 19.4 mV | 20.1 mV (fast) | at most 150 mV | met | extracted core |  |
+| settling to 1% (loadstep) | 0.13 us | 0.17 us (slow) | at most 5 us | met | extracted core |  |
+| ground_current, 0.5 mA, from a transient (iq) | 76.5 uA | | at most 120 uA | met | extracted core |  |
+| startup, 0.5 and 10 mA, en tied to vin (startup) | 0.0037 % | 0.56 % (slow, 0.5 mA) | at most 1 % | met | extracted core |  |
+| bias_startup (bias_startup) | 5.7e-5 % | 1.3e-4 % (slow) | at most 1 % | met | schematic |  |
+| model_psrr, 10 mA (model) | 0.030 dB | 0.030 dB (fast) | at most 3 dB | met | model against extracted core | |
+| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 28.9 uVrms at 0.5 mA | 32.1 uVrms (fast, 0.5 mA) | at most 40 uVrms | met | extracted core | 24.10 uVrms at 10 mA |
 
 Rows of our own, from the design review in doc/:
 
 | row (bench) | tt | worst (where) | limit | status | from |
 |---|---|---|---|---|---|
-| gain_margin, 0.5 and 10 mA (loop) | 13.9 dB | 10.8 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
-| psrr_floor, lowest PSRR from 1 kHz to 100 MHz (psrr) | -2.4 dB | -2.6 dB (fast, 10 mA, 28 MHz) | at least 0 dB | missed, out of reach after three attempts | extracted core |
-| inner_loop_ringing, 1.5 us after a 10% kick (kick) | 0.004 % | 0.005 % | at most 10 % | met | extracted core |
-| inner_loop_damping, second swing over the first within 100 ns (kick) | 0.9 % | 4.1 % (fast, 10 mA) | at most 20 % | met | extracted core |
-| vout_low_centred, no mismatch (dc) | 1.1977 V | 1.1975 V (fast, 125 C) | at least 1.194 V | met | extracted core |
-| vout_high_centred, no mismatch (dc) | 1.2052 V | 1.2057 V (slow, -40 C) | at most 1.206 V | met | extracted core |
-| ea1_mirror_pole, from the diode node's impedance (ea1_mirror) | 71.7 MHz | 51.7 MHz (slow) | at least 20.5 MHz | met | extracted core |
-| core_supply, core alone from a 5 uA bench bias (core) | 59.2 uA | 57.1 to 60.8 uA | 54 to 66 uA | met | extracted core |
-| wiring_v1, wiring_gate, wiring_fb (wiring) | 38.1, 50.5, 18.7 fF | | at most 40, 60, 20 fF | met | layout |
+| gain_margin, 0.5 and 10 mA (loop) | 19.6 dB | 17.1 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
+| light_load_pm, 0.1 mA (loop) | 74.3 deg | 71.8 deg (fast) | at least 45 deg | met | extracted core |
+| light_load_gm, 0.1 mA (loop) | 12.7 dB | 10.5 dB (fast) | at least 6 dB | met | extracted core |
+| no_load_ring, 100 us after a 50 uA kick, no external load (noload) | 0 % | 0 % | at most 10 % | met | extracted core |
+| no_load_vout (noload) | 1.2008 V | 1.1965 to 1.2053 V | 1.176 to 1.224 V | met | extracted core |
+| psrr_100k_light, 0.5 mA (psrr) | 37.2 dB | 34.2 dB (slow) | at least 28 dB | met | extracted core |
+| psrr_floor, lowest PSRR from 1 kHz to 100 MHz (psrr) | -2.6 dB | -2.7 dB (fast, 10 mA) | at least 0 dB | missed, out of reach after three attempts | extracted core |
+| shutdown_current, en low, output free and held at 1.2 V (shutdown) | 0.0007 uA | 0.034 uA (fast) | at most 1 uA | met | extracted core |
+| enable_settle, 20 us after en rises (enable) | 8e-5 % | 7e-4 % (slow, 0.5 mA) | at most 1 % | met | extracted core |
+| enable_overshoot (enable) | 0 mV | 0.001 mV | at most 60 mV | met | extracted core |
+| en_glitch, 10 ns low glitch at 10 mA (enable) | 0.003 mV | 0.005 mV (slow) | at most 12 mV | met | extracted core |
+| discharge, unloaded output under 0.1 V after en falls (enable) | 1.65 us | 2.24 us (slow) | at most 20 us | met | extracted core |
+| startup_overshoot, 10 us supply ramp, en tied to vin (startup) | 0 mV | 0 mV | at most 60 mV | met | extracted core |
+| inner_loop_ringing, 1.5 us after a 10% kick (kick) | 0.008 % | 0.018 % (slow, 0.5 mA) | at most 10 % | met | extracted core |
+| inner_loop_damping, second swing over the first within 100 ns (kick) | 0.05 % | 3.6 % (fast, 10 mA) | at most 20 % | met | extracted core |
+| vout_low_centred, no mismatch (dc) | 1.1969 V | 1.1966 V (fast, 125 C) | at least 1.194 V | met | extracted core |
+| vout_high_centred, no mismatch (dc) | 1.2052 V | 1.2056 V (slow, -40 C) | at most 1.206 V | met | extracted core |
+| ea1_mirror_pole, from the diode node's impedance (ea1_mirror) | 66.5 MHz | 54.1 MHz (slow) | at least 20.5 MHz | met | extracted core |
+| core_supply, core alone from a 5 uA bench bias (core) | 58.4 uA | 56.2 to 60.0 uA | 54 to 66 uA | met | extracted core |
+| wiring_v1, wiring_gate, wiring_fb (wiring) | 38.9, 52.0, 18.7 fF | | at most 40, 60, 20 fF | met | layout |
 
 The mismatch samples from the same run, with the distance of their mean to the nearer limit:
 
 | figure | temperature | mean | spread (1 sigma) | distance to limit |
 |---|---|---|---|---|
-| highest output over line and load | -40 C | 1.2063 V | 3.6 mV | 5.0 sigma |
-| highest output over line and load | 125 C | 1.2015 V | 3.3 mV | 6.8 sigma |
-| lowest output over line and load | -40 C | 1.2027 V | 3.6 mV | 7.5 sigma |
-| lowest output over line and load | 125 C | 1.1987 V | 3.3 mV | 6.9 sigma |
+| highest output over line and load | -40 C | 1.2058 V | 2.8 mV | 6.5 sigma |
+| highest output over line and load | 125 C | 1.2012 V | 2.6 mV | 8.8 sigma |
+| lowest output over line and load | -40 C | 1.2019 V | 2.7 mV | 9.7 sigma |
+| lowest output over line and load | 125 C | 1.1975 V | 2.6 mV | 8.3 sigma |
 
-Two figures fall short. The regulator gains up to 2.6 dB from its supply between 7 and 30 MHz
+One figure falls short. The regulator gains up to 2.7 dB from its supply between 7 and 30 MHz
 (psrr_floor), which three recorded attempts could not cure without losing gain margin at light
-load. The slower loop that the gain margin needs leaves PSRR at 1 MHz at 10.8 dB at slow, under
-the 12 dB stretch row. The design notes in doc/ tell both stories.
+load. The design notes in doc/ tell that story. With the tail that follows the load, PSRR at 1 MHz
+now meets its stretch row at every corner.
+
+Several of the regulator's operating points, most of them in the dc bench, converge only through
+ngspice's transient fallback, which the sign-off notes. The fallback runs for 60 us (the [spice]
+section of signoff/ldo.toml), long enough for the enable sequence and the soft start, and in the
+dc runs without mismatch the two copies of the regulator agree to within 0.4 uV.
 
 ## Model
 
 nowcap/model.py writes the regulator's small-signal network as one node equation each for v1, the
 level shift, ldo_ea2's mirror node, gate, vout, the follower's node, the node between Rz and Cm2,
-fb, ref and nb, with vin as the driven port. Its 38 branches are named (gm1, Cm1, Rz, the load's
-supply conductance and so on). Its command bench, `model`, holds every node of the whole regulator
-through 1 F to an ac source at the corner, drives one node at a time and reads each branch as a
-conductance at 1 kHz and a capacitance at 1 MHz. It also reads the noise current into each node,
-the offset and the divider ratio, and runs the transistors' PSRR to compare. In `signoff run
-signoff/ldo.toml`, with the core extracted, the model matches the transistors within 0.02 dB at 100
-kHz and 0.11 dB at 1 MHz, and its noise is within 0.15% of .noise. Its use is the breakdown: at 100
-kHz ldo_ea1's cascoded load carries 75 to 84% of the supply ripple at the output and the pass
-device 7 to 16%, and without the load's path the model would read 47.5 to 54.6 dB.
+fb, ref, nb and sense, with vin as the driven port. Its 45 branches are named (gm1, Cm1, Rz, the
+load's supply conductance, the sense finger's gm, the tail share into v1, fb and ref, and so on).
+Its command bench, `model`, holds every node of the whole regulator through 1 F to an ac source at
+the corner, drives one node at a time and reads each branch as a conductance at 1 kHz and a
+capacitance at 1 MHz. It also reads the noise current into each node, the offset and the divider
+ratio, and runs the transistors' PSRR to compare. In `signoff run signoff/ldo.toml`, with the core
+extracted, the model matches the transistors within 0.03 dB at 100 kHz and 0.04 dB at 1 MHz, and
+its noise is within 0.2% of .noise. Its use is the breakdown: at 100 kHz ldo_ea1's cascoded load
+carries 80 to 84% of the supply ripple at the output and the pass device with its sense finger 6
+to 8%, and without the load's path the model would read 49.3 to 54.5 dB. The sense finger's own
+supply path is counted with the pass device's, because the two nearly cancel when split.
 
 ## Layout
 
 ![ldo_core](doc/ldo_core_layout.png)
 
 ldo_core is drawn by layout/ldo_core.py, one gdstk script, which `make layout` writes to
-build/layout/ldo_core.gds. The cell is 149 by 119 um. The input pair is common centroid in two
+build/layout/ldo_core.gds. The cell is 149 by 119 um, with the power-down switches, the 3 uA
+tail sink and the three share fingers drawn in. The input pair is common centroid in two
 rows (fb ref ref fb over ref fb fb ref) with a dummy at each row end, ldo_ea1's mirror is
 interdigitated with its cascodes in one nwell, and every nb unit sink sits on one gate line.
 Every dummy is in its leaf schematic with the nets it is drawn on and its gate on gnd or vin.
@@ -137,16 +177,21 @@ signoff/ldo.toml` and `signoff run signoff/core.toml`, with the core extracted.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
-| cm1_half_size | ldo.toml | Cm1 at half its area in the schematic and the drawing; the model's Cm1 and PSRR move with the transistors' | gain_margin, 5.3 dB at fast, 0.5 mA |
+| cm1_half_size | ldo.toml | Cm1 at half its area in the schematic and the drawing; the model's Cm1 and PSRR move with the transistors' | light_load_gm, 4.9 dB at fast, 0.1 mA (loop bench on a patched copy) |
 | divider_segment | ldo.toml | one bottom divider segment at half length; the model's divider error moves to -4.5% (model bench on a patched copy, tt) | regulates, 1.254 to 1.262 V |
 | sink_dummy_on_nb | core.toml | a sink-row dummy drawn on the nb gate line, a live 5 uA sink | LVS |
+| v1_shunt_missing | ldo.toml | the power-down shunt on v1 left out of the schematic and the drawing, so v1 keeps its charge after en falls and the level shift conducts into its own shunt | shutdown_current, 25 uA at tt 2 ms after en falls with vout held (shutdown bench on a patched schematic) |
 
 ## Crossings
 
 The crossings of the specification's ranges run outside CI with `make crossings`, from
 design/crossings.toml, with the core extracted as in the sign-off run. Every row is met at every
 crossing but psrr_floor, which misses there as it does at the sign-off corners. The worst figures
-of the last run (the Crossings document in doc/ has every row):
+of the last run (the Crossings document in doc/ has every row). That run predates the power-down
+mode and the load-following tail. While designing them, the startup and enable benches were run
+at the four crossings (`signoff sim design/crossings.toml BENCH`) and met their rows there, with a
+start-up error of 0.08% at worst (ss, -40 C, 0.5 mA); `make crossings` was not run
+again:
 
 | row | ss, 1.62 V, -40 C | ff, 1.62 V, 125 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|
@@ -171,11 +216,14 @@ failed is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make` | sweeps the gm/ID tables into build/gmid, prints the sizing table, and runs the regulator's benches at the typical corner, printing their figures |
+| `make` | installs the Python packages that pyproject names (gdstk among them), sweeps the gm/ID tables into build/gmid, prints the sizing table, draws the core, runs every bench of the regulator at the typical corner to the end, and then lists the rows that missed there; only a bench that reports an error makes it fail |
 | `make layout` | draws ldo_core into build/layout/ldo_core.gds |
-| `make test` | what CI runs: the pytest suite, then the layout, `signoff run signoff/core.toml` and `signoff run signoff/ldo.toml` whole, then the open items |
+| `make test` | what CI runs after `make`: the pytest suite, then the layout, `signoff run signoff/core.toml` and `signoff run signoff/ldo.toml` whole, then the open items |
 | `signoff sim signoff/ldo.toml BENCH --corner tt` | one bench at one corner while designing |
 | `make margins` | Vds less Vdsat of the core's tightest devices on the schematic, every corner (design/margins.toml) |
+| `make bias` | ldo_bias alone on the schematic: power-down current, en timing, glitch, restart and the ready threshold, at every corner and crossing (design/bias.toml) |
+| `make loadprints` | gate and v1 over a load sweep from 0 to 10 mA, and the tail share against the load, every corner, logged to build/loadprints.log |
+| `make loadmargins` | phase and gain margin at ten loads from no load to 10 mA, every corner, extracted core, into doc/datasheet_margins.png |
 | `make crossings` | every bench at the four crossing corners, outside CI, logged to build/crossings.log |
 | `make plots datasheet` | after `make signoff`, the datasheet's curves and its results table in doc/ |
 
@@ -191,5 +239,5 @@ Open items, each with its reason, are listed in signoff/pending and printed by `
 | nowcap/ | gm/ID sweeps and table reader, sizing script, load-step and wiring measurements, the model and its bench, the datasheet's plots and table |
 | tests/ | pytest suite, and the planted faults in tests/cases/faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| design/ | configurations for design-time runs outside CI (margins, crossings) |
+| design/ | configurations for design-time runs outside CI (margins, crossings, the bias alone) |
 | doc/ | datasheet with its curves and generated table, design review table, design notes, crossings table, the psrr_floor attempt records and the layout picture |
