@@ -287,4 +287,4 @@ takes its tail from a leaker on ref and its second-stage load from a leaker pfet
 the fallbacks in 13 scratch runs (mostly slow, and dc decks) from 62 to 2. The rest stay, mostly in the
 dc bench's repeated operating points, and signoff/ldo.toml runs the fallback for 60 us, so the
 state is settled: in every dc run without mismatch the plain and the joined copies of the
-regulator agree within 0.4 uV.
+regulator agree within 0.001 uV.

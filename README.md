@@ -137,7 +137,7 @@ now meets its stretch row at every corner.
 Several of the regulator's operating points, most of them in the dc bench, converge only through
 ngspice's transient fallback, which the sign-off notes. The fallback runs for 60 us (the [spice]
 section of signoff/ldo.toml), long enough for the enable sequence and the soft start, and in the
-dc runs without mismatch the two copies of the regulator agree to within 0.4 uV.
+dc runs without mismatch the two copies of the regulator agree to within 0.001 uV.
 
 ## Model
 
