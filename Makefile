@@ -58,8 +58,7 @@ crossings:
 # ldo_bias alone on the schematic (enable, deglitch, ready, power-down) at the three corners and the crossings
 bias:
 	@for corner in tt slow fast $(CROSSINGS); do \
-		signoff sim design/bias.toml bias_enable --corner $$corner --samples 0 \
-			|| echo "bias: bias_enable at $$corner did not run"; \
+		signoff sim design/bias.toml bias_enable --corner $$corner --samples 0 || exit 1; \
 	done
 
 pytest: gmid
@@ -79,14 +78,18 @@ plots:
 	$(PYTHON) -m nowcap.plots --runs build/signoff/ldo/spec --out doc
 
 # gate and v1 over the load, and the tail share against the load, at every corner, outside CI
+# Neither bench has a row, so a non-zero exit is a run that failed.
 loadprints: layout
 	@mkdir -p build
+	@rm -f build/loadprints.log
 	@for corner in tt slow fast; do \
-		for bench in loadsweep share; do \
-			signoff sim signoff/ldo.toml $$bench --corner $$corner --samples 0 || exit 1; \
-			grep "^point" build/signoff/ldo.sim.$$bench/spec/$$bench/$$corner/run.log || true; \
-		done; \
-	done 2>&1 | tee build/loadprints.log
+		signoff sim signoff/ldo.toml loadsweep --corner $$corner --samples 0 >> build/loadprints.log 2>&1 \
+			|| { cat build/loadprints.log; exit 1; }; \
+		grep "^point" build/signoff/ldo.sim.loadsweep/spec/loadsweep/$$corner/run.log >> build/loadprints.log; \
+		signoff sim signoff/ldo.toml share --corner $$corner --samples 0 >> build/loadprints.log 2>&1 \
+			|| { cat build/loadprints.log; exit 1; }; \
+	done
+	@cat build/loadprints.log
 
 # phase and gain margin from no load to 10 mA at each corner, extracted core, outside CI
 MARGIN_LOADS = 0,2e-05,5e-05,0.0001,0.0002,0.0005,0.001,0.002,0.005,0.01

@@ -75,9 +75,6 @@ end
 echo "settle_pct = $&settle_pct"
 echo "overshoot_mv = $&overshoot_mv"
 
-set wr_singlescale
-set wr_vecnames
-wrdata enable_curve.txt v(en) v(vout) v(vfree)
 .endc
 
 .end
