@@ -7,7 +7,7 @@ vsup sup 0 {vdd}
 rsup sup vin 0.5
 vref refsrc 0 0.8
 rref refsrc ref 10k
-xdut vin ref vout 0 vin ldo
+xdut vin ref vout 0 vin 0 0 0 0 0 ldo
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
 iload vout 0 5m
 
@@ -16,7 +16,7 @@ vsup2 sup2 0 {vdd}
 rsup2 sup2 vin2 0.5
 vref2 refsrc2 0 0.8
 rref2 refsrc2 ref2 10k
-xopen vin2 ref2 vout2 0 fb2 fb2 vin2 ldo_open
+xopen vin2 ref2 vout2 0 fb2 fb2 vin2 0 0 0 0 0 ldo_open
 iload2 vout2 0 5m
 
 * 100 pF at every cap corner, so only the regulator's own capacitors follow the corner

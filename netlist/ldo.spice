@@ -1,5 +1,5 @@
 * ldo: the regulator, and the same circuit with its loop open at fb
-.subckt ldo_open vin ref vout gnd fbtap fb en
+.subckt ldo_open vin ref vout gnd fbtap fb en trim4 trim3 trim2 trim1 trim0
 
 xcore vin gnd ref fb nb gate vout run runb sense ldo_core
 xpass vin gnd gate vout fbtap nb run on onb sense ldo_pass
@@ -18,6 +18,6 @@ cw_onb onb gnd 40f
 
 .ends ldo_open
 
-.subckt ldo vin ref vout gnd en
-xopen vin ref vout gnd fb fb en ldo_open
+.subckt ldo vin ref vout gnd en trim4 trim3 trim2 trim1 trim0
+xopen vin ref vout gnd fb fb en trim4 trim3 trim2 trim1 trim0 ldo_open
 .ends ldo
