@@ -3,13 +3,27 @@ GMID = build/gmid
 TABLES = $(GMID)/nfet_01v8_lvt.csv $(GMID)/nfet_01v8.csv $(GMID)/pfet_01v8.csv
 BENCHES = dc loop psrr loadstep startup iq noise kick ea1_mirror noload enable shutdown loadsweep share bias_startup model
 
-.PHONY: all install gmid sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints
+.PHONY: all install trim gmid sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints
 
-all: install sizing typical
+all: install trim sizing typical
 
 # the Python packages that pyproject names, gdstk among them
 install:
 	$(PYTHON) -m pip install --quiet ".[test]"
+
+# the trim decoder routed by the kit's flow, exported at transistor level and checked in ngspice
+TRIM = build/trim/ldo_trim.spice
+TRIM_SOURCES = rtl/ldo_trim.sv flow/ldo_trim.sh flow/ldo_trim/config.mk flow/ldo_trim/ldo_trim.sdc nowcap/trimexport.py
+
+trim: $(TRIM)
+
+# A netlist that fails the decode check is removed, so the benches never include it.
+$(TRIM): $(TRIM_SOURCES) benches/trim_decoder.sp
+	flow/ldo_trim.sh
+	ngspice -b benches/trim_decoder.sp > build/trim/trim_decoder.log 2>&1 || true
+	@grep "^code" build/trim/trim_decoder.log || true
+	@grep -q "^trim_decoder: every code selects its own tap alone" build/trim/trim_decoder.log \
+		|| { cat build/trim/trim_decoder.log; rm -f $@; exit 1; }
 
 gmid: $(TABLES)
 
