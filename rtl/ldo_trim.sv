@@ -9,15 +9,20 @@ module ldo_trim (
     output logic [31:0] sel
 );
 
+    logic [1:0] upper_index;
+    logic [2:0] lower_index;
     logic [3:0] upper;
     logic [7:0] lower;
 
+    assign upper_index = {~trim[4], trim[3]};
+    assign lower_index = trim[2:0];
+
     always_comb begin
         upper = '0;
-        upper[{~trim[4], trim[3]}] = 1'b1;
+        upper[upper_index] = 1'b1;
 
         lower = '0;
-        lower[trim[2:0]] = 1'b1;
+        lower[lower_index] = 1'b1;
 
         for (int i = 0; i < 4; i++)
             for (int j = 0; j < 8; j++)

@@ -10,3 +10,10 @@ create_clock -name trim_clock -period $period
 
 set_input_delay $io_delay -clock trim_clock [all_inputs]
 set_output_delay $io_delay -clock trim_clock [all_outputs]
+
+# Each sel drives one switch gate of the tap multiplexer (about a micron wide, from its 2 kOhm
+# budget) and its wire; 10 fF is our allowance for both.
+set_load 0.01 [all_outputs]
+
+# a fanout bar, so the flow's and the STA's fanout checks have a limit to hold
+set_max_fanout 10 [current_design]
