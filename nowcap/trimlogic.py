@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 TESTBENCH = Path("rtl/ldo_trim_tb.sv")
@@ -58,7 +57,7 @@ def simulate(name, sources, defines, work):
 def main():
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     models = pdk / CELL_MODELS
-    work = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="trim_logic_")).resolve()
+    work = Path(os.environ.get("SIGNOFF_DIR") or "build/trim/trim_logic").resolve()
     work.mkdir(parents=True, exist_ok=True)
 
     try:
