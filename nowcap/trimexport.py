@@ -189,7 +189,10 @@ def main(argv=None):
                                            args.cells.read_text(), f"the routed {args.odb.name}")
     except (ExportError, OSError) as error:
         sys.exit(f"trimexport: {error}")
-    args.out.write_text(text)
+    # Replace the file whole, because the regulator's benches may read it while the flow reruns.
+    staged = args.out.with_name(args.out.name + ".new")
+    staged.write_text(text)
+    staged.replace(args.out)
     print(f"{args.out}: {len(used)} cell types, power {power}, ground {ground}")
 
 
