@@ -85,7 +85,8 @@ signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff
+# what CI runs: install, build from source, the tests and both sign-offs, each bench run once
+test: install trim sizing pytest signoff
 
 # datasheet figures and results table from the last make signoff, outside CI
 plots:
