@@ -79,7 +79,7 @@ pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core first, then the regulator around its extraction
-signoff: layout
+signoff: layout trim
 	signoff run signoff/core.toml
 	signoff run signoff/ldo.toml
 	@echo "open items (signoff/pending):"
