@@ -6,7 +6,14 @@ vsup sup 0 dc {vdd} ac 1
 rsup sup vin 0.5
 vref refsrc 0 0.8
 rref refsrc ref 10k
-xdut vin ref vout 0 vin 0 0 0 0 0 ldo
+xdut vin ref vout 0 vin trim4 trim3 trim2 trim1 trim0 ldo
+
+* trim pins of the closed loop, code 0 until the extreme codes are run
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
 iload vout 0 {iload}
 .param cload_side = {sqrt(100e-12 / sw_cap_mim_ca) - sw_cap_mim_dw * 1e6}
@@ -40,6 +47,37 @@ let at_min = (psrr_db le psrr_min_db) * real(frequency)
 let psrr_min_hz = vecmax(at_min)
 echo "psrr_min_hz = $&psrr_min_hz"
 echo "psrr_min_db = $&psrr_min_db"
+
+* the closed loop at codes -16 and 15, where the tap moves beta and the divider's Thevenin most
+* Vectors stay with the plot they were made in, so what the codes share is kept in variables.
+let high_v = @vsup[dc]
+set high = "$&high_v"
+set worst_psrr = 1000
+foreach code -16 15
+  if $code lt 0
+    set name = low_code
+    alter vtrim4 dc = $high
+    alter vtrim3 dc = 0
+    alter vtrim2 dc = 0
+    alter vtrim1 dc = 0
+    alter vtrim0 dc = 0
+  else
+    set name = high_code
+    alter vtrim4 dc = 0
+    alter vtrim3 dc = $high
+    alter vtrim2 dc = $high
+    alter vtrim1 dc = $high
+    alter vtrim0 dc = $high
+  end
+  op
+  ac lin 1 100k 100k
+  let psrr_now = -db(v(vout) / v(vin))
+  echo "psrr_100k_{$name}_db = $&psrr_now"
+  if psrr_now lt $worst_psrr
+    set worst_psrr = "$&psrr_now"
+  end
+end
+echo "trim_psrr_100k_db = $worst_psrr"
 .endc
 
 .end

@@ -4,6 +4,12 @@
 xcore vin gnd ref fb nb gate vout run runb sense ldo_core
 xpass vin gnd gate vout fbtap nb run on onb sense ldo_pass
 xbias vin gnd en ref nb run runb on onb ldo_bias
+xdiv vin gnd vout fbtap runb vdec sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
++ sel28 sel29 sel30 sel31 ldo_divider
+xtrim trim4 trim3 trim2 trim1 trim0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
++ sel28 sel29 sel30 sel31 vdec gnd ldo_trim
 
 * estimated wire loads between the blocks
 cw_gate gate gnd 60f
@@ -15,6 +21,41 @@ cw_run run gnd 40f
 cw_runb runb gnd 40f
 cw_on on gnd 40f
 cw_onb onb gnd 40f
+cw_vdec vdec gnd 20f
+
+* sel lines, about 50 um from the decoder to the multiplexer
+cw_sel0 sel0 gnd 5f
+cw_sel1 sel1 gnd 5f
+cw_sel2 sel2 gnd 5f
+cw_sel3 sel3 gnd 5f
+cw_sel4 sel4 gnd 5f
+cw_sel5 sel5 gnd 5f
+cw_sel6 sel6 gnd 5f
+cw_sel7 sel7 gnd 5f
+cw_sel8 sel8 gnd 5f
+cw_sel9 sel9 gnd 5f
+cw_sel10 sel10 gnd 5f
+cw_sel11 sel11 gnd 5f
+cw_sel12 sel12 gnd 5f
+cw_sel13 sel13 gnd 5f
+cw_sel14 sel14 gnd 5f
+cw_sel15 sel15 gnd 5f
+cw_sel16 sel16 gnd 5f
+cw_sel17 sel17 gnd 5f
+cw_sel18 sel18 gnd 5f
+cw_sel19 sel19 gnd 5f
+cw_sel20 sel20 gnd 5f
+cw_sel21 sel21 gnd 5f
+cw_sel22 sel22 gnd 5f
+cw_sel23 sel23 gnd 5f
+cw_sel24 sel24 gnd 5f
+cw_sel25 sel25 gnd 5f
+cw_sel26 sel26 gnd 5f
+cw_sel27 sel27 gnd 5f
+cw_sel28 sel28 gnd 5f
+cw_sel29 sel29 gnd 5f
+cw_sel30 sel30 gnd 5f
+cw_sel31 sel31 gnd 5f
 
 .ends ldo_open
 

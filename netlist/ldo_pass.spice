@@ -1,4 +1,4 @@
-* ldo_pass: pass device, sense finger, feedback divider, power-down switches and light-load preload
+* ldo_pass: pass device, sense finger, power-down switches and light-load preload
 .subckt ldo_pass vin gnd gate vout fbtap nb run on onb sense
 
 * pass device, 149 fingers of 10 um at L=0.5, and the sense finger as the 150th
@@ -47,17 +47,6 @@ XMSB7 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10
 XMSB8 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPD pdiode pdiode gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPL vout pdiode gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10
-
-* divider, 2:1 from 40 kOhm unit segments, 5 uA at 1.2 V
-XRT1 vout top1 gnd sky130_fd_pr__res_high_po_0p69 l=84
-XRT2 top1 fbtap gnd sky130_fd_pr__res_high_po_0p69 l=84
-XRB1 fbtap bot1 gnd sky130_fd_pr__res_high_po_0p69 l=84
-XRB2 bot1 bot2 gnd sky130_fd_pr__res_high_po_0p69 l=84
-XRB3 bot2 bot3 gnd sky130_fd_pr__res_high_po_0p69 l=84
-XRB4 bot3 gnd gnd sky130_fd_pr__res_high_po_0p69 l=84
-
-* speed-up capacitor across the top leg, Rtop*Ctop = Rbot*Cfb with Cfb near 0.8 pF
-XCT vout fbtap sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * power-down: gate to vin, output discharged through 2 kOhm
 * The pull-up outruns ldo_ea2's 15 uA sink by far, so nothing can hold the gate down.

@@ -1,0 +1,90 @@
+"""Range, mean step and step uniformity of the output trim, from the trim bench's log."""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+
+LOG_NAME = "run.log"
+NOMINAL_V = 1.2
+CODES = tuple(range(-16, 16))
+
+
+class TrimError(Exception):
+    """The log cannot give a figure."""
+
+
+def read_log(text: str) -> dict[int, tuple[float, float]]:
+    """Output offset from 1.2 V and drift, both in uV, for each code the bench printed."""
+    points: dict[int, tuple[float, float]] = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "trim_code":
+            continue
+        if len(fields) != 6 or fields[2] != "offset_uv" or fields[4] != "drift_uv":
+            raise TrimError(f"garbled line: {line.strip()}")
+        try:
+            code_value = float(fields[1])
+            offset_uv = float(fields[3])
+            drift_uv = float(fields[5])
+        except ValueError as error:
+            raise TrimError(f"unreadable number in: {line.strip()}") from error
+        code = round(code_value)
+        if code != code_value or code not in CODES:
+            raise TrimError(f"no such code: {line.strip()}")
+        if not (math.isfinite(offset_uv) and math.isfinite(drift_uv)):
+            raise TrimError(f"not a number in: {line.strip()}")
+        if code in points:
+            raise TrimError(f"code {code} given twice")
+        points[code] = (offset_uv, drift_uv)
+
+    missing = [code for code in CODES if code not in points]
+    if missing:
+        raise TrimError(f"no output for code {', '.join(str(code) for code in missing)}")
+    return points
+
+
+def figures(points: dict[int, tuple[float, float]]) -> dict[str, float]:
+    outputs = [NOMINAL_V + 1e-6 * points[code][0] for code in CODES]
+    steps = [high - low for low, high in zip(outputs, outputs[1:])]
+    mean = sum(steps) / len(steps)
+    if mean <= 0:
+        raise TrimError(f"the output falls from code -16 to 15 (mean step {mean * 1e6:.4g} uV)")
+
+    zero = outputs[CODES.index(0)]
+    worst_step = max(steps, key=lambda step: abs(step - mean))
+    return {
+        "trim_range_up_pct": 100 * (outputs[-1] - zero) / NOMINAL_V,
+        "trim_range_down_pct": 100 * (zero - outputs[0]) / NOMINAL_V,
+        "trim_step_mean_pct": 100 * mean / NOMINAL_V,
+        "trim_step_min_pct": 100 * min(steps) / NOMINAL_V,
+        "trim_step_max_pct": 100 * max(steps) / NOMINAL_V,
+        "trim_dnl": abs(worst_step - mean) / mean,
+        "trim_drift_uv": max(abs(drift) for _, drift in points.values()),
+    }
+
+
+def main() -> int:
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise TrimError("SIGNOFF_DIR is not set, so the run folder is unknown")
+        path = Path(folder) / LOG_NAME
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise TrimError(f"cannot read {path}: {error.strerror}") from error
+        result = figures(read_log(text))
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
