@@ -1,5 +1,7 @@
 * ldo_divider: feedback divider with a 32-tap trim string, its multiplexer and the decoder's supply switch
-.subckt ldo_divider vin gnd vout fbtap runb vdec sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
+.subckt ldo_divider vin gnd vout fbtap runb vdec sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
++ sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25
++ sel26 sel27 sel28 sel29 sel30 sel31
 
 * top leg, two 37 kOhm segments, the same as the bottom leg's four
 * Code 0 leaves 16 string units and two segments above fb and 32 units and four segments below, so
@@ -113,10 +115,11 @@ XRB2 bot1 bot2 gnd sky130_fd_pr__res_high_po_0p69 l=77.87
 XRB3 bot2 bot3 gnd sky130_fd_pr__res_high_po_0p69 l=77.87
 XRB4 bot3 gnd gnd sky130_fd_pr__res_high_po_0p69 l=77.87
 
-* multiplexer, one native switch a tap
-* fb at 0.8 V leaves an lvt nfet 0.8 V of gate drive less a body-raised threshold at slow, so it needs
-* W = 7 for 1.6 kOhm and its fb junctions then leak 0.8 nA at fast. The native 3.3 V nfet gives
-* 1.0 kOhm at W = 2 and leaks a third of that. Neighbouring switches share their fb diffusion.
+* multiplexer, one native 3.3 V nfet a tap, gate on sel
+* With fb at 0.8 V an lvt nfet has little gate drive at slow: W = 8 gives 1.4 kOhm there, and its fb
+* junction leaks 26 pA at fast even with a shared fb diffusion, 0.8 nA for 31 switches. The native
+* device gives 1.0 to 1.4 kOhm at W = 2, and 0.66 nA for all 31 at fast, at a quarter of the width
+* on fb. Neighbouring switches share their fb diffusion, so as and ps are half of one finger's.
 XSW0 tap0 sel0 fbtap gnd sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
 XSW1 tap1 sel1 fbtap gnd sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
 XSW2 tap2 sel2 fbtap gnd sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
@@ -151,11 +154,14 @@ XSW30 tap30 sel30 fbtap gnd sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.2
 XSW31 tap31 sel31 fbtap gnd sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
 
 * speed-up capacitor across the top leg at the multiplexer's output, Rtop*Ctop = Rbot*Cfb
+* Cfb is 1.05 pF of the pair with its wiring, 0.70 pF of the switches and the string behind the on
+* switch, and 20 fF of wire, so Ctop is 3.5 pF at code 0; the extreme codes move Rtop/Rbot by 3.5%.
 XCT vout fbtap sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * power-down: sel held low, fbtap to gnd, decoder supply cut
 * The fbtap shunt is long, because its off current at fast adds to the switches' leakage into fb.
 XFS fbtap runb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sel pull-downs at minimum size, since nothing drives sel once the decoder's supply is cut
 XSL0 sel0 runb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSL1 sel1 runb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSL2 sel2 runb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -188,6 +194,6 @@ XSL28 sel28 runb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 XSL29 sel29 runb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSL30 sel30 runb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSL31 sel31 runb gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHD vdec runb vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHD vdec runb vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ header, under 1 mV drop at the decoder's nA, L = 0.5 for its off current
 
 .ends ldo_divider
