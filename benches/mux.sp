@@ -2,6 +2,7 @@
 vsup vin 0 {vdd}
 vrunb runb 0 0
 vfb fb 0 0.8
+
 xdiv vin 0 vout fb runb vdec sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
 + sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28
 + sel29 sel30 sel31 ldo_divider
@@ -66,7 +67,8 @@ vron vout base pulse(0.06 0 {window / 2} 10n 10n {window / 2 - 10n} {window})
 set num_threads=1
 
 * Gear integration: with the trapezoidal rule the speed-up capacitor's current rings from step
-* to step between the two sources that hold its plates, far above the leakage.
+* to step between the two sources that hold its plates, far above the leakage. The default gmin
+* across the 32 junctions on fb alone reads as 26 pA, and the default tolerances as tens of pA.
 option method=gear gmin=1e-15 reltol=1e-6 vntol=1e-12 abstol=1e-16
 
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31

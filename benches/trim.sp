@@ -23,7 +23,7 @@ vtrim0 trim0 0 pulse(0 {vdd} {window} 10n 10n {window - 10n} {2*window})
 set num_threads=1
 
 * One operating point at code -16, then a transient through the codes. A dc sweep of the code
-* goes through gmin stepping at every point, five times as long.
+* goes through gmin stepping at every point and takes three times as long.
 save v(vout)
 tran 100n 320u
 
