@@ -40,6 +40,17 @@ while index lt 32
   let offset_uv = 1e6 * (level_v - 1.2)
   let drift_uv = 1e6 * (level_v - middle_v)
   echo trim_code $&code offset_uv $&offset_uv drift_uv $&drift_uv
+
+  * the output's excursion in the first 2 us after the pins change
+  if index gt 0
+    let start_s = index * window_s
+    let settle_s = start_s + 2u
+    meas tran change_high_v max v(vout) from = $&start_s to = $&settle_s
+    meas tran change_low_v min v(vout) from = $&start_s to = $&settle_s
+    let high_uv = 1e6 * (change_high_v - 1.2)
+    let low_uv = 1e6 * (change_low_v - 1.2)
+    echo trim_change $&code high_uv $&high_uv low_uv $&low_uv
+  end
   let index = index + 1
 end
 .endc

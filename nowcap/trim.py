@@ -1,4 +1,4 @@
-"""Range, mean step and step uniformity of the output trim, from the trim bench's log."""
+"""Range, mean step and step uniformity of the output trim, and its step while running, from the trim bench's log."""
 
 from __future__ import annotations
 
@@ -46,6 +46,44 @@ def read_log(text: str) -> dict[int, tuple[float, float]]:
     return points
 
 
+def read_changes(text: str) -> dict[int, tuple[float, float]]:
+    """Highest and lowest output, in uV from 1.2 V, just after the pins change to each code."""
+    changes: dict[int, tuple[float, float]] = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "trim_change":
+            continue
+        if len(fields) != 6 or fields[2] != "high_uv" or fields[4] != "low_uv":
+            raise TrimError(f"garbled line: {line.strip()}")
+        try:
+            code_value, high_uv, low_uv = float(fields[1]), float(fields[3]), float(fields[5])
+        except ValueError as error:
+            raise TrimError(f"unreadable number in: {line.strip()}") from error
+        code = round(code_value)
+        if code != code_value or code not in CODES[1:]:
+            raise TrimError(f"no change to code: {line.strip()}")
+        if not (math.isfinite(high_uv) and math.isfinite(low_uv)) or low_uv > high_uv:
+            raise TrimError(f"not a range in: {line.strip()}")
+        if code in changes:
+            raise TrimError(f"change to code {code} given twice")
+        changes[code] = (high_uv, low_uv)
+
+    missing = [code for code in CODES[1:] if code not in changes]
+    if missing:
+        raise TrimError(f"no change to code {', '.join(str(code) for code in missing)}")
+    return changes
+
+
+def change_figures(points: dict[int, tuple[float, float]], changes: dict[int, tuple[float, float]]) -> dict[str, float]:
+    """How far the output leaves the span between the old and the new level when the code changes."""
+    excursions = {}
+    for code, (high_uv, low_uv) in changes.items():
+        before, after = points[code - 1][0], points[code][0]
+        excursions[code] = max(high_uv - max(before, after), min(before, after) - low_uv, 0.0)
+    worst = max(excursions, key=lambda code: excursions[code])
+    return {"code_change_mv": 1e-3 * excursions[worst], "code_change_to_code": float(worst)}
+
+
 def figures(points: dict[int, tuple[float, float]]) -> dict[str, float]:
     outputs = [NOMINAL_V + 1e-6 * points[code][0] for code in CODES]
     steps = [high - low for low, high in zip(outputs, outputs[1:])]
@@ -76,7 +114,8 @@ def main() -> int:
             text = path.read_text()
         except OSError as error:
             raise TrimError(f"cannot read {path}: {error.strerror}") from error
-        result = figures(read_log(text))
+        points = read_log(text)
+        result = figures(points) | change_figures(points, read_changes(text))
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

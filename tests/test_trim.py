@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from nowcap import trim
-from nowcap.trim import CODES, TrimError, figures, read_log
+from nowcap.trim import CODES, TrimError, change_figures, figures, read_changes, read_log
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -16,12 +16,18 @@ ROOT = Path(__file__).resolve().parents[1]
 STEP_UV = 2700.0
 
 
-def log_text(offsets, drifts=None, extra=""):
+def log_text(offsets, drifts=None, extra="", spikes=None):
+    """A bench log; each change stays between its two levels unless spikes moves its (high, low)."""
     drifts = drifts or {}
+    spikes = spikes or {}
     lines = ["Circuit: * run at tt, 1.8 V, 27 C", "Doing analysis at TEMP = 27.000000"]
     for code in CODES:
         if code in offsets:
             lines.append(f"trim_code {code} offset_uv {offsets[code]:g} drift_uv {drifts.get(code, 0.0):g}")
+        if code - 1 in offsets and code in offsets:
+            high = max(offsets[code - 1], offsets[code]) + spikes.get(code, (0.0, 0.0))[0]
+            low = min(offsets[code - 1], offsets[code]) - spikes.get(code, (0.0, 0.0))[1]
+            lines.append(f"trim_change {code} high_uv {high:g} low_uv {low:g}")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -126,6 +132,48 @@ def test_garbled_line_fails(line):
     del offsets[3]
     with pytest.raises(TrimError):
         read_log(log_text(offsets, extra=line + "\n"))
+
+
+def changes_of(text):
+    return change_figures(read_log(text), read_changes(text))
+
+
+def test_change_within_its_levels_is_zero():
+    result = changes_of(log_text(linear()))
+    assert result["code_change_mv"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("first, second", [(0, 9), (9, 0)])
+def test_change_takes_the_largest_excursion_either_way(first, second):
+    # 3 mV above the higher level at one code, 1 mV under the lower at the other, in both orders
+    text = log_text(linear(), spikes={first: (3000.0, 0.0), second: (0.0, 1000.0)})
+    result = changes_of(text)
+    assert result["code_change_mv"] == pytest.approx(3.0)
+    assert result["code_change_to_code"] == first
+
+
+def test_change_below_the_lower_level_counts():
+    result = changes_of(log_text(linear(), spikes={-15: (0.0, 2000.0)}))
+    assert result["code_change_mv"] == pytest.approx(2.0)
+    assert result["code_change_to_code"] == -15
+
+
+def test_missing_change_fails():
+    text = "\n".join(line for line in log_text(linear()).splitlines() if not line.startswith("trim_change 4 "))
+    with pytest.raises(TrimError, match="no change to code 4"):
+        read_changes(text)
+
+
+@pytest.mark.parametrize("line", [
+    "trim_change 4 high_uv 10",
+    "trim_change 4 high_uv ten low_uv 0",
+    "trim_change 4 high_uv 0 low_uv 10",
+    "trim_change -16 high_uv 10 low_uv 0",
+])
+def test_garbled_change_fails(line):
+    text = "\n".join(line for line in log_text(linear()).splitlines() if not line.startswith("trim_change 4 "))
+    with pytest.raises(TrimError):
+        read_changes(text + "\n" + line + "\n")
 
 
 def run_module(folder):
