@@ -13,6 +13,9 @@ from matplotlib.lines import Line2D
 
 from nowcap.loadstep import RECORD_NAME as LOADSTEP_RECORD
 from nowcap.loadstep import LoadstepError, read_record
+from nowcap.trim import CODES as TRIM_CODES
+from nowcap.trim import NOMINAL_V, TrimError
+from nowcap.trim import read_log as read_trim_log
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
@@ -133,6 +136,18 @@ def read_margins(path) -> dict[str, np.ndarray]:
             "gain_margin": np.array([margins["gain_margin"][load] for load in loads])}
 
 
+def read_trim(path) -> dict[str, np.ndarray]:
+    """Output against code from the trim bench's log."""
+    path = Path(path)
+    try:
+        points = read_trim_log(path.read_text())
+    except OSError as error:
+        raise CurveError(f"{path}: cannot be read ({error.strerror})") from None
+    except TrimError as error:
+        raise CurveError(f"{path}: {error}") from None
+    return {"code": np.array(TRIM_CODES), "vout": np.array([NOMINAL_V + 1e-6 * points[code][0] for code in TRIM_CODES])}
+
+
 # Loaders, one run folder per corner and load
 
 def load_psrr(runs: Path) -> dict:
@@ -154,6 +169,10 @@ def load_startup(runs: Path) -> dict:
     return {(corner, load): read_wrdata(runs / "startup" / f"{corner}_iload_{load}" / STARTUP_CURVE,
                                         ("time", "v(vin)", "v(vout)"))
             for corner in CORNERS for load in LOADS}
+
+
+def load_trim(runs: Path) -> dict:
+    return {corner: read_trim(runs / "trim" / corner / "run.log") for corner in CORNERS}
 
 
 def load_margins(runs: Path) -> dict:
@@ -271,16 +290,32 @@ def draw_margins(curves: dict, path: Path, run: str) -> None:
     _finish(figure, path, run)
 
 
+def draw_trim(curves: dict, path: Path, run: str) -> None:
+    figure = Figure(figsize=SIZE, layout="constrained")
+    axes = figure.subplots()
+    for corner in CORNERS:
+        curve = curves[corner]
+        axes.plot(curve["code"], curve["vout"], color=COLOURS[corner], marker=".", linewidth=1, label=corner)
+    axes.axhline(NOMINAL_V, color="gray", linewidth=0.5)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("vout (V)")
+    axes.set_title("Output against trim code at 5 mA", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    _finish(figure, path, run)
+
+
 PLOTS = {
     "psrr": (load_psrr, draw_psrr),
     "loop": (load_loop, draw_loop),
     "loadstep": (load_loadstep, draw_loadstep),
     "startup": (load_startup, draw_startup),
     "margins": (load_margins, draw_margins),
+    "trim": (load_trim, draw_trim),
 }
 
 # figures from the sign-off run, and the one from the margin sweep
-SIGNOFF_PLOTS = ("psrr", "loop", "loadstep", "startup")
+SIGNOFF_PLOTS = ("psrr", "loop", "loadstep", "startup", "trim")
 
 
 def make_plots(runs, out, names=SIGNOFF_PLOTS, run: str = RUN) -> list[Path]:

@@ -38,6 +38,11 @@ def runs(tmp_path):
         step = np.interp(TIME, [0, 5e-6, 6e-6, 25e-6, 26e-6, 45e-6], [0.5e-3, 0.5e-3, 5e-3, 5e-3, 0.5e-3, 0.5e-3])
         write_columns(runs / "loadstep" / corner / "loadstep.txt", ("time", "vout", "iout"),
                       (TIME, 1.2 - 4 * step, step))
+
+        trim = runs / "trim" / corner
+        trim.mkdir(parents=True)
+        lines = [f"trim_code {code} offset_uv {2700 * code} drift_uv 0" for code in range(-16, 16)]
+        (trim / "run.log").write_text("\n".join(lines) + "\n")
     return runs
 
 
@@ -54,6 +59,7 @@ def test_all_figures(runs, tmp_path):
     ("loop", "loop/fast_iload_0.0005/loop_curve.txt"),
     ("loadstep", "loadstep/tt/loadstep.txt"),
     ("startup", "startup/tt_iload_0.01/startup_curve.txt"),
+    ("trim", "trim/fast/run.log"),
 ])
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
 def test_bad_run_file(runs, tmp_path, capsys, name, path, damage):
@@ -126,3 +132,10 @@ def test_margins_bad_file(tmp_path, damage):
         write_margins(path, rows)
     with pytest.raises(CurveError, match="slow.csv"):
         read_margins(path)
+
+
+def test_trim_known_values(runs):
+    curve = plots.read_trim(runs / "trim" / "tt" / "run.log")
+    assert curve["code"][0] == -16 and curve["code"][-1] == 15
+    assert curve["vout"][0] == pytest.approx(1.2 - 16 * 2.7e-3)
+    assert curve["vout"][-1] == pytest.approx(1.2 + 15 * 2.7e-3)
