@@ -83,4 +83,21 @@ XMIS iramp nb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=3.5 ad=0.29 as=0.29 pd=2.58 
 XMID iramp iramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIO ssg iramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* release clamp, sinks the gate's excess once the gate passes a cut-off replica
+* When the load falls away ldo_ea2 drives the gate to vin, far past cut-off, and its 15 uA sink
+* then takes about a microsecond to bring it back while the preload empties the output. The clamp
+* holds the gate near cref instead. In regulation the gate sits 65 to 75 mV under cref, the pair
+* gives clz less than XCLZS takes, so clz rests at gnd and the clamp passes nothing.
+XCLR1 cref cref vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pass finger at 0.2 uA, the pass device's density at about 30 uA
+XCLRS cref nb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 uA, 1/25 of an nb unit
+XCLA cla gate cltail gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so the tail keeps headroom with the gate near 0.65 V at slow
+XCLB vin cref cltail gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XCLA
+XCLT cltail nb gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one nb unit, 5 uA; with 2 uA and half of XCLG the gate still reached 1.45 V at slow
+XCLPD cla cla vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the gate side's current
+XCLPC clz cla vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 into clz
+XCLZS clz nb gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the tail, the dead band: clz conducts only once the gate is above cref
+XCLZD clz clz gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the excess
+XCLZO clz onb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds clz at gnd until on, so the clamp never fights XMPU
+XCLG gate clz gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 $ 40 times the excess, up to 100 uA against ldo_ea2's pull-up
+
 .ends ldo_pass
