@@ -292,41 +292,42 @@ regulator agree within 0.001 uV.
 Release to no load
 ------------------
 
-When the load falls from 5 mA to zero in 1 us, the output first rises by about 50 mV, because the
-preload comes back only as slowly as the sense node empties. ldo_ea1 then lifts v1 about 0.1 V
-above its no-load level and ldo_ea2 drives the gate to the rail, 1.57 V at slow against a no-load
-gate of 0.58 V. Only the 15 uA output sink brings the gate back, which took about 0.8 us, and all
-that time the preload drew 100 uA from 100 pF. The output fell to 0.57 V at slow and rang back up to
+When the load falls from 5 mA to zero in 1 us, the output first rises by about 50 mV. ldo_ea1 then
+lifts v1 about 0.1 V above its no-load level and ldo_ea2 drives the gate to the rail, 1.57 V at
+slow against a no-load gate of 0.58 V. Only the 15 uA output sink brings the gate back, which took
+about 0.8 us, and all that time the preload and the divider emptied the 100 pF. The output fell to 0.57 V at slow and rang back up to
 1.42 V (release bench). The time was spent moving the gate through the range where the pass device
 is already off.
 
 A clamp in ldo_pass now keeps the gate near the level at which the pass device would carry about
 30 uA. One pass finger at 0.2 uA, as a diode, gives that level (cref). An lvt pair compares the
 gate with cref, and the gate side's current less half the tail flows into a diode that XCLG mirrors
-40 times onto the gate. With no load the gate sits 65 to 75 mV under cref, so the clamp passes
-nothing in regulation. While on is low, clz is held at gnd so the clamp cannot fight the gate
-pull-up. The release bench takes its final value as the mean over 35 to 40 us, 29 us after the
+40 times onto the gate. With no load the gate sits 54 to 73 mV under cref (fast to slow), so the
+clamp passes nothing in regulation. While on is low, clz is held at gnd, so the clamp cannot fight
+the gate pull-up. The release bench takes its final value as the mean over 35 to 40 us, 29 us after the
 load is gone.
 
-============== ===================== ================= ====================
-corner         overshoot, mV         dip, mV           no-load supply, uA
-============== ===================== ================= ====================
-tt             202.5 before, 50.2    439.6, 118.4      147.0, 152.9
-slow           212.6, 44.1           630.4, 133.0      110.4, 113.7
-fast           159.0, 51.6           284.4, 98.4       208.2, 218.1
-============== ===================== ================= ====================
+Release bench before and after the clamp:
+
+====== ================== ================== ============= ============= ====================== ======================
+corner overshoot, before  overshoot, after   dip, before   dip, after    no-load supply, before no-load supply, after
+====== ================== ================== ============= ============= ====================== ======================
+tt     202.5 mV           50.2 mV            439.6 mV      118.4 mV      147.0 uA               152.9 uA
+slow   212.6 mV           44.1 mV            630.4 mV      133.0 mV      110.4 uA               113.7 uA
+fast   159.0 mV           51.6 mV            284.4 mV      98.4 mV       208.2 uA               218.1 uA
+====== ================== ================== ============= ============= ====================== ======================
 
 The clamp's 5 uA tail adds about 5 uA to the ground current at 0.5 mA (76.5 to 81.6 uA at tt). The
 drain of XCLG on the gate costs about 0.1 dB of psrr_floor (-2.58 to -2.69 dB at tt and -2.72 to
--2.81 dB at fast, 10 mA), and XCLG at half its width gave -2.77 dB at fast. Every other row moved
-by less than 0.15 of its unit (psrr, loop, loadstep, kick, startup, enable, noload, shutdown,
-noise and iq benches, tt, slow and fast).
+-2.81 dB at fast, 10 mA), and XCLG at half its width gave -2.77 dB at fast. psrr_1m fell from
+14.53 to 14.34 dB at slow, and every other row moved by less than 0.15 of its unit (psrr, loop,
+loadstep, kick, startup, enable, noload, shutdown, noise and iq benches, tt, slow and fast).
 
 Two clamps came first:
 
 1. A comparator, one replica pfet on the gate against 0.2 uA through a NOR with onb, switching a
    small nfet onto the gate. It tripped late and let go late, so the gate swung between 1.55 and
-   0.55 V at about 10 MHz at slow, and the dip there was 152 mV.
+   0.55 V at about 7 MHz at slow, and the dip there was 152 mV.
 2. The linear clamp with a 2 uA tail and XCLG at 20 times. It could take only 20 uA, ldo_ea2's
    mirror overran it and the gate reached 1.45 V at slow, for a dip of 291 mV. A 5 uA tail and
    XCLG at 40 times gave 146 mV at slow with a replica of two fingers, and one finger, closer to

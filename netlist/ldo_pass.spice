@@ -86,7 +86,7 @@ XMIO ssg iramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * release clamp, sinks the gate's excess once the gate passes a cut-off replica
 * When the load falls away ldo_ea2 drives the gate to vin, far past cut-off, and its 15 uA sink
 * then takes about a microsecond to bring it back while the preload empties the output. The clamp
-* holds the gate near cref instead. In regulation the gate sits 65 to 75 mV under cref, the pair
+* holds the gate near cref instead. In regulation the gate sits 54 to 73 mV under cref, the pair
 * gives clz less than XCLZS takes, so clz rests at gnd and the clamp passes nothing.
 XCLR1 cref cref vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pass finger at 0.2 uA, the pass device's density at about 30 uA
 XCLRS cref nb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 uA, 1/25 of an nb unit
