@@ -38,7 +38,11 @@ echo "r1_delta_uv = $&r1_delta_uv"
 echo "v1_v = $&v1_v"
 echo "gate_v = $&gate_v"
 
-* line by load
+* line by load on the first copy, with the second copy off
+* Newton does not converge from one point to the next in this circuit, so every point is a fresh
+* operating point with gmin or source stepping. With the second copy off each one costs about half
+* as much, and the 5 mA line errors are read from the same points.
+alter vsup2 dc = 0
 set vmin = 10
 set vmax = -10
 foreach supply 1.62 1.8 1.98
@@ -54,23 +58,24 @@ foreach supply 1.62 1.8 1.98
       set vmax = "$&vnow"
     end
     echo point $supply V $load A vout $&vnow V
+    if abs($load - 5m) lt 1u
+      let line_err_mv = 1e3 * (vnow - 1.2)
+      if abs($supply - 1.62) lt 1m
+        set line_err_low = "$&line_err_mv"
+      end
+      if abs($supply - 1.8) lt 1m
+        set line_err_mid = "$&line_err_mv"
+      end
+      if abs($supply - 1.98) lt 1m
+        set line_err_high = "$&line_err_mv"
+      end
+    end
   end
 end
 
-* output error at each line point, 5 mA
-alter iload dc = 5m
-alter vsup dc = 1.62
-op
-let line_err_mv = 1e3 * (v(vout) - 1.2)
-echo "line_err_low_mv = $&line_err_mv"
-alter vsup dc = 1.8
-op
-let line_err_mv = 1e3 * (v(vout) - 1.2)
-echo "line_err_mid_mv = $&line_err_mv"
-alter vsup dc = 1.98
-op
-let line_err_mv = 1e3 * (v(vout) - 1.2)
-echo "line_err_high_mv = $&line_err_mv"
+echo "line_err_low_mv = $line_err_low"
+echo "line_err_mid_mv = $line_err_mid"
+echo "line_err_high_mv = $line_err_high"
 echo "vout_min_v = $vmin"
 echo "vout_max_v = $vmax"
 .endc
