@@ -333,3 +333,31 @@ Two clamps came first:
    XCLG at 40 times gave 146 mV at slow with a replica of two fingers, and one finger, closer to
    the working gate, gave 133 mV. XCLG at 60 times changed the dip by 2 mV and raised the
    overshoot by up to 3.5 mV.
+
+Operating points that do not follow each other
+----------------------------------------------
+
+We tried to let the dc bench converge without stepping, first with one dc sweep whose points follow
+each other (supply in its three steps, load from 0.5 to 10 mA in 0.5 mA steps, so that 0.5, 5 and
+10 mA are among the points). Every point of the sweep still went through gmin or source stepping,
+and some through the transient fallback, so the run took 24.6 CPU-minutes at tt against 4.6 for the
+old bench on the same netlist.
+Sweeps of 0.1 mA, with the second copy removed, with the schematic core, or with itl2 at 400 or
+1000 also stepped at every point, so Newton does not converge from one point to the next in this
+circuit, however close they are. Nodesets did not help either. Exact values of every node in
+ldo_bias and ldo_pass and of the core's ports gave a direct operating point at tt, 27 C, but the
+same 16 port values at seven digits instead of four did not, and the 27 C values failed at -40 and
+125 C.
+
+The bench now switches the second copy's supply off after the first operating point, so each of
+the nine line and load points solves one regulator, and reads the three line errors at 5 mA from
+those points instead of solving them again. The figures are the same as before except
+line_err_high_mv at tt, which moved by 0.34 uV, within ngspice's voltage tolerance. The CPU time of
+`signoff sim` for the dc bench:
+
+====== ================================ ================================ ==========
+corner old bench, without the clamp     old bench, with the clamp        new bench
+====== ================================ ================================ ==========
+tt     222.6 s                          276.2 s                          153.1 s
+slow   294.1 s                                                           169.1 s
+====== ================================ ================================ ==========
