@@ -338,16 +338,15 @@ Operating points that do not follow each other
 ----------------------------------------------
 
 We tried to let the dc bench converge without stepping, first with one dc sweep whose points follow
-each other (supply in its three steps, load from 0.5 to 10 mA in 0.5 mA steps, so that 0.5, 5 and
-10 mA are among the points). Every point of the sweep still went through gmin or source stepping,
-and some through the transient fallback, so the run took 24.6 CPU-minutes at tt against 4.6 for the
-old bench on the same netlist.
-Sweeps of 0.1 mA, with the second copy removed, with the schematic core, or with itl2 at 400 or
-1000 also stepped at every point, so Newton does not converge from one point to the next in this
-circuit, however close they are. Nodesets did not help either. Exact values of every node in
-ldo_bias and ldo_pass and of the core's ports gave a direct operating point at tt, 27 C, but the
-same 16 port values at seven digits instead of four did not, and the 27 C values failed at -40 and
-125 C.
+each other (supply in its three steps, load from 0.5 to 10 mA in 0.5 mA steps, so that 0.5, 5 and 10
+mA are among the points). Every point of the sweep still went through gmin or source stepping, and
+some through the transient fallback, so the run took 24.6 CPU-minutes at tt against 4.6 for the old
+bench on the same netlist. Sweeps of 0.1 mA, with the second copy removed, with the schematic core,
+or with itl2 at 400 or 1000 also stepped at every point, so Newton does not converge from one point
+to the next in this circuit, however close they are. Nodesets did not help either. Exact values of
+every node in ldo_bias and ldo_pass and of the core's ports gave a direct operating point at tt, 27
+C, but the same 16 port values at seven digits instead of four did not, and the 27 C values failed
+at -40 and 125 C.
 
 The bench now switches the second copy's supply off after the first operating point, so each of
 the nine line and load points solves one regulator, and reads the three line errors at 5 mA from
