@@ -288,3 +288,75 @@ the fallbacks in 13 scratch runs (mostly slow, and dc decks) from 62 to 2. The r
 dc bench's repeated operating points, and signoff/ldo.toml runs the fallback for 60 us, so the
 state is settled: in every dc run without mismatch the plain and the joined copies of the
 regulator agree within 0.001 uV.
+
+Release to no load
+------------------
+
+When the load falls from 5 mA to zero in 1 us, the output first rises by about 50 mV. ldo_ea1 then
+lifts v1 about 0.1 V above its no-load level and ldo_ea2 drives the gate to the rail, 1.57 V at
+slow against a no-load gate of 0.58 V. Only the 15 uA output sink brings the gate back, which took
+about 0.8 us, and all that time the preload and the divider emptied the 100 pF. The output fell to 0.57 V at slow and rang back up to
+1.42 V (release bench). The time was spent moving the gate through the range where the pass device
+is already off.
+
+A clamp in ldo_pass now keeps the gate near the level at which the pass device would carry about
+30 uA. One pass finger at 0.2 uA, as a diode, gives that level (cref). An lvt pair compares the
+gate with cref, and the gate side's current less half the tail flows into a diode that XCLG mirrors
+40 times onto the gate. With no load the gate sits 54 to 73 mV under cref (fast to slow), so the
+clamp passes nothing in regulation. While on is low, clz is held at gnd, so the clamp cannot fight
+the gate pull-up. The release bench takes its final value as the mean over 35 to 40 us, 29 us after the
+load is gone.
+
+Release bench before and after the clamp:
+
+====== ================== ================== ============= ============= ====================== ======================
+corner overshoot, before  overshoot, after   dip, before   dip, after    no-load supply, before no-load supply, after
+====== ================== ================== ============= ============= ====================== ======================
+tt     202.5 mV           50.2 mV            439.6 mV      118.4 mV      147.0 uA               152.9 uA
+slow   212.6 mV           44.1 mV            630.4 mV      133.0 mV      110.4 uA               113.7 uA
+fast   159.0 mV           51.6 mV            284.4 mV      98.4 mV       208.2 uA               218.1 uA
+====== ================== ================== ============= ============= ====================== ======================
+
+The clamp's 5 uA tail adds about 5 uA to the ground current at 0.5 mA (76.5 to 81.6 uA at tt). The
+drain of XCLG on the gate costs about 0.1 dB of psrr_floor (-2.58 to -2.69 dB at tt and -2.72 to
+-2.81 dB at fast, 10 mA), and XCLG at half its width gave -2.77 dB at fast. psrr_1m fell from
+14.53 to 14.34 dB at slow, and every other row moved by less than 0.15 of its unit (psrr, loop,
+loadstep, kick, startup, enable, noload, shutdown, noise and iq benches, tt, slow and fast).
+
+Two clamps came first:
+
+1. A comparator, one replica pfet on the gate against 0.2 uA through a NOR with onb, switching a
+   small nfet onto the gate. It tripped late and let go late, so the gate swung between 1.55 and
+   0.55 V at about 7 MHz at slow, and the dip there was 152 mV.
+2. The linear clamp with a 2 uA tail and XCLG at 20 times. It could take only 20 uA, ldo_ea2's
+   mirror overran it and the gate reached 1.45 V at slow, for a dip of 291 mV. A 5 uA tail and
+   XCLG at 40 times gave 146 mV at slow with a replica of two fingers, and one finger, closer to
+   the working gate, gave 133 mV. XCLG at 60 times changed the dip by 2 mV and raised the
+   overshoot by up to 3.5 mV.
+
+Operating points that do not follow each other
+----------------------------------------------
+
+We tried to let the dc bench converge without stepping, first with one dc sweep whose points follow
+each other (supply in its three steps, load from 0.5 to 10 mA in 0.5 mA steps, so that 0.5, 5 and 10
+mA are among the points). Every point of the sweep still went through gmin or source stepping, and
+some through the transient fallback, so the run took 24.6 CPU-minutes at tt against 4.6 for the old
+bench on the same netlist. Sweeps of 0.1 mA, with the second copy removed, with the schematic core,
+or with itl2 at 400 or 1000 also stepped at every point, so Newton does not converge from one point
+to the next in this circuit, however close they are. Nodesets did not help either. Exact values of
+every node in ldo_bias and ldo_pass and of the core's ports gave a direct operating point at tt, 27
+C, but the same 16 port values at seven digits instead of four did not, and the 27 C values failed
+at -40 and 125 C.
+
+The bench now switches the second copy's supply off after the first operating point, so each of
+the nine line and load points solves one regulator, and reads the three line errors at 5 mA from
+those points instead of solving them again. The figures are the same as before except
+line_err_high_mv at tt, which moved by 0.34 uV, within ngspice's voltage tolerance. The CPU time of
+`signoff sim` for the dc bench:
+
+====== ================================ ================================ ==========
+corner old bench, without the clamp     old bench, with the clamp        new bench
+====== ================================ ================================ ==========
+tt     222.6 s                          276.2 s                          153.1 s
+slow   294.1 s                                                           169.1 s
+====== ================================ ================================ ==========
