@@ -19,7 +19,8 @@ NOT_MEASURED = "not measured"
 NO_TYPICAL = ""
 
 NOTE = ("Rows marked extracted core run ldo_core extracted from its layout, and the regulator's rows add the "
-        "pass device, its divider and the bias as schematics. Typ is the tt value, and min and max run over "
+        "pass device, the divider and the bias as schematics and the decoder as its routed netlist at transistor "
+        "level. Rows marked logic come from the decoder's Icarus bench and its routed block's timing. Typ is the tt value, and min and max run over "
         "every corner, temperature and mismatch sample of the line. A mismatch line has no single tt value, "
         "so its typ is left empty.")
 
@@ -217,6 +218,8 @@ def _source(row: dict, config: Config) -> str:
     bench_name = row["figure"].split(".", 1)[0]
     if bench_name == "model":
         return "model"
+    if config.benches.get(bench_name, {}).get("no_corners"):
+        return "logic"
     cells = row.get("cell") or config.benches.get(bench_name, {}).get("cell") or []
     cells = [cells] if isinstance(cells, str) else cells
     if cells and all(cell in config.schematic_cells for cell in cells):

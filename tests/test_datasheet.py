@@ -70,6 +70,17 @@ name = "bias_startup"
 figure = "bias_startup.ibias_err_pct"
 max = 1
 unit = "%"
+
+[[bench]]
+name = "decoder"
+command = "python3 -m decoder"
+no_corners = "logic simulation"
+
+[[spec]]
+name = "decoder_failures"
+figure = "decoder.failures"
+max = 0
+corners = ["tt"]
 """
 
 VALUES = """\
@@ -116,6 +127,7 @@ def test_known_table(project):
     assert (mismatch.least, mismatch.typical, mismatch.greatest) == ("1.193", "", "1.209")
 
     assert lines[("bias_startup", "")].source == "ldo_bias schematic"
+    assert [line.source for key, line in lines.items() if key[0] == "decoder_failures"] == ["logic"]
 
 
 def test_one_line_per_load(project):

@@ -40,10 +40,12 @@ about 75 uA holds the output pole up with no external load and turns off before 
 | ldo_ea1 | vin gnd ref fb nb v1 run runb sense | nfet_01v8_lvt pair (four fingers a side), fb on the diode side of a pfet_01v8 mirror cascoded on both sides, the cascode bias, a 3 uA tail sink and three share fingers on sense, the v1 shunt and cascode pull-up, dummies |
 | ldo_ea2 | vin gnd v1 nb gate run runb | nfet_01v8_lvt follower that lifts v1 by one Vgs, lvt common source, pfet_01v8 mirror 1:3 against an nfet sink, the shift shunt and mirror pull-up, dummies |
 | ldo_comp | vin gnd vout v1 gate nb | Cm1 (6.1 pF), the nfet_01v8 output buffer with its sink, Rz (2.8 kOhm), Cm2 (6.6 pF) and Cf (2 pF) |
-| ldo_pass | vin gnd gate vout fbtap nb run on onb sense | pass device (149 fingers of 10 um at L = 0.5 um) and the sense finger with its lvt cascode and 16-unit diode, res_high_po divider from 40 kOhm unit segments, speed-up MIM, light-load preload, soft-start current into fbtap, gate pull-up and a 2 kOhm output discharge |
+| ldo_pass | vin gnd gate vout fbtap nb run on onb sense | pass device (149 fingers of 10 um at L = 0.5 um) and the sense finger with its lvt cascode and 16-unit diode, light-load preload, soft-start current into fbtap, the release clamp on the gate, gate pull-up and a 2 kOhm output discharge |
+| ldo_divider | vin gnd vout fbtap runb vdec sel0 ... sel31 | res_high_po divider (2:1 at code 0) with a 32-tap trim string of 360 Ohm units, the 32-way multiplexer of nfet_03v3_nvt switches into fbtap, the speed-up MIM on fbtap, the sel hold-downs and fbtap shunt on runb, and the decoder's header switch |
+| ldo_trim | trim[4:0] sel[0:31] VDD VSS | the trim decoder, rtl/ldo_trim.sv routed by the kit's OpenROAD flow into 50 sky130_fd_sc_hd cells and exported at transistor level to build/trim/ldo_trim.spice |
 | ldo_core | vin gnd ref fb nb gate vout run runb sense | ldo_ea1, ldo_ea2 and ldo_comp, the drawn cell |
-| ldo_open | vin ref vout gnd fbtap fb en | the whole regulator with its loop open between fbtap and fb, with the wire loads between blocks |
-| ldo | vin ref vout gnd en | ldo_open with fbtap and fb joined, the IP itself |
+| ldo_open | vin ref vout gnd fbtap fb en trim4 trim3 trim2 trim1 trim0 | the whole regulator with its loop open between fbtap and fb, with the wire loads between blocks |
+| ldo | vin ref vout gnd en trim4 trim3 trim2 trim1 trim0 | ldo_open with fbtap and fb joined, the IP itself |
 
 The netlists are hand-written and live in netlist/, one subcircuit a file. Device sizes come from
 gm/ID tables that `make gmid` sweeps in ngspice, and netlist/sizing.toml lists the gm/ID and
@@ -208,17 +210,19 @@ again:
 
 ## Use
 
-The project needs ngspice, Magic, netgen and KLayout, the sky130A kit under $PDK_ROOT (default
-/opt/pdk), Python 3.11 with numpy, pytest, gdstk and matplotlib, GNU make and the sign-off command `signoff`,
-which judges every row. Only a last
+The project needs ngspice, Magic, netgen and KLayout, Icarus Verilog, Yosys and OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), the sky130A kit under $PDK_ROOT
+(default /opt/pdk), Python 3.11 with numpy, pytest, gdstk and matplotlib, GNU make and the sign-off
+command `signoff`, which judges every row. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages that pyproject names (gdstk among them), sweeps the gm/ID tables into build/gmid, prints the sizing table, draws the core, runs every bench of the regulator at the typical corner to the end, and then lists the rows that missed there; only a bench that reports an error makes it fail |
+| `make trim` | routes the trim decoder with the kit's flow into build/trim, exports its netlist with power pins and the kit's cells to build/trim/ldo_trim.spice and checks in ngspice that codes -16, 0 and 15 select their own tap alone |
 | `make layout` | draws ldo_core into build/layout/ldo_core.gds |
-| `make test` | what CI runs after `make`: the pytest suite, then the layout, `signoff run signoff/core.toml` and `signoff run signoff/ldo.toml` whole, then the open items |
+| `make test` | what CI runs: the install, the gm/ID tables and sizing table, the decoder, the pytest suite, the layout, `signoff run signoff/core.toml` and `signoff run signoff/ldo.toml` whole, then the open items |
 | `signoff sim signoff/ldo.toml BENCH --corner tt` | one bench at one corner while designing |
 | `make margins` | Vds less Vdsat of the core's tightest devices on the schematic, every corner (design/margins.toml) |
 | `make bias` | ldo_bias alone on the schematic: power-down current, en timing, glitch, restart and the ready threshold, at every corner and crossing (design/bias.toml) |
@@ -234,9 +238,11 @@ Open items, each with its reason, are listed in signoff/pending and printed by `
 | folder | contents |
 |---|---|
 | netlist/ | the subcircuits, and sizing.toml |
+| rtl/ | the trim decoder in SystemVerilog and its self-checking testbench |
+| flow/ | the decoder's flow script, its OpenROAD-flow-scripts configuration and its constraints |
 | benches/ | ngspice decks, one for each bench |
 | layout/ | the core's drawing script and its picture script |
-| nowcap/ | gm/ID sweeps and table reader, sizing script, load-step and wiring measurements, the model and its bench, the datasheet's plots and table |
+| nowcap/ | gm/ID sweeps and table reader, sizing script, load-step, trim and wiring measurements, the model and its bench, the decoder's netlist export, logic bench and flow report reader, the datasheet's plots and table |
 | tests/ | pytest suite, and the planted faults in tests/cases/faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | design/ | configurations for design-time runs outside CI (margins, crossings, the bias alone) |
