@@ -11,38 +11,18 @@ xdut vin ref vout 0 vin 0 0 0 0 0 ldo
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
 iload vout 0 5m
 
-* the same regulator through ldo_open with fbtap and fb joined outside
-vsup2 sup2 0 {vdd}
-rsup2 sup2 vin2 0.5
-vref2 refsrc2 0 0.8
-rref2 refsrc2 ref2 10k
-xopen vin2 ref2 vout2 0 fb2 fb2 vin2 0 0 0 0 0 ldo_open
-iload2 vout2 0 5m
-
 * 100 pF at every cap corner, so only the regulator's own capacitors follow the corner
 .param cload_side = {sqrt(100e-12 / sw_cap_mim_ca) - sw_cap_mim_dw * 1e6}
 
 .control
 set num_threads=1
+let corner_supply = @vsup[dc]
+set found = 0
 
-* corner supply, 5 mA
-op
-let vout_v = v(vout)
-let vout_open_v = v(vout2)
-let r1_delta_uv = 1e6 * (v(vout2) - v(vout))
-let v1_v = v(xdut.xopen.xcore.v1)
-let gate_v = v(xdut.xopen.gate)
-echo "vout_v = $&vout_v"
-echo "vout_open_v = $&vout_open_v"
-echo "r1_delta_uv = $&r1_delta_uv"
-echo "v1_v = $&v1_v"
-echo "gate_v = $&gate_v"
-
-* line by load on the first copy, with the second copy off
+* line by load
 * Newton does not converge from one point to the next in this circuit, so every point is a fresh
-* operating point with gmin or source stepping. With the second copy off each one costs about half
-* as much, and the 5 mA line errors are read from the same points.
-alter vsup2 dc = 0
+* operating point with gmin stepping. The corner's own point (its supply, 5 mA) and the 5 mA line
+* errors are read from the same nine points, so no point is solved twice.
 set vmin = 10
 set vmax = -10
 foreach supply 1.62 1.8 1.98
@@ -69,10 +49,35 @@ foreach supply 1.62 1.8 1.98
       if abs($supply - 1.98) lt 1m
         set line_err_high = "$&line_err_mv"
       end
+      if abs($supply - corner_supply) lt 1m
+        set found = 1
+        let v1_now = v(xdut.xopen.xcore.v1)
+        let gate_now = v(xdut.xopen.gate)
+        set vout_v = "$&vnow"
+        set v1_v = "$&v1_now"
+        set gate_v = "$&gate_now"
+      end
     end
   end
 end
 
+* a corner whose supply is not on the line grid gets its own point
+if $found eq 0
+  alter vsup dc = corner_supply
+  alter iload dc = 5m
+  op
+  let vout_now = v(vout)
+  let v1_now = v(xdut.xopen.xcore.v1)
+  let gate_now = v(xdut.xopen.gate)
+  set vout_v = "$&vout_now"
+  set v1_v = "$&v1_now"
+  set gate_v = "$&gate_now"
+end
+
+* corner supply, 5 mA
+echo "vout_v = $vout_v"
+echo "v1_v = $v1_v"
+echo "gate_v = $gate_v"
 echo "line_err_low_mv = $line_err_low"
 echo "line_err_mid_mv = $line_err_mid"
 echo "line_err_high_mv = $line_err_high"

@@ -57,6 +57,10 @@ Pins
      - input
      - enable, CMOS at vin level (high above 0.7 vin, low below 0.3 vin); high regulates, low powers
        down. Tie it to vin to regulate whenever the supply is up.
+   * - trim4 to trim0
+     - input
+     - output trim code, two's complement with trim4 its sign, CMOS at vin level. Tie every pin to
+       gnd for the untrimmed output (code 0). Set the code while en is low.
 
 Operating conditions
 --------------------
