@@ -4,8 +4,8 @@ nowcap-ldo datasheet
 nowcap-ldo is a capless low-dropout regulator for SKY130. It makes 1.2 V from a 1.62 to 1.98 V
 supply for a processor's clock and PLL domain, for loads of 0.5 to 10 mA from -40 to 125 C, with
 only the domain's 100 pF of on-chip decoupling at its output. Its main figure is supply rejection
-at 100 kHz: 37.4 dB or more at 10 mA at every corner (psrr bench, extracted core, ``signoff run
-signoff/ldo.toml``). An en pin powers it down to 0.034 uA or less, and the loop follows its load,
+at 100 kHz: 37.1 dB or more at 10 mA at every corner (psrr bench, extracted core, ``signoff run
+signoff/ldo.toml``). An en pin powers it down to 0.036 uA or less, and the loop follows its load,
 so it is stable from no external load to 10 mA.
 
 The loop has three gain stages. An nfet_01v8_lvt pair with a cascoded pfet mirror load (ldo_ea1)
@@ -15,8 +15,8 @@ their improved form. Cm1 (6.1 pF) runs from the output to v1. Cm2 (6.6 pF) reach
 from an nfet source follower that senses the output, through a 2.8 kOhm nulling resistor, so no
 right-half-plane zero is left. A 2 pF capacitor Cf from the output to the gate damps the loop at 10
 mA above 5 MHz, where Cm2 looks resistive. A beta multiplier (ldo_bias) with a level start-up
-biases every sink at 5 uA a unit. The divider is 2:1 in res_high_po, so the output is 1.5 times
-the reference.
+biases every sink at 5 uA a unit. The divider is 2:1 in res_high_po at trim code 0, so the output
+is 1.5 times the reference, and five trim pins move it over 3.4% either way in steps of 0.22%.
 
 ldo_ea1's tail is a fixed 3 uA sink plus a share of the pass current. One 10 um finger of the pass
 array is the sense device. Its drain is held near vout by an lvt cascode, and its current (1/150
@@ -26,7 +26,8 @@ like the output pole it must stay under. With no external load, a preload of abo
 the sense current turns off before 0.3 mA, keeps the output pole up.
 
 The amplifier and compensation core (ldo_core, 149 by 119 um) is drawn and extracted. The pass
-device, divider and bias are schematics.
+device, divider and bias are schematics, and the trim decoder is the routed netlist of the kit's
+OpenROAD flow at transistor level.
 
 .. image:: ldo_core_layout.png
    :width: 50%
@@ -116,34 +117,89 @@ Modes of use
 en low powers the regulator down. The bias line nb goes to gnd and the mirror gate np to vin, v1
 and ldo_ea2's level shift are shunted to gnd, ldo_ea1's cascode gate and ldo_ea2's mirror gate
 are pulled to vin, the pass gate is pulled to vin and vout is discharged through 2 kOhm. Every
-node then sits at a rail, and the supply current is 0.034 uA or less at every corner, with vout
+node then sits at a rail, the trim decoder is unpowered with every sel held low, and the supply
+current is 0.036 uA or less at every corner, with vout
 free and with vout held at 1.2 V from outside (shutdown bench). A supply that holds vout up draws
 about 0.6 mA through the discharge resistor.
 
-en passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns glitch moves vout by 0.005 mV or
+en passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns glitch moves vout by 0.008 mV or
 less (enable bench, 10 mA). Once the deglitched en is high the bias starts, and on rises when the
 bias detector has seen current for about 0.5 us and vin is above 1.53 V (1.50 V falling), where
 ldo_ea1 has headroom at the slow corner. Only then are the pass gate and the discharge released.
 Meanwhile a soft-start current into fbtap holds fb above ref, so ldo_ea1 lifts v1 above its
 working level. From on, that current fades over several microseconds and the loop brings vout up
-along the ramp without overshoot, within 1% of final 20 us after en rises (0.0007% at worst) and on
-a 10 us supply ramp with en tied to vin (0.56% at worst, slow, 0.5 mA, 10 us after the ramp). A
+along the ramp without overshoot, within 1% of final 20 us after en rises (0.001% at worst) and on
+a 10 us supply ramp with en tied to vin (0.73% at worst, slow, 0.5 mA, 10 us after the ramp). A
 second turn-on after 5 us low starts exactly as the first. After en falls, the unloaded output is
-under 0.1 V within 2.24 us.
+under 0.1 V within 2.23 us.
+
+When the load falls from 5 mA to zero in 1 us, the loop first drives the pass gate past cut-off.
+A clamp in ldo_pass then holds the gate near the level at which the pass device would carry about
+30 uA, so the loop takes it back quickly and the output stays within 51.1 mV above and 134.1 mV
+below its final value at every corner (release bench). With no load the regulator draws 152.9 uA
+at tt (113.7 uA at slow, 218.1 uA at fast), about half of it the preload that keeps the output
+pole up.
+
+Trim
+----
+
+trim4 to trim0 set a two's complement code c from -16 to 15, and the output moves by about 0.22%
+of 1.2 V a code (0.221 to 0.229% at the three corners, trim bench). Code 0, with every pin at gnd,
+is the untrimmed regulator. The range is 3.41 to 3.56% either way, and every step lies within
+0.071 of a mean step of the mean. The output at each code is set by a 32-tap string between the
+divider's legs, and one switch of 32 joins the chosen tap to the amplifier's input, so the
+switch's resistance (1.4 kOhm or less) costs no accuracy.
+
+Set the code while en is low, or before the supply comes up. A code that changes while the
+regulator runs is safe, since its decoder and switches settle within nanoseconds: when the trim
+bench steps the code every 10 us, the output leaves the span between its old and new level by at
+most 0.052 mV (fast). The loop keeps 58.4 deg of phase margin, 15.8 dB of gain margin and 33.7 dB
+of PSRR at 100 kHz at the two extreme codes.
+
+.. image:: datasheet_trim.png
+
+Output against code at 5 mA and the corner supply, at the three corners (trim bench).
+
+The decoder is 50 sky130_fd_sc_hd cells (33 nor2_1, 6 nand2_1, 6 nand3_1 and 5 inv_1, 195 um2,
+with 30 tap cells) on a 60 by 60 um block routed by the kit's OpenROAD flow. It runs from vin
+through a header switch that opens with en low. Its timing is checked at the kit's slow and fast
+Liberty corners, each with a 5% derate, against a 10 ns virtual clock with 2 ns of input and
+output delay:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Liberty corner
+     - setup slack
+     - hold slack
+     - analog corner it stands for
+   * - ss, -40 C, 1.60 V
+     - 4.80 ns
+     - 4.38 ns
+     - slow (ss, -40 C, 1.62 V)
+   * - ff, 100 C, 1.95 V
+     - 5.60 ns
+     - 4.12 ns
+     - fast (ff, 125 C, 1.98 V), beyond the Liberty's range
+
+The kit's fast Liberty stops at 1.95 V and 100 C, under the analog fast corner. There the decoder
+is covered by the ngspice runs, which simulate it at transistor level at every corner.
 
 Characteristics
 ---------------
 
 Every figure below comes from the sign-off runs named in the run column. The regulator's rows run
-with ldo_core extracted from its layout (capacitance only), and with the pass device, the divider
-and the bias as schematics with junction areas and estimated wire loads. Corners are tt (1.8 V, 27
+with ldo_core extracted from its layout (capacitance only), with the pass device, the divider
+and the bias as schematics with junction areas and estimated wire loads, and with the decoder as
+its routed netlist, whose kit cells carry no junction areas. Corners are tt (1.8 V, 27
 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors
 and capacitors low). Noise is integrated from ngspice's .noise analysis, since its devices make no
 noise in a transient.
 
 .. include:: datasheet_table.rst
 
-One row is short of its limit. The regulator gains up to 2.7 dB from its supply between 7 and 30
+One row is short of its limit. The regulator gains up to 2.8 dB from its supply between 7 and 30
 MHz (lowest PSRR, our own row), which three recorded attempts could not cure without losing gain
 margin at light load. The ground current is specified at tt only.
 
@@ -175,55 +231,54 @@ shows that ldo_ea1's cascoded load, not the pass device, sets PSRR at 100 kHz.
      - slow
      - fast
    * - PSRR at 10 kHz, model / transistors (dB)
-     - 41.79 / 41.79
-     - 39.03 / 39.03
+     - 41.78 / 41.79
+     - 39.02 / 39.02
      - 42.87 / 42.87
    * - PSRR at 100 kHz, model / transistors (dB)
-     - 40.29 / 40.32
-     - 37.33 / 37.35
-     - 41.50 / 41.53
+     - 40.08 / 40.11
+     - 37.05 / 37.08
+     - 41.30 / 41.34
    * - PSRR at 1 MHz, model / transistors (dB)
-     - 18.19 / 18.22
-     - 14.49 / 14.53
-     - 20.67 / 20.69
+     - 18.85 / 18.91
+     - 15.08 / 15.14
+     - 21.24 / 21.30
    * - share of the output's supply ripple at 100 kHz: ldo_ea1's load
-     - 83.1%
-     - 80.5%
-     - 84.2%
+     - 80.9%
+     - 78.0%
+     - 82.0%
    * - share at 100 kHz: pass device's source, with the sense finger
-     - 8.2%
-     - 6.5%
-     - 6.3%
+     - 7.9%
+     - 5.6%
+     - 6.1%
    * - share at 100 kHz: the two followers' drains and the pair's gate-drain coupling into fb
-     - 9.3%
-     - 13.7%
-     - 9.6%
+     - 11.8%
+     - 16.7%
+     - 11.9%
    * - share at 100 kHz: ldo_ea2's mirror, and nb
-     - -0.3%, -0.3%
-     - -0.6%, -0.1%
-     - 0.6%, -0.7%
+     - -0.2%, -0.3%
+     - -0.6%, 0.2%
+     - 0.7%, -0.7%
    * - PSRR at 100 kHz with ldo_ea1's load path left out (dB)
-     - 53.26
-     - 49.26
-     - 54.49
+     - 52.34
+     - 48.47
+     - 53.52
    * - ldo_ea1 input offset at the operating point (mV)
      - 1.01
      - 3.72
      - -1.59
    * - divider ratio error (%)
-     - 7e-6
-     - 6e-6
-     - 2e-4
+     - -3.4e-4
+     - -3.7e-4
+     - -7.9e-4
    * - output noise, 10 Hz to 100 kHz, model / .noise (uVrms)
-     - 24.10 / 24.06
-     - 21.76 / 21.72
-     - 27.47 / 27.42
+     - 24.08 / 24.03
+     - 21.72 / 21.68
+     - 27.48 / 27.43
 
 A share is the path's output ripple projected on the total, so the shares add up to 100% and a path
 that cancels part of another reads negative. The offset is the systematic one that the loop holds
-at 10 mA. The random offset is in the mismatch rows above. The divider's six segments are alike, so
-its ratio is 2/3 within 2 parts per million. The planted fault that shortens one segment moves
-the error to -4.5%. The model's noise sums the held nodes' noise currents as uncorrelated, which leaves
+at 10 mA. The random offset is in the mismatch rows above. At code 0 the divider's heads and bodies split
+1:2 above and below fb, so its ratio is 2/3 within 8 parts per million at every corner. The model's noise sums the held nodes' noise currents as uncorrelated, which leaves
 out the small correlation of the divider's and Rz's noise between their two ends.
 
 The model's branches at tt and 10 mA include gm1 = 161 uS (the tail carries its share of the

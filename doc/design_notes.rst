@@ -360,3 +360,57 @@ corner old bench, without the clamp     old bench, with the clamp        new ben
 tt     222.6 s                          276.2 s                          153.1 s
 slow   294.1 s                                                           169.1 s
 ====== ================================ ================================ ==========
+
+Trim switches that leak or starve
+---------------------------------
+
+The multiplexer's switch sits in series with fb at 0.8 V, with its gate at vin, so at slow
+(1.62 V, -40 C) it has little overdrive, and at fast (125 C) its 31 off neighbours leak into fb.
+An nfet_01v8 needed 268 kOhm um at slow, far too much. An nfet_01v8_lvt reached 1.38 kOhm only at
+W = 8 um, and its fb junctions then leaked 88 pA each at fast as single fingers, or 0.8 nA for the
+31 with shared fb diffusions, too close to the 1 nA budget. The switches are now nfet_03v3_nvt
+(native) at W = 2 um, L = 0.5 um, with neighbours sharing their fb diffusion: 1.04 to 1.39 kOhm and
+0.66 nA at worst over the three corners (mux bench), with a quarter of the lvt switch's width on
+fb.
+
+Speed-up capacitor behind the multiplexer
+-----------------------------------------
+
+The speed-up capacitor moved from the divider's tap to fbtap, the multiplexer's output, so that it
+spans the top leg at every code. Sized as before for a pair capacitance near 0.8 pF (28 x 28 um),
+it left fb's ratio at high frequency about 1 dB under 2/3. Measured at tt and 10 mA, fb carries
+1.03 to 1.10 pF from the pair side with the core's wiring, 0.71 to 0.76 pF from the switches and
+the string behind the on switch, and 20 fF of wire, 1.77 pF in all. The capacitor is now 42 x 42
+um (3.55 pF), twice that. The loop gained about 1 dB of high-frequency gain, which added about 2
+deg of phase margin and took about 1.2 dB of gain margin (loop bench, tt, slow and fast).
+
+Trim codes through a dc sweep
+-----------------------------
+
+A first trim bench swept a source that drove the five pins and read the output at each of the 32
+points. Every point still went through gmin stepping, as every operating point of the regulator
+does, and the bench took 88 s at tt. It now solves one operating point at code -16 and then runs a
+320 us transient that steps the code every 10 us with 10 ns pin edges, reading each output over
+the last fifth of its window, in about 30 s. The output does not move between the middle and the
+end of any window, and the same transient gives the output's excursion when the code changes while
+the regulator runs.
+
+Decoder size
+------------
+
+The first RTL decoded the code with a plain shift and routed in 61 cells. Decoding the tap index in
+two groups (two bits into four lines, three bits into eight, the lines ANDed) brought it to 50
+cells. A 50 fF load on each sel in the constraints made the flow add 36 buffers and upsize the
+output gates (86 cells), so the load is 10 fF, one switch gate of the multiplexer and its wire.
+
+The dc bench with the decoder
+-----------------------------
+
+With the decoder at transistor level in both regulator copies, the dc bench took 390 CPU-seconds
+at tt (four runs), of which each run spent about 9 s expanding the kit's device subcircuits and
+about 8 s on each operating point, all through gmin stepping. The bench now holds one regulator
+and reads its corner point (the corner's supply at 5 mA) and the 5 mA line errors from the nine
+line and load points, so no point is solved twice: 128 CPU-seconds at tt with the same figures.
+The check that ``ldo`` and ``ldo_open`` with fbtap and fb joined give the same output left the dc
+bench with the second copy. ldo.spice defines ``ldo`` as exactly that joined ``ldo_open``, so the
+check compared a circuit with itself.

@@ -24,7 +24,10 @@ Findings on the plan
      - breaks phase_margin
      - netlist/ldo.spice holds ``ldo_open`` (fbtap and fb apart) and ``ldo`` (the two joined).
        Only the loop bench uses ``ldo_open``.
-     - dc prints ``vout_open_v`` and ``r1_delta_uv`` (zero at tt); loop prints ``pm_deg`` at both loads
+     - ``ldo`` is ``ldo_open`` with fbtap and fb joined in netlist/ldo.spice; loop prints ``pm_deg``
+       at both loads. Until the decoder came in, dc also solved a second copy through ``ldo_open``
+       and printed the difference (zero at tt); that copy is gone, since it compared the circuit
+       with itself at twice the cost (design notes, the dc bench with the decoder).
    * - R2
      - PSRR budgeted from the passive split at the gate predicts 15 to 21 dB where the circuit gives
        much more, because Cm1 keeps ldo_ea2 and the pass device regulating with the outer loop open.
@@ -321,3 +324,77 @@ sign-off and Magic's extraction. R25 to R29 stay open for the drawing of the who
      - small well-proximity offset
      - Open, for the drawing of the whole regulator.
      - the redrawn core's LVS
+
+Review of the third landing, and the plan for trim, the model and the drawing
+-----------------------------------------------------------------------------
+
+R30 to R34 came from a reading of the plan for trim, the model from block benches and the whole
+drawing that simulated nothing, R35 and R36 from running the landed regulator and reading its CI
+run. The trim, its decoder and R35 and R36 are built. R34 and the after-trim rows of R32 belong to
+the model from block benches, and the drawing's findings (R25 to R29) to the whole regulator drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R30
+     - The flow's synthesized netlist has no power pins and is written by position, so ngspice
+       either stops on the kit's cell subcircuits or loads them wired wrong, and it lacks what the
+       router adds.
+     - every row void, or a wrong circuit
+     - nowcap.trimexport writes the routed block from the flow's 6_final.odb with OpenROAD's CDL
+       writer, joins every pin by name to the kit's cell netlists and appends the cells it uses,
+       so one file, build/trim/ldo_trim.spice, is the decoder in every bench.
+     - ``make trim`` checks in ngspice that codes -16, 0 and 15 select their own tap alone; the
+       trim bench runs all 32 codes through that netlist at every corner; tests/test_trimexport.py
+   * - R31
+     - A decoder on vin leaks against the 1 uA shutdown row at fast, 125 C, and holds one switch on
+       with en low.
+     - shutdown_current loses its margin
+     - A pfet header on runb feeds the decoder, every sel is held low and fbtap shunted to gnd with
+       en low, and the decoder has 50 cells and no port buffers.
+     - shutdown_current at every corner with the decoder in place
+   * - R32
+     - Five bits at a 0.15% step reach only 2.25%, and trim removes only the error at its own point.
+     - the trim rows cannot all hold
+     - A step of 0.225% (one 360 Ohm unit against 160 kOhm), 15 codes up and 16 down; after trim,
+       0.75% as the row and 0.5% as the aim, for the production procedure.
+     - trim_range_up, trim_range_down, trim_step_mean and trim_dnl at every corner; the after-trim
+       rows are open (signoff/pending, trim_procedure)
+   * - R33
+     - The decoder at transistor level in every bench, and a trim search over many points on
+       transistors, would take CI far past its aim.
+     - CI over its 30 minutes
+     - 50 cells; the trim bench steps the code in one transient; the search belongs to the
+       production procedure, which runs at tt on the sign-off's samples.
+     - the time of the final CI run on a clean clone, in the closing record of this work
+   * - R34
+     - The netlist that the sign-off hands the model command holds ldo_core flat and extracted, so
+       block benches cannot find ldo_ea1, ldo_ea2 or ldo_comp in it.
+     - the specification's model never built
+     - Open, with the model from block benches: its command will include the blocks' own
+       schematic files.
+     - model_psrr from the block-bench model at every corner
+   * - R35
+     - The dc bench took most of CI's time, each operating point through gmin and source stepping
+       on two copies of the regulator, and CI ran every typical bench twice.
+     - CI over its aim
+     - Newton did not converge from one point to the next, with sweeps, nodesets or tolerances
+       (design notes), so the bench now solves one regulator at its nine line and load points and
+       reads every figure from them; CI runs ``make test`` alone.
+     - the dc bench at tt: 390 CPU-seconds with the decoder on two copies, 128 on one, the same
+       figures
+   * - R36
+     - The load falls from 5 mA to zero in 1 us: ldo_ea2 drives the gate to the rail, the preload
+       empties the output for about a microsecond, and the output falls to 0.57 V at slow, then
+       overshoots to 1.42 V.
+     - brown-out of the domain's retained state
+     - A clamp in ldo_pass holds the gate near the level where the pass device carries about
+       30 uA, from a one-finger replica, and passes nothing in regulation.
+     - our rows release_overshoot (60 mV) and release_dip (150 mV) at every corner; the release
+       bench prints the no-load supply current

@@ -55,10 +55,10 @@ current behind each device.
 
 | mode | en | what the blocks do |
 |---|---|---|
-| power-down | low | nb at gnd, np at vin, v1 and shift at gnd, ldo_ea1's cascode gate and ldo_ea2's mirror gate at vin, pass gate at vin, vout discharged through 2 kOhm, comparator divider off |
+| power-down | low | nb at gnd, np at vin, v1 and shift at gnd, ldo_ea1's cascode gate and ldo_ea2's mirror gate at vin, pass gate at vin, vout discharged through 2 kOhm, comparator divider off, decoder unpowered with every sel held low and fbtap at gnd |
 | waiting | high, not ready | bias running, shunts released, a soft-start current into fbtap holds fb above ref so ldo_ea1 lifts v1, pass gate still at vin, vout still discharged |
 | soft start | high and ready | gate and discharge released, the soft-start current fades over several us and the loop takes vout up along the ramp |
-| regulating | high | every switch off; the tail share follows the load and the preload covers light load |
+| regulating | high | every switch off; the tail share follows the load and the preload covers light load; the release clamp idles unless the gate passes cut-off |
 
 en is a CMOS input at vin level. It passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns
 glitch changes nothing. run and runb are the deglitched en. on (and onb) rises once run is high,
@@ -67,16 +67,62 @@ hysteresis), which is where ldo_ea1 has headroom at slow. Every switch is a shun
 none sits in the signal path when the regulator runs. Held up from outside with en low, vout
 draws about 0.6 mA through the discharge resistor, from that supply and not from vin.
 
+When the load falls away at once, the loop drives the gate past the pass device's cut-off. A
+clamp in ldo_pass then holds the gate near the level at which the pass device would carry about
+30 uA, set by one pass finger run as a diode at 0.2 uA, so the loop can take the gate back within
+a fraction of a microsecond. In regulation the gate sits 54 to 73 mV under that level even with no
+load, and the clamp passes nothing. Its 5 uA tail is paid at every load.
+
+## Trim
+
+The output is trimmed at the feedback divider. Between its two legs sits a string of 31 units of
+360 Ohm with 32 taps, and one nfet_03v3_nvt switch of 32 joins the chosen tap to fbtap, so the
+switch carries no dc current and its resistance costs no accuracy. trim4 to trim0 are a two's
+complement code from -16 to 15. The decoder ldo_trim turns it into a one-hot sel, and code c turns
+on sel[c + 16]:
+
+| code | trim4..trim0 | tap | output, tt |
+|---|---|---|---|
+| -16 | 10000 | tap0, nearest vout | about 3.5% low |
+| -1 | 11111 | tap15 | one step low |
+| 0 | 00000 | tap16 | untrimmed, the 2:1 divider |
+| 1 | 00001 | tap17 | one step high |
+| 15 | 01111 | tap31, nearest gnd | about 3.5% high |
+
+With the pins tied to gnd the regulator is exactly the untrimmed one. At code 0 the string and the
+legs split heads and bodies 1:2 above and below fb, so the ratio stays 2/3 at every corner and
+temperature. The speed-up capacitor (3.55 pF) sits between vout and fbtap, behind the multiplexer,
+so the feedback node's zero and pole cancel at every code. A pfet header on runb feeds the decoder,
+so with en low the decoder draws nothing, sel is held low and fbtap is shunted to gnd.
+
+The code is meant to be set while en is low. A one-hot multiplexer can leave fb on two taps or on
+none for a gate delay when the code changes, and the trim bench prints the output's excursion
+beyond its old and new levels when the code steps while running (``code_change_mv``).
+
+The decoder is rtl/ldo_trim.sv, routed by the kit's stock OpenROAD flow (sky130hd) by
+flow/ldo_trim.sh into 50 cells on a 60 by 60 um die, with no port buffers. nowcap.trimexport
+writes the routed block with its power pins, joined by name to the kit's cell netlists, to
+build/trim/ldo_trim.spice, and every regulator bench runs that file at transistor level. The
+kit's cell netlists carry no junction areas, so the decoder's junctions are not simulated. The
+bench trim_logic runs a self-checking testbench (rtl/ldo_trim_tb.sv) over all 32 codes on the RTL
+and on the routed netlist in Icarus, with a reset test that counts unknown outputs. trim_flow
+times the routed block in OpenSTA at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
+1.95 V) Liberty, each alone with a 5% derate, against a 10 ns virtual clock with 2 ns input and
+output delays, and adds up the router's, antenna, slew, capacitance and fanout violations. The
+fast Liberty stops at 1.95 V and 100 C, under the analog fast corner (1.98 V, 125 C), which the
+ngspice runs of the decoder cover instead.
+
 ## Results
 
 Every figure below comes from `signoff run signoff/ldo.toml` or `signoff run signoff/core.toml`
 (the rows' tables in build/signoff/NAME/spec/table.md). The regulator's rows run with ldo_core
-extracted from its layout (capacitance only) and ldo_pass and ldo_bias as schematics with
-junction areas and estimated wire loads. The sign-off labels such a row "met on the schematic",
-because two of its blocks are not drawn. Worst is over tt, slow and fast and every load or
-temperature the row sets. Rows with mismatch use the sign-off's 30 fixed-seed samples at tt.
-The model column comes from the model bench in the same run, at 10 mA. The datasheet in doc/
-gives every row with its minimum, typical and maximum, the model's figures and the curves.
+extracted from its layout (capacitance only), ldo_pass, ldo_divider and ldo_bias as schematics
+with junction areas and estimated wire loads, and the decoder as its routed netlist with the kit's
+cells. The sign-off labels such a row "met on the schematic", because those blocks are not drawn.
+Worst is over tt, slow and fast and every load or temperature the row sets. Rows with mismatch use
+the sign-off's 30 fixed-seed samples at tt. The model column comes from the model bench in the
+same run, at 10 mA. The datasheet in doc/ gives every row with its minimum, typical and maximum,
+the model's figures and the curves.
 
 | row (bench) | tt | worst (where) | limit | status | from | model, tt (worst) |
 |---|---|---|---|---|---|---|
@@ -84,62 +130,83 @@ gives every row with its minimum, typical and maximum, the model's figures and t
 | regulates, every corner (dc) | 1.2013 V | 1.2056 V (slow) | 1.176 to 1.224 V | met | extracted core |  |
 | vout_low, line, load, -40 to 125 C (dc) | 1.1969 V | 1.1966 V (fast, 125 C) | at least 1.176 V | met | extracted core |  |
 | vout_high (dc) | 1.2052 V | 1.2056 V (slow, -40 C) | at most 1.224 V | met | extracted core |  |
-| vout_low_mismatch, -40 and 125 C (dc) | | 1.1913 V (125 C) | at least 1.176 V | met | extracted core |  |
-| vout_high_mismatch (dc) | | 1.2112 V (-40 C) | at most 1.224 V | met | extracted core |  |
-| phase_margin, 0.5 and 10 mA (loop) | 59.1 deg | 57.1 deg (slow, 10 mA) | at least 45 deg | met | extracted core |  |
-| psrr_100k, 10 mA (psrr) | 40.3 dB | 37.4 dB (slow) | at least 24 dB | met | extracted core | 40.29 dB (37.33 dB, slow) |
-| psrr_1m, 10 mA, stretch (psrr) | 18.2 dB | 14.5 dB (slow) | at least 12 dB | met, stretch | extracted core | 18.19 dB (14.49 dB, slow) |
-| undershoot, 0.5 to 5 mA in 1 us (loadstep) | 19.4 mV | 20.1 mV (fast) | at most 150 mV | met | extracted core |  |
-| settling to 1% (loadstep) | 0.13 us | 0.17 us (slow) | at most 5 us | met | extracted core |  |
-| ground_current, 0.5 mA, from a transient (iq) | 76.5 uA | | at most 120 uA | met | extracted core |  |
-| startup, 0.5 and 10 mA, en tied to vin (startup) | 0.0037 % | 0.56 % (slow, 0.5 mA) | at most 1 % | met | extracted core |  |
+| vout_low_mismatch, -40 and 125 C (dc) | | 1.1916 V (125 C) | at least 1.176 V | met | extracted core |  |
+| vout_high_mismatch (dc) | | 1.2118 V (-40 C) | at most 1.224 V | met | extracted core |  |
+| phase_margin, 0.5 and 10 mA (loop) | 61.0 deg | 58.5 deg (slow, 10 mA) | at least 45 deg | met | extracted core |  |
+| psrr_100k, 10 mA (psrr) | 40.1 dB | 37.1 dB (slow) | at least 24 dB | met | extracted core | 40.08 dB (37.05 dB, slow) |
+| psrr_1m, 10 mA, stretch (psrr) | 18.9 dB | 15.1 dB (slow) | at least 12 dB | met, stretch | extracted core | 18.85 dB (15.08 dB, slow) |
+| undershoot, 0.5 to 5 mA in 1 us (loadstep) | 19.5 mV | 20.2 mV (fast) | at most 150 mV | met | extracted core |  |
+| settling to 1% (loadstep) | 0.12 us | 0.17 us (slow) | at most 5 us | met | extracted core |  |
+| ground_current, 0.5 mA, from a transient (iq) | 81.7 uA | | at most 120 uA | met | extracted core |  |
+| startup, 0.5 and 10 mA, en tied to vin (startup) | 0.0057 % | 0.73 % (slow, 0.5 mA) | at most 1 % | met | extracted core |  |
 | bias_startup (bias_startup) | 5.7e-5 % | 1.3e-4 % (slow) | at most 1 % | met | schematic |  |
-| model_psrr, 10 mA (model) | 0.030 dB | 0.030 dB (fast) | at most 3 dB | met | model against extracted core | |
-| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 28.9 uVrms at 0.5 mA | 32.1 uVrms (fast, 0.5 mA) | at most 40 uVrms | met | extracted core | 24.10 uVrms at 10 mA |
+| model_psrr, 10 mA (model) | 0.035 dB | 0.036 dB (fast) | at most 3 dB | met | model against extracted core | |
+| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 28.9 uVrms at 0.5 mA | 32.1 uVrms (fast, 0.5 mA) | at most 40 uVrms | met | extracted core | 24.08 uVrms at 10 mA |
+| trim_logic_failures, all 32 codes on the RTL and the routed netlist (trim_logic) | 0 | | 0 | met | logic | |
+| trim_logic_unknowns, reset test (trim_logic) | 0 | | 0 | met | logic | |
+| trim_flow_violations (trim_flow) | 0 | | 0 | met | routed decoder | |
+| setup and hold slack, slow Liberty, 5% derate (trim_flow) | 4.80, 4.38 ns | | at least 0 ns | met | routed decoder | |
+| setup and hold slack, fast Liberty, 5% derate (trim_flow) | 5.60, 4.12 ns | | at least 0 ns | met | routed decoder | |
 
 Rows of our own, from the design review in doc/:
 
 | row (bench) | tt | worst (where) | limit | status | from |
 |---|---|---|---|---|---|
-| gain_margin, 0.5 and 10 mA (loop) | 19.6 dB | 17.1 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
-| light_load_pm, 0.1 mA (loop) | 74.3 deg | 71.8 deg (fast) | at least 45 deg | met | extracted core |
-| light_load_gm, 0.1 mA (loop) | 12.7 dB | 10.5 dB (fast) | at least 6 dB | met | extracted core |
+| gain_margin, 0.5 and 10 mA (loop) | 18.6 dB | 15.9 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
+| light_load_pm, 0.1 mA (loop) | 76.8 deg | 75.1 deg (fast) | at least 45 deg | met | extracted core |
+| light_load_gm, 0.1 mA (loop) | 11.7 dB | 9.3 dB (fast) | at least 6 dB | met | extracted core |
 | no_load_ring, 100 us after a 50 uA kick, no external load (noload) | 0 % | 0 % | at most 10 % | met | extracted core |
 | no_load_vout (noload) | 1.2008 V | 1.1965 to 1.2053 V | 1.176 to 1.224 V | met | extracted core |
-| psrr_100k_light, 0.5 mA (psrr) | 37.2 dB | 34.2 dB (slow) | at least 28 dB | met | extracted core |
-| psrr_floor, lowest PSRR from 1 kHz to 100 MHz (psrr) | -2.6 dB | -2.7 dB (fast, 10 mA) | at least 0 dB | missed, out of reach after three attempts | extracted core |
-| shutdown_current, en low, output free and held at 1.2 V (shutdown) | 0.0007 uA | 0.034 uA (fast) | at most 1 uA | met | extracted core |
-| enable_settle, 20 us after en rises (enable) | 8e-5 % | 7e-4 % (slow, 0.5 mA) | at most 1 % | met | extracted core |
+| psrr_100k_light, 0.5 mA (psrr) | 37.1 dB | 34.0 dB (slow) | at least 28 dB | met | extracted core |
+| psrr_floor, lowest PSRR from 1 kHz to 100 MHz (psrr) | -2.7 dB | -2.8 dB (fast, 10 mA) | at least 0 dB | missed, out of reach after three attempts | extracted core |
+| shutdown_current, en low, output free and held at 1.2 V (shutdown) | 0.0008 uA | 0.036 uA (fast) | at most 1 uA | met | extracted core |
+| enable_settle, 20 us after en rises (enable) | 1.7e-4 % | 1.0e-3 % (slow, 0.5 mA) | at most 1 % | met | extracted core |
 | enable_overshoot (enable) | 0 mV | 0.001 mV | at most 60 mV | met | extracted core |
-| en_glitch, 10 ns low glitch at 10 mA (enable) | 0.003 mV | 0.005 mV (slow) | at most 12 mV | met | extracted core |
-| discharge, unloaded output under 0.1 V after en falls (enable) | 1.65 us | 2.24 us (slow) | at most 20 us | met | extracted core |
+| en_glitch, 10 ns low glitch at 10 mA (enable) | 0.005 mV | 0.008 mV (fast) | at most 12 mV | met | extracted core |
+| discharge, unloaded output under 0.1 V after en falls (enable) | 1.64 us | 2.23 us (slow) | at most 20 us | met | extracted core |
 | startup_overshoot, 10 us supply ramp, en tied to vin (startup) | 0 mV | 0 mV | at most 60 mV | met | extracted core |
-| inner_loop_ringing, 1.5 us after a 10% kick (kick) | 0.008 % | 0.018 % (slow, 0.5 mA) | at most 10 % | met | extracted core |
-| inner_loop_damping, second swing over the first within 100 ns (kick) | 0.05 % | 3.6 % (fast, 10 mA) | at most 20 % | met | extracted core |
+| inner_loop_ringing, 1.5 us after a 10% kick (kick) | 0.056 % | 0.21 % (slow, 0.5 mA) | at most 10 % | met | extracted core |
+| inner_loop_damping, second swing over the first within 100 ns (kick) | 0.10 % | 3.8 % (fast, 10 mA) | at most 20 % | met | extracted core |
 | vout_low_centred, no mismatch (dc) | 1.1969 V | 1.1966 V (fast, 125 C) | at least 1.194 V | met | extracted core |
 | vout_high_centred, no mismatch (dc) | 1.2052 V | 1.2056 V (slow, -40 C) | at most 1.206 V | met | extracted core |
 | ea1_mirror_pole, from the diode node's impedance (ea1_mirror) | 66.5 MHz | 54.1 MHz (slow) | at least 20.5 MHz | met | extracted core |
 | core_supply, core alone from a 5 uA bench bias (core) | 58.4 uA | 56.2 to 60.0 uA | 54 to 66 uA | met | extracted core |
 | wiring_v1, wiring_gate, wiring_fb (wiring) | 38.9, 52.0, 18.7 fF | | at most 40, 60, 20 fF | met | layout |
+| release_overshoot, 5 mA to no load in 1 us (release) | 50.2 mV | 51.1 mV (fast) | at most 60 mV | met | extracted core |
+| release_dip (release) | 118.7 mV | 134.1 mV (slow) | at most 150 mV | met | extracted core |
+| mux_ron, the selected switch with fb at 0.8 V (mux) | 1143 Ohm | 1386 Ohm (fast) | at most 2000 Ohm | met | ldo_divider schematic |
+| mux_leak, the 31 off switches into fb (mux) | 0.0004 nA | 0.66 nA (fast) | at most 1 nA | met | ldo_divider schematic |
+| trim_range_up, code 15 over code 0 (trim) | 3.49 % | 3.43 % (fast) | at least 3.0 % | met | extracted core |
+| trim_range_down, code 0 over code -16 (trim) | 3.48 % | 3.41 % (fast) | at least 3.2 % | met | extracted core |
+| trim_step_mean (trim) | 0.225 % | 0.221 to 0.229 % | 0.2 to 0.25 % | met | extracted core |
+| trim_dnl, farthest step from the mean, in mean steps (trim) | 0.070 | 0.071 (slow) | at most 0.5 | met | extracted core |
+| trim_pm, codes -16 and 15, 0.5 and 10 mA (loop) | 60.8 deg | 58.4 deg (slow, 10 mA) | at least 45 deg | met | extracted core |
+| trim_gm, codes -16 and 15 (loop) | 18.5 dB | 15.8 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
+| trim_psrr_100k, codes -16 and 15 (psrr) | 36.8 dB | 33.7 dB (slow, 0.5 mA) | at least 24 dB | met | extracted core |
+
+The release bench also prints the supply current with no load once the output has settled: 152.9
+uA at tt, 113.7 uA at slow and 218.1 uA at fast, about half of it the preload. The trim bench prints
+the output's excursion beyond its old and new levels when the code steps while the regulator
+runs, at most 0.017 mV at tt, 0.013 mV at slow and 0.052 mV at fast.
 
 The mismatch samples from the same run, with the distance of their mean to the nearer limit:
 
 | figure | temperature | mean | spread (1 sigma) | distance to limit |
 |---|---|---|---|---|
-| highest output over line and load | -40 C | 1.2058 V | 2.8 mV | 6.5 sigma |
-| highest output over line and load | 125 C | 1.2012 V | 2.6 mV | 8.8 sigma |
-| lowest output over line and load | -40 C | 1.2019 V | 2.7 mV | 9.7 sigma |
-| lowest output over line and load | 125 C | 1.1975 V | 2.6 mV | 8.3 sigma |
+| highest output over line and load | -40 C | 1.2057 V | 2.7 mV | 6.7 sigma |
+| highest output over line and load | 125 C | 1.2011 V | 2.6 mV | 9.0 sigma |
+| lowest output over line and load | -40 C | 1.2018 V | 2.6 mV | 9.9 sigma |
+| lowest output over line and load | 125 C | 1.1974 V | 2.6 mV | 8.4 sigma |
 
-One figure falls short. The regulator gains up to 2.7 dB from its supply between 7 and 30 MHz
+One figure falls short. The regulator gains up to 2.8 dB from its supply between 7 and 30 MHz
 (psrr_floor), which three recorded attempts could not cure without losing gain margin at light
-load. The design notes in doc/ tell that story. With the tail that follows the load, PSRR at 1 MHz
-now meets its stretch row at every corner.
+load. The design notes in doc/ tell that story. The release clamp's drain on the gate took about
+0.1 dB from it.
 
-Several of the regulator's operating points, most of them in the dc bench, converge only through
-ngspice's transient fallback, which the sign-off notes. The fallback runs for 60 us (the [spice]
-section of signoff/ldo.toml), long enough for the enable sequence and the soft start, and in the
-dc runs without mismatch the two copies of the regulator agree to within 0.001 uV.
+Every operating point of the regulator converges through ngspice's gmin stepping, and some through
+its transient fallback, which the sign-off notes. The fallback runs for 60 us (the [spice] section
+of signoff/ldo.toml), long enough for the enable sequence and the soft start. The dc bench solves
+one regulator at its nine line and load points and reads every figure from them.
 
 ## Model
 
@@ -151,10 +218,10 @@ Its command bench, `model`, holds every node of the whole regulator through 1 F 
 the corner, drives one node at a time and reads each branch as a conductance at 1 kHz and a
 capacitance at 1 MHz. It also reads the noise current into each node, the offset and the divider
 ratio, and runs the transistors' PSRR to compare. In `signoff run signoff/ldo.toml`, with the core
-extracted, the model matches the transistors within 0.03 dB at 100 kHz and 0.04 dB at 1 MHz, and
-its noise is within 0.2% of .noise. Its use is the breakdown: at 100 kHz ldo_ea1's cascoded load
-carries 80 to 84% of the supply ripple at the output and the pass device with its sense finger 6
-to 8%, and without the load's path the model would read 49.3 to 54.5 dB. The sense finger's own
+extracted, the model matches the transistors within 0.036 dB at 100 kHz and 0.064 dB at 1 MHz,
+and its noise is within 0.2% of .noise. Its use is the breakdown: at 100 kHz ldo_ea1's cascoded
+load carries 78 to 82% of the supply ripple at the output and the pass device with its sense
+finger 6 to 8%, and without the load's path the model would read 48.5 to 53.5 dB. The sense finger's own
 supply path is counted with the pass device's, because the two nearly cancel when split.
 
 ## Layout
@@ -179,10 +246,11 @@ signoff/ldo.toml` and `signoff run signoff/core.toml`, with the core extracted.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
-| cm1_half_size | ldo.toml | Cm1 at half its area in the schematic and the drawing; the model's Cm1 and PSRR move with the transistors' | light_load_gm, 4.9 dB at fast, 0.1 mA (loop bench on a patched copy) |
-| divider_segment | ldo.toml | one bottom divider segment at half length; the model's divider error moves to -4.5% (model bench on a patched copy, tt) | regulates, 1.254 to 1.262 V |
+| cm1_half_size | ldo.toml | Cm1 at half its area in the schematic and the drawing; the model's Cm1 and PSRR move with the transistors' | light_load_gm, 3.7 dB at fast, 0.1 mA (loop bench on a patched copy) |
+| divider_segment | ldo.toml | one segment of the divider's bottom leg in ldo_divider at half length | regulates, 1.249 to 1.258 V |
 | sink_dummy_on_nb | core.toml | a sink-row dummy drawn on the nb gate line, a live 5 uA sink | LVS |
-| v1_shunt_missing | ldo.toml | the power-down shunt on v1 left out of the schematic and the drawing, so v1 keeps its charge after en falls and the level shift conducts into its own shunt | shutdown_current, 25 uA at tt 2 ms after en falls with vout held (shutdown bench on a patched schematic) |
+| v1_shunt_missing | ldo.toml | the power-down shunt on v1 left out of the schematic and the drawing, so v1 keeps its charge after en falls and the level shift conducts into its own shunt | shutdown_current, up to 107 uA (slow) 2 ms after en falls with vout held (shutdown bench on a patched schematic) |
+| trim_code_unsigned | ldo.toml | the decoder reads the trim code as unsigned, so code 0 selects tap 0; the flow is run again on the patched RTL | trim_logic_failures, 64 (every code wrong on the RTL and on the routed netlist) |
 
 ## Crossings
 
