@@ -208,3 +208,69 @@ design notes (supply peaking near 30 MHz) hold the three attempts to mend it.
    * - ff_passives_high
      - -2.14 dB
      - -0.89 dB
+
+Trim and release at the crossings
+---------------------------------
+
+The divider's multiplexer, the trim and the release clamp came after that run. Their shortest
+benches (mux, trim and release) ran once at each crossing with ``signoff sim
+design/crossings.toml BENCH --corner CORNER --samples 0``, on the extracted core with the decoder
+at transistor level. Every other bench was not run again at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - mux_ron (at most 2000 Ohm)
+     - 1042 Ohm
+     - 1618 Ohm
+     - 1042 Ohm
+     - 1386 Ohm
+   * - mux_leak (at most 1 nA)
+     - 0.010 nA
+     - 0.657 nA
+     - 0.015 nA
+     - 0.653 nA
+   * - trim_range_up (at least 3.0%)
+     - 3.56%
+     - 3.43%
+     - 3.57%
+     - 3.42%
+   * - trim_range_down (at least 3.2%)
+     - 3.54%
+     - 3.41%
+     - 3.54%
+     - 3.40%
+   * - trim_step_mean (0.2 to 0.25%)
+     - 0.229%
+     - 0.221%
+     - 0.229%
+     - 0.220%
+   * - trim_dnl (at most 0.5)
+     - 0.071
+     - 0.068
+     - 0.071
+     - 0.068
+   * - release_overshoot (at most 60 mV)
+     - 40.7 mV
+     - 50.6 mV
+     - 36.3 mV
+     - 62.4 mV, missed
+   * - release_dip (at most 150 mV)
+     - 133.0 mV
+     - 105.0 mV
+     - 131.1 mV
+     - 104.4 mV
+   * - no-load supply current (printed)
+     - 130.5 uA
+     - 174.9 uA
+     - 154.6 uA
+     - 161.1 uA
+
+release_overshoot misses at ff_passives_high, where it was already the thinnest at the sign-off
+corners (51.1 mV at fast). It stays listed in signoff/pending, and the design notes (release
+overshoot with the capacitors high) say where the time goes.

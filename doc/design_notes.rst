@@ -414,3 +414,17 @@ line and load points, so no point is solved twice: 128 CPU-seconds at tt with th
 The check that ``ldo`` and ``ldo_open`` with fbtap and fb joined give the same output left the dc
 bench with the second copy. ldo.spice defines ``ldo`` as exactly that joined ``ldo_open``, so the
 check compared a circuit with itself.
+
+Release overshoot with the capacitors high
+------------------------------------------
+
+At the crossing ff_passives_high (ff, 1.98 V, 125 C, resistors and capacitors high) the release
+bench reads 62.4 mV of overshoot against our 60 mV row, where the sign-off's fast corner reads 51.1
+mV. A copy of that run with the output, the gate, the sense line and the preload's gate written
+out shows where it comes from. The output tracks the falling load to within 8 mV until 5.9 us,
+with 0.5 mA of load left. In the last 100 ns of the ramp the loop, whose tail share falls with
+the pass current, cannot take the gate up fast enough, and the pass device's excess current
+charges the 100 pF by 55 mV by 6.2 us. The preload's gate only rises from 0.02 to 0.42 V in that
+time, because it waits for the sense current to fall. The clamp acts after the peak, on the way
+down. A preload that comes on sooner, or help from the clamp's detector on the way up, would reach
+this peak. Neither is tried yet, and the row stays listed for this crossing.
