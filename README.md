@@ -260,8 +260,11 @@ crossing but psrr_floor, which misses there as it does at the sign-off corners. 
 of the last run (the Crossings document in doc/ has every row). That run predates the power-down
 mode and the load-following tail. While designing them, the startup and enable benches were run
 at the four crossings (`signoff sim design/crossings.toml BENCH`) and met their rows there, with a
-start-up error of 0.08% at worst (ss, -40 C, 0.5 mA); `make crossings` was not run
-again:
+start-up error of 0.08% at worst (ss, -40 C, 0.5 mA). For the trim and the release clamp, the
+mux, trim and release benches ran at the four crossings in the same way. Every trim and
+multiplexer row is met there, and release_overshoot misses at ff with high passives, 62.4 mV
+against 60 mV, which signoff/pending lists (the Crossings document has the table). `make
+crossings` was not run again:
 
 | row | ss, 1.62 V, -40 C | ff, 1.62 V, 125 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|
