@@ -4,6 +4,9 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 export PROJECT_ROOT="$PWD"
+
+# Yosys's abc can hang with TERM unset and a long TMPDIR, as in CI.
+export TMPDIR=/tmp
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 OUT="$PROJECT_ROOT/build/trim"
