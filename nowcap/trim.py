@@ -16,61 +16,45 @@ class TrimError(Exception):
     """The log cannot give a figure."""
 
 
-def read_log(text: str) -> dict[int, tuple[float, float]]:
-    """Output offset from 1.2 V and drift, both in uV, for each code the bench printed."""
-    points: dict[int, tuple[float, float]] = {}
+def _read_pairs(text: str, tag: str, names: tuple[str, str], codes, what: str) -> dict[int, tuple[float, float]]:
+    """Two numbers for each code from the lines that begin with tag, every code once."""
+    pairs: dict[int, tuple[float, float]] = {}
     for line in text.splitlines():
         fields = line.split()
-        if not fields or fields[0] != "trim_code":
+        if not fields or fields[0] != tag:
             continue
-        if len(fields) != 6 or fields[2] != "offset_uv" or fields[4] != "drift_uv":
+        if len(fields) != 6 or (fields[2], fields[4]) != names:
             raise TrimError(f"garbled line: {line.strip()}")
         try:
-            code_value = float(fields[1])
-            offset_uv = float(fields[3])
-            drift_uv = float(fields[5])
+            code_value, first, second = float(fields[1]), float(fields[3]), float(fields[5])
         except ValueError as error:
             raise TrimError(f"unreadable number in: {line.strip()}") from error
         code = round(code_value)
-        if code != code_value or code not in CODES:
+        if code != code_value or code not in codes:
             raise TrimError(f"no such code: {line.strip()}")
-        if not (math.isfinite(offset_uv) and math.isfinite(drift_uv)):
+        if not (math.isfinite(first) and math.isfinite(second)):
             raise TrimError(f"not a number in: {line.strip()}")
-        if code in points:
+        if code in pairs:
             raise TrimError(f"code {code} given twice")
-        points[code] = (offset_uv, drift_uv)
+        pairs[code] = (first, second)
 
-    missing = [code for code in CODES if code not in points]
+    missing = [code for code in codes if code not in pairs]
     if missing:
-        raise TrimError(f"no output for code {', '.join(str(code) for code in missing)}")
-    return points
+        raise TrimError(f"{what} {', '.join(str(code) for code in missing)}")
+    return pairs
+
+
+def read_log(text: str) -> dict[int, tuple[float, float]]:
+    """Output offset from 1.2 V and drift, both in uV, for each code the bench printed."""
+    return _read_pairs(text, "trim_code", ("offset_uv", "drift_uv"), CODES, "no output for code")
 
 
 def read_changes(text: str) -> dict[int, tuple[float, float]]:
     """Highest and lowest output, in uV from 1.2 V, just after the pins change to each code."""
-    changes: dict[int, tuple[float, float]] = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != "trim_change":
-            continue
-        if len(fields) != 6 or fields[2] != "high_uv" or fields[4] != "low_uv":
-            raise TrimError(f"garbled line: {line.strip()}")
-        try:
-            code_value, high_uv, low_uv = float(fields[1]), float(fields[3]), float(fields[5])
-        except ValueError as error:
-            raise TrimError(f"unreadable number in: {line.strip()}") from error
-        code = round(code_value)
-        if code != code_value or code not in CODES[1:]:
-            raise TrimError(f"no change to code: {line.strip()}")
-        if not (math.isfinite(high_uv) and math.isfinite(low_uv)) or low_uv > high_uv:
-            raise TrimError(f"not a range in: {line.strip()}")
-        if code in changes:
-            raise TrimError(f"change to code {code} given twice")
-        changes[code] = (high_uv, low_uv)
-
-    missing = [code for code in CODES[1:] if code not in changes]
-    if missing:
-        raise TrimError(f"no change to code {', '.join(str(code) for code in missing)}")
+    changes = _read_pairs(text, "trim_change", ("high_uv", "low_uv"), CODES[1:], "no change to code")
+    for code, (high_uv, low_uv) in changes.items():
+        if low_uv > high_uv:
+            raise TrimError(f"the change to code {code} is not a range: high {high_uv} under low {low_uv}")
     return changes
 
 
