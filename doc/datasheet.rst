@@ -312,4 +312,6 @@ Start-up from a 10 us supply ramp at 0.5 and 10 mA, en tied to vin.
 
 Phase and gain margin at ten loads from no load to 10 mA at the three corners, extracted core
 (``make loadmargins``, which runs the loop bench through ``signoff sim``). The gain margin is
-lowest with no load, 6.5 dB at fast.
+lowest with no load, 5.5 dB at fast, where it was 6.5 dB before the divider's speed-up capacitor
+grew for the trim multiplexer (design notes). No row sets a gain margin with no load; there the
+noload bench's kick rings down to nothing at every corner.
