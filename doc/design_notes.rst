@@ -382,7 +382,9 @@ it left fb's ratio at high frequency about 1 dB under 2/3. Measured at tt and 10
 1.03 to 1.10 pF from the pair side with the core's wiring, 0.71 to 0.76 pF from the switches and
 the string behind the on switch, and 20 fF of wire, 1.77 pF in all. The capacitor is now 42 x 42
 um (3.55 pF), twice that. The loop gained about 1 dB of high-frequency gain, which added about 2
-deg of phase margin and took about 1.2 dB of gain margin (loop bench, tt, slow and fast).
+deg of phase margin and took about 1.2 dB of gain margin (loop bench, tt, slow and fast). With
+no load the gain margin at fast fell from 6.5 to 5.5 dB (``make loadmargins``), where no row
+sets one and the noload bench's kick still rings down to nothing.
 
 Trim codes through a dc sweep
 -----------------------------
