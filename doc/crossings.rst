@@ -257,20 +257,20 @@ at transistor level. Every other bench was not run again at the crossings.
      - 0.068
    * - release_overshoot (at most 60 mV)
      - 40.7 mV
-     - 50.6 mV
+     - 50.5 mV
      - 36.3 mV
-     - 62.4 mV, missed
+     - 54.8 mV
    * - release_dip (at most 150 mV)
-     - 133.0 mV
-     - 105.0 mV
-     - 131.1 mV
-     - 104.4 mV
+     - 109.7 mV
+     - 79.8 mV
+     - 108.3 mV
+     - 76.8 mV
    * - no-load supply current (printed)
-     - 130.5 uA
-     - 174.9 uA
-     - 154.6 uA
-     - 161.1 uA
+     - 133.9 uA
+     - 172.4 uA
+     - 158.1 uA
+     - 158.8 uA
 
-release_overshoot misses at ff_passives_high, where it was already the thinnest at the sign-off
-corners (51.1 mV at fast). It stays listed in signoff/pending, and the design notes (release
-overshoot with the capacitors high) say where the time goes.
+The release rows come from a second run of the release bench, after the preload's mirror was
+shortened (design notes, release overshoot with the capacitors high). Before it,
+release_overshoot missed at ff_passives_high with 62.4 mV, and the dips were 104.4 to 133.0 mV.

@@ -5,7 +5,7 @@ nowcap-ldo is a capless low-dropout regulator for SKY130. It makes 1.2 V from a 
 supply for a processor's clock and PLL domain, for loads of 0.5 to 10 mA from -40 to 125 C, with
 only the domain's 100 pF of on-chip decoupling at its output. Its main figure is supply rejection
 at 100 kHz: 37.1 dB or more at 10 mA at every corner (psrr bench, extracted core, ``signoff run
-signoff/ldo.toml``). An en pin powers it down to 0.036 uA or less, and the loop follows its load,
+signoff/ldo.toml``). An en pin powers it down to 0.037 uA or less, and the loop follows its load,
 so it is stable from no external load to 10 mA.
 
 The loop has three gain stages. An nfet_01v8_lvt pair with a cascoded pfet mirror load (ldo_ea1)
@@ -118,11 +118,11 @@ en low powers the regulator down. The bias line nb goes to gnd and the mirror ga
 and ldo_ea2's level shift are shunted to gnd, ldo_ea1's cascode gate and ldo_ea2's mirror gate
 are pulled to vin, the pass gate is pulled to vin and vout is discharged through 2 kOhm. Every
 node then sits at a rail, the trim decoder is unpowered with every sel held low, and the supply
-current is 0.036 uA or less at every corner, with vout
+current is 0.037 uA or less at every corner, with vout
 free and with vout held at 1.2 V from outside (shutdown bench). A supply that holds vout up draws
 about 0.6 mA through the discharge resistor.
 
-en passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns glitch moves vout by 0.008 mV or
+en passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns glitch moves vout by 0.009 mV or
 less (enable bench, 10 mA). Once the deglitched en is high the bias starts, and on rises when the
 bias detector has seen current for about 0.5 us and vin is above 1.53 V (1.50 V falling), where
 ldo_ea1 has headroom at the slow corner. Only then are the pass gate and the discharge released.
@@ -131,13 +131,14 @@ working level. From on, that current fades over several microseconds and the loo
 along the ramp without overshoot, within 1% of final 20 us after en rises (0.001% at worst) and on
 a 10 us supply ramp with en tied to vin (0.73% at worst, slow, 0.5 mA, 10 us after the ramp). A
 second turn-on after 5 us low starts exactly as the first. After en falls, the unloaded output is
-under 0.1 V within 2.23 us.
+under 0.1 V within 2.25 us.
 
 When the load falls from 5 mA to zero in 1 us, the loop first drives the pass gate past cut-off.
 A clamp in ldo_pass then holds the gate near the level at which the pass device would carry about
-30 uA, so the loop takes it back quickly and the output stays within 51.1 mV above and 134.1 mV
-below its final value at every corner (release bench). With no load the regulator draws 152.9 uA
-at tt (113.7 uA at slow, 218.1 uA at fast), about half of it the preload that keeps the output
+30 uA, so the loop takes it back quickly. The light-load preload comes on within about 0.1 us of
+the load falling away, so the output stays within 45.7 mV above and 111.0 mV
+below its final value at every corner (release bench). With no load the regulator draws 154.3 uA
+at tt (117.0 uA at slow, 215.0 uA at fast), about half of it the preload that keeps the output
 pole up.
 
 Trim
@@ -311,7 +312,7 @@ Start-up from a 10 us supply ramp at 0.5 and 10 mA, en tied to vin.
 .. image:: datasheet_margins.png
 
 Phase and gain margin at ten loads from no load to 10 mA at the three corners, extracted core
-(``make loadmargins``, which runs the loop bench through ``signoff sim``). The gain margin is
-lowest with no load, 5.5 dB at fast, where it was 6.5 dB before the divider's speed-up capacitor
-grew for the trim multiplexer (design notes). No row sets a gain margin with no load; there the
-noload bench's kick rings down to nothing at every corner.
+(``make loadmargins``, which runs the loop bench through ``signoff sim``). The gain margin is lowest
+with no load, 5.6 dB at fast. It was 6.5 dB before the divider's speed-up capacitor grew for the
+trim multiplexer, and 5.5 dB before the preload's mirror was shortened (design notes). No row sets a
+gain margin with no load; there the noload bench's kick rings down to nothing at every corner.

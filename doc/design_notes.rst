@@ -429,4 +429,26 @@ the pass current, cannot take the gate up fast enough, and the pass device's exc
 charges the 100 pF by 55 mV by 6.2 us. The preload's gate only rises from 0.02 to 0.42 V in that
 time, because it waits for the sense current to fall. The clamp acts after the peak, on the way
 down. A preload that comes on sooner, or help from the clamp's detector on the way up, would reach
-this peak. Neither is tried yet, and the row stays listed for this crossing.
+this peak.
+
+The preload's gate node was slow because XMPL, a mirror of 100 at L=1, put about 0.8 pF on it,
+and only the difference of about 1 uA between its reference and the sense mirror charges it. At
+L=0.5 (XMPD 0.5/0.5, XMPL five fingers of 10/0.5, the same ratio) its gate area is a quarter, and
+at ff_passives_high the preload's gate reaches 0.47 V 100 ns after the sense current crosses the
+threshold, where it had reached 0.11 V. A reference of 1.5 uA with a ratio of 67, so that the
+preload starts at 0.45 mA, gave 49.8 mV there but 27 uA more no-load supply at tt, and the
+shorter mirror alone was kept. Release bench, ``signoff sim`` on the extracted core:
+
+================ ================== ================= ============= ============ ====================
+corner           overshoot, L=1     overshoot, L=0.5  dip, L=1      dip, L=0.5   no-load supply, L=0.5
+================ ================== ================= ============= ============ ====================
+tt               50.2 mV            45.7 mV           118.7 mV      89.7 mV      154.3 uA
+slow             44.8 mV            44.8 mV           134.1 mV      111.0 mV     117.0 uA
+fast             51.1 mV            43.1 mV           98.3 mV       68.4 mV      215.0 uA
+ff_passives_high 62.4 mV            54.8 mV           104.4 mV      76.8 mV      158.8 uA
+================ ================== ================= ============= ============ ====================
+
+The faster preload also comes on sooner in the dip, so every dip fell by 23 to 30 mV. It costs a
+little light-load gain margin at 0.1 mA, where the preload is on: light_load_gm fell from 11.75 to
+11.23 dB at tt, 14.61 to 13.73 dB at slow and 9.33 to 9.25 dB at fast (``make signoff``, before
+and after). With no load the gain margin at fast went from 5.5 to 5.6 dB (``make loadmargins``). Every other row moved by less than 0.3% of its limit.

@@ -395,6 +395,8 @@ the model from block benches, and the drawing's findings (R25 to R29) to the who
        overshoots to 1.42 V.
      - brown-out of the domain's retained state
      - A clamp in ldo_pass holds the gate near the level where the pass device carries about
-       30 uA, from a one-finger replica, and passes nothing in regulation.
+       30 uA, from a one-finger replica, and passes nothing in regulation. The preload's mirror
+       at L=0.5 turns it on within 0.1 us, which held the overshoot at the crossing ff with high
+       passives (62.4 to 54.8 mV).
      - our rows release_overshoot (60 mV) and release_dip (150 mV) at every corner; the release
-       bench prints the no-load supply current
+       bench prints the no-load supply current; the release bench at the four crossings

@@ -45,8 +45,8 @@ XMSB5 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10
 XMSB6 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMSB7 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMSB8 pdiode sense gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPD pdiode pdiode gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL vout pdiode gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10
+XMPD pdiode pdiode gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ L=0.5, a quarter of the L=1 mirror's gate area, so the preload turns on within 0.1 us
+XMPL vout pdiode gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=5 $ 100 times XMPD
 
 * power-down: gate to vin, output discharged through 2 kOhm
 * The pull-up outruns ldo_ea2's 15 uA sink by far, so nothing can hold the gate down.

@@ -154,16 +154,16 @@ Rows of our own, from the design review in doc/:
 |---|---|---|---|---|---|
 | gain_margin, 0.5 and 10 mA (loop) | 18.6 dB | 15.9 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
 | light_load_pm, 0.1 mA (loop) | 76.8 deg | 75.1 deg (fast) | at least 45 deg | met | extracted core |
-| light_load_gm, 0.1 mA (loop) | 11.7 dB | 9.3 dB (fast) | at least 6 dB | met | extracted core |
+| light_load_gm, 0.1 mA (loop) | 11.2 dB | 9.2 dB (fast) | at least 6 dB | met | extracted core |
 | no_load_ring, 100 us after a 50 uA kick, no external load (noload) | 0 % | 0 % | at most 10 % | met | extracted core |
 | no_load_vout (noload) | 1.2008 V | 1.1965 to 1.2053 V | 1.176 to 1.224 V | met | extracted core |
 | psrr_100k_light, 0.5 mA (psrr) | 37.1 dB | 34.0 dB (slow) | at least 28 dB | met | extracted core |
 | psrr_floor, lowest PSRR from 1 kHz to 100 MHz (psrr) | -2.7 dB | -2.8 dB (fast, 10 mA) | at least 0 dB | missed, out of reach after three attempts | extracted core |
-| shutdown_current, en low, output free and held at 1.2 V (shutdown) | 0.0008 uA | 0.036 uA (fast) | at most 1 uA | met | extracted core |
+| shutdown_current, en low, output free and held at 1.2 V (shutdown) | 0.0007 uA | 0.037 uA (fast) | at most 1 uA | met | extracted core |
 | enable_settle, 20 us after en rises (enable) | 1.7e-4 % | 1.0e-3 % (slow, 0.5 mA) | at most 1 % | met | extracted core |
 | enable_overshoot (enable) | 0 mV | 0.001 mV | at most 60 mV | met | extracted core |
-| en_glitch, 10 ns low glitch at 10 mA (enable) | 0.005 mV | 0.008 mV (fast) | at most 12 mV | met | extracted core |
-| discharge, unloaded output under 0.1 V after en falls (enable) | 1.64 us | 2.23 us (slow) | at most 20 us | met | extracted core |
+| en_glitch, 10 ns low glitch at 10 mA (enable) | 0.005 mV | 0.009 mV (fast) | at most 12 mV | met | extracted core |
+| discharge, unloaded output under 0.1 V after en falls (enable) | 1.67 us | 2.25 us (slow) | at most 20 us | met | extracted core |
 | startup_overshoot, 10 us supply ramp, en tied to vin (startup) | 0 mV | 0 mV | at most 60 mV | met | extracted core |
 | inner_loop_ringing, 1.5 us after a 10% kick (kick) | 0.056 % | 0.21 % (slow, 0.5 mA) | at most 10 % | met | extracted core |
 | inner_loop_damping, second swing over the first within 100 ns (kick) | 0.10 % | 3.8 % (fast, 10 mA) | at most 20 % | met | extracted core |
@@ -172,8 +172,8 @@ Rows of our own, from the design review in doc/:
 | ea1_mirror_pole, from the diode node's impedance (ea1_mirror) | 66.5 MHz | 54.1 MHz (slow) | at least 20.5 MHz | met | extracted core |
 | core_supply, core alone from a 5 uA bench bias (core) | 58.4 uA | 56.2 to 60.0 uA | 54 to 66 uA | met | extracted core |
 | wiring_v1, wiring_gate, wiring_fb (wiring) | 38.9, 52.0, 18.7 fF | | at most 40, 60, 20 fF | met | layout |
-| release_overshoot, 5 mA to no load in 1 us (release) | 50.2 mV | 51.1 mV (fast) | at most 60 mV | met | extracted core |
-| release_dip (release) | 118.7 mV | 134.1 mV (slow) | at most 150 mV | met | extracted core |
+| release_overshoot, 5 mA to no load in 1 us (release) | 45.7 mV | 45.7 mV (tt) | at most 60 mV | met | extracted core |
+| release_dip (release) | 89.7 mV | 111.0 mV (slow) | at most 150 mV | met | extracted core |
 | mux_ron, the selected switch with fb at 0.8 V (mux) | 1143 Ohm | 1386 Ohm (fast) | at most 2000 Ohm | met | ldo_divider schematic |
 | mux_leak, the 31 off switches into fb (mux) | 0.0004 nA | 0.66 nA (fast) | at most 1 nA | met | ldo_divider schematic |
 | trim_range_up, code 15 over code 0 (trim) | 3.49 % | 3.43 % (fast) | at least 3.0 % | met | extracted core |
@@ -184,8 +184,8 @@ Rows of our own, from the design review in doc/:
 | trim_gm, codes -16 and 15 (loop) | 18.5 dB | 15.8 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
 | trim_psrr_100k, codes -16 and 15 (psrr) | 36.8 dB | 33.7 dB (slow, 0.5 mA) | at least 24 dB | met | extracted core |
 
-The release bench also prints the supply current with no load once the output has settled: 152.9
-uA at tt, 113.7 uA at slow and 218.1 uA at fast, about half of it the preload. The trim bench prints
+The release bench also prints the supply current with no load once the output has settled: 154.3
+uA at tt, 117.0 uA at slow and 215.0 uA at fast, about half of it the preload. The trim bench prints
 the output's excursion beyond its old and new levels when the code steps while the regulator
 runs, at most 0.017 mV at tt, 0.013 mV at slow and 0.052 mV at fast.
 
@@ -262,9 +262,10 @@ mode and the load-following tail. While designing them, the startup and enable b
 at the four crossings (`signoff sim design/crossings.toml BENCH`) and met their rows there, with a
 start-up error of 0.08% at worst (ss, -40 C, 0.5 mA). For the trim and the release clamp, the
 mux, trim and release benches ran at the four crossings in the same way. Every trim and
-multiplexer row is met there, and release_overshoot misses at ff with high passives, 62.4 mV
-against 60 mV, which signoff/pending lists (the Crossings document has the table). `make
-crossings` was not run again:
+multiplexer row is met there. release_overshoot first missed at ff with high passives, 62.4 mV
+against 60 mV; with the preload's mirror shortened it is 54.8 mV there, and the release bench
+ran again at the four crossings (the Crossings document has the table). `make crossings` was
+not run again:
 
 | row | ss, 1.62 V, -40 C | ff, 1.62 V, 125 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|
