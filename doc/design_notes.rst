@@ -361,6 +361,50 @@ tt     222.6 s                          276.2 s                          153.1 s
 slow   294.1 s                                                           169.1 s
 ====== ================================ ================================ ==========
 
+We then looked for the cause on a copy of the tt deck at 1.8 V and 5 mA. With ``optran 1 0 0 0 60u
+0`` ngspice skips gmin stepping, source stepping and the transient fallback, so a failed Newton run
+ends with its list of the nodes that did not converge. Every stepped point in the bench takes the
+same path: dynamic gmin stepping stalls near 8e-9 S and fails, and true gmin stepping completes.
+No point at tt, slow or fast uses source stepping or the transient fallback (run.log holds 36
+gmin lines and no "source stepping" or "Transient op" line in each of the 12 runs).
+
+================================================================ ========================================
+experiment                                                       result
+================================================================ ========================================
+Newton from the bench's own start                                fails, with v1, shift, mirror and gate
+                                                                 swinging by volts between iterations
+ideal 5 uA bias for ldo_bias, resistors for the decoder, XCLG    still fails in v1, shift, mirror and
+removed                                                          gate
+.nodeset on every named node of a solved point, at 15, 7, 4 or   converges without stepping, in 23
+2 digits                                                         iterations
+.nodeset on vout, gate and nb at their solved values             converges
+.nodeset on vout and gate only, or vout 1.2, gate 0.6, nb 0.6    fails
+.nodeset on v1 alone at 0.980047 V                               converges
+.nodeset on v1 alone at 0.9, 0.95, 0.98, 1.0 or 1.05 V           fails
+dc sweep in 1 uA load steps, first point by gmin stepping,       every later point steps again, also
+source stepping or the transient                                 with itl2 = 2000
+the same sweep, first point from the full nodeset                every later point follows the one
+                                                                 before, 23 iterations a point
+.option gshunt=1e-12                                             still steps, and vout moves by 13 uV
+KLU in place of Sparse 1.3                                       still steps, in about half the CPU time
+================================================================ ========================================
+
+Two things came out of this. The first is that the regulation loop itself does not converge from
+ngspice's start, even with the bias, the decoder and the release clamp taken out. A nodeset on vout
+or the gate holds one end of the loop while ngspice settles the rest, so ldo_ea1 has to solve v1
+open loop, and a nodeset on v1 holds the loop open at the other end. Either way the held value has
+to be nearly exact (v1 at 0.98 V, 47 uV from its solution, already fails), which is why the port
+nodesets above worked at four digits and at one temperature only. The second is that Newton
+follows from one point to the next only when the first point converged directly. After any stepping or the transient, the next
+point fails even 1 uA away, although the two solutions agree within 3 uV at every named node. We
+did not find why. It must lie in what ngspice keeps after stepping rather than in the node
+voltages, and the pivot order chosen during stepping is the one suspect we could not test.
+
+The decoder's nor2_1 cells have an internal node between two off pfets that moves by 1.07 V under
+a 1e-12 S shunt, so these nodes are the highest impedance in the regulator. Replacing the decoder
+did not change the stepping, so they are not the cause. No change to the circuit or the bench came
+out of this, and the bench still steps at every point.
+
 Trim switches that leak or starve
 ---------------------------------
 
