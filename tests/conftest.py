@@ -1,4 +1,8 @@
 import csv
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -39,3 +43,16 @@ def square_law_table(tmp_path):
         for step in range(136):
             rows.append(square_law(round(0.45 + 0.01 * step, 4), length))
     return write_rows(tmp_path / "nfet_01v8.csv", rows)
+
+
+@pytest.fixture
+def run_post():
+    # a bench's post script as signoff starts it, with SIGNOFF_DIR set to folder or left out
+    def run(module, folder):
+        environment = dict(os.environ)
+        environment.pop("SIGNOFF_DIR", None)
+        if folder is not None:
+            environment["SIGNOFF_DIR"] = str(folder)
+        return subprocess.run([sys.executable, "-m", module], cwd=Path(__file__).resolve().parents[1],
+                              env=environment, capture_output=True, text=True, timeout=120)
+    return run

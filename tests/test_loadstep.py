@@ -1,9 +1,7 @@
 """Tests for the load-step figures."""
 
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,8 +9,6 @@ import pytest
 
 from nowcap import loadstep
 from nowcap.loadstep import LoadstepError, measure, read_record
-
-ROOT = Path(__file__).resolve().parents[1]
 
 # Synthetic bench
 I_LOW = 0.5e-3
@@ -342,18 +338,9 @@ def figures(stdout):
     return found
 
 
-def run_module(folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "nowcap.loadstep"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
-def test_module_prints_figures(tmp_path):
+def test_module_prints_figures(tmp_path, run_post):
     write_record(tmp_path / "loadstep.txt", record("rise"))
-    run = run_module(tmp_path)
+    run = run_post("nowcap.loadstep", tmp_path)
     assert run.returncode == 0, run.stderr
     found = figures(run.stdout)
     assert set(found) == {"undershoot_mv", "settle_us", "overshoot_fall_mv", "settle_fall_us"}
@@ -364,15 +351,15 @@ def test_module_prints_figures(tmp_path):
     assert run.stderr == ""
 
 
-def test_module_without_signoff_dir():
-    run = run_module(None)
+def test_module_without_signoff_dir(run_post):
+    run = run_post("nowcap.loadstep", None)
     assert run.returncode == 1
     assert "SIGNOFF_DIR" in run.stderr
     assert run.stdout == ""
 
 
-def test_module_without_record(tmp_path):
-    run = run_module(tmp_path)
+def test_module_without_record(tmp_path, run_post):
+    run = run_post("nowcap.loadstep", tmp_path)
     assert run.returncode == 1
     assert "no such file" in run.stderr
     assert run.stdout == ""

@@ -1,16 +1,9 @@
 """Tests for the trim figures."""
 
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
 from nowcap import trim
 from nowcap.trim import CODES, TrimError, change_figures, figures, read_changes, read_log
-
-ROOT = Path(__file__).resolve().parents[1]
 
 # A step of 2.7 mV is 0.225% of 1.2 V.
 STEP_UV = 2700.0
@@ -176,33 +169,24 @@ def test_garbled_change_fails(line):
         read_changes(text + "\n" + line + "\n")
 
 
-def run_module(folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "nowcap.trim"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-
-
-def test_module_prints_figures(tmp_path):
+def test_module_prints_figures(tmp_path, run_post):
     (tmp_path / "run.log").write_text(log_text(linear()))
-    run = run_module(tmp_path)
+    run = run_post("nowcap.trim", tmp_path)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(printed["trim_step_mean_pct"]) == pytest.approx(0.225)
     assert float(printed["trim_range_down_pct"]) == pytest.approx(3.6)
 
 
-def test_module_without_log(tmp_path):
-    run = run_module(tmp_path)
+def test_module_without_log(tmp_path, run_post):
+    run = run_post("nowcap.trim", tmp_path)
     assert run.returncode == 1
     assert "cannot read" in run.stderr
     assert run.stdout == ""
 
 
-def test_module_without_folder():
-    run = run_module(None)
+def test_module_without_folder(run_post):
+    run = run_post("nowcap.trim", None)
     assert run.returncode == 1
     assert "SIGNOFF_DIR" in run.stderr
     assert run.stdout == ""
