@@ -120,3 +120,4 @@ datasheet:
 	$(PYTHON) -m nowcap.datasheet --values build/signoff/ldo/spec/values.csv --config signoff/ldo.toml \
 		--core-values build/signoff/core/spec/values.csv --core-config signoff/core.toml \
 		--out doc/datasheet_table.rst
+	$(PYTHON) -m nowcap.modeltable --runs build/signoff/ldo/spec --out doc/datasheet_model.rst

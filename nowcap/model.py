@@ -1,317 +1,464 @@
-"""Small-signal model of the regulator, with its branches measured at the operating point."""
+"""The regulator's three-stage model, with every parameter from the block benches."""
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
+from numpy.polynomial import Polynomial
 
-SUPPLY = "vin"
-NODES = ("ref", "fb", "nb", "v1", "shift", "mirror", "gate", "vout", "buffer", "zero", "sense")
-PORTS = (SUPPLY,) + NODES
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+REF_OHM = 10e3
 
-VREF = 0.8
-BETA_DRAWN = 4 / 6  # four bottom segments of six
+NODES = ("v1", "gate", "vout", "buffer", "zero", "fb", "sense", "ref")
+PATHS = ("pass", "ea1_load", "ea2", "comp", "nb", "sense", "other")
 
-# Frequencies at which the port benches read conductance and capacitance
-G_FREQUENCY = 1e3
-C_FREQUENCY = 1e6
-
-# Each ac hold is 1 F in series with its source
-HOLD_F = 1.0
+# Frequency grid for the margins, 40 points a decade as the loop bench
+MARGIN_HZ = np.logspace(0, 9, 9 * 40 + 1)
 
 
 class ModelError(Exception):
-    """The measured network cannot give a model."""
+    """The block figures cannot give a model."""
 
 
-class Values(dict):
-    """Branch admittances or node voltages by name, as attributes."""
+@dataclass(frozen=True)
+class Admittance:
+    """g + sC, from a block bench's reads at a low and a high frequency."""
 
-    def __getattr__(self, name):
+    g: float
+    c: float
+
+    def at(self, s):
+        return self.g + s * self.c
+
+
+@dataclass(frozen=True)
+class Stages:
+    """The three stages and what sits around them, in SI units.
+
+    ldo_ea1 gives gm1 into v1, with half its signal through the mirror, which delays it by tau1
+    (a pole at 1/(2 tau1) and a zero at twice that). The pair's tail couples fb to ref, which the
+    reference's 10 kOhm leaves free to move, and the tail share couples the sense node to v1 and
+    ref. ldo_ea2 gives gm2 into the gate, with the level shift's and the mirror's poles lumped
+    into tau2. The pass device gives gmp into vout, and its sense finger moves the sense node.
+    Couplings are admittances as the block benches read them: the current into the block at the
+    first node per volt on the second.
+    """
+
+    gm1: float
+    tau1: float
+    g1: float
+    c1: float
+    v1_ref: Admittance
+    ref_fb: Admittance
+    ref_self: Admittance
+    v1_sense: Admittance
+    ref_sense: Admittance
+    gm2: float
+    tau2: float
+    g2: float
+    c2: float
+    gmp: float
+    cgd: float
+    gl: float
+    cl: float
+    sense_gate: Admittance
+    sense_vout: Admittance
+    sense_self: Admittance
+    cm1: float
+    cf: float
+    cm2: float
+    rz: float
+    gmb: float
+    gob: float
+    gtop: float
+    gfb: float
+    cs: float
+    cfb: float
+
+    # follower gain and the resistance in series with Cm2
+    @property
+    def ab(self) -> float:
+        return self.gmb / self.gob
+
+    @property
+    def rt(self) -> float:
+        return self.rz + 1 / self.gob
+
+    @property
+    def beta0(self) -> float:
+        return self.gtop / self.gfb
+
+
+# Every function of s below takes a complex frequency or numpy's Polynomial in s, so the same
+# lines give the response and the polynomials whose roots are the poles and zeros.
+
+def gm1_num(p: Stages, s):
+    return p.gm1 * (1 + s * p.tau1)
+
+
+def gm1_den(p: Stages, s):
+    return 1 + 2 * s * p.tau1
+
+
+def beta_num(p: Stages, s):
+    return p.gtop + s * p.cs
+
+
+def beta_den(p: Stages, s):
+    return p.gfb + s * p.cfb
+
+
+def comp_den(p: Stages, s):
+    """Cm2 in series with Rz and the follower's output: Yc(s) = s Cm2 / comp_den(s)."""
+    return 1 + s * p.cm2 * p.rt
+
+
+def gm2_den(p: Stages, s):
+    return 1 + s * p.tau2
+
+
+def v1_den(p: Stages, s):
+    """The v1 row's denominator: the mirror's pole, the ref node and the sense node."""
+    return gm1_den(p, s) * p.ref_self.at(s) * p.sense_self.at(s)
+
+
+def fb_gain(p: Stages, s):
+    """ldo_ea1's current into v1 per volt on fb, times v1_den: gm1(s), less what ref gives back.
+
+    ref = -(ref_fb fb + ref_sense sense) / ref_self, and v1 takes -v1_ref ref.
+    """
+    return ((gm1_num(p, s) * p.ref_self.at(s) + p.v1_ref.at(s) * p.ref_fb.at(s) * gm1_den(p, s))
+            * p.sense_self.at(s))
+
+
+def sense_gain(p: Stages, s):
+    """Current into v1 per volt on sense, times ref_self: the tail share directly and through ref."""
+    return -p.v1_sense.at(s) * p.ref_self.at(s) + p.v1_ref.at(s) * p.ref_sense.at(s)
+
+
+def matrix(p: Stages, s):
+    """Nodal equations of v1, gate and vout, each row cleared of its denominators.
+
+    v1:   (g1 + s(C1 + Cm1)) v1 - Ks(s) sense - s Cm1 vout                         = Gfb(s) fb
+    gate: -gm2(s) v1 + (g2 + s(C2 + Cgd + Cf) + Yc) vg - (s(Cgd + Cf) + Ab Yc) vout = 0
+    vout: -s Cm1 v1 + (gmp - s(Cgd + Cf)) vg + (gL + s(CL + Cgd + Cf + Cm1)) vout  = 0
+
+    with sense = -(sense_gate vg + sense_vout vout) / sense_self. The v1 row is multiplied by
+    v1_den(s), the gate row by comp_den(s) gm2_den(s).
+    """
+    cgf = p.cgd + p.cf
+    dc, d2 = comp_den(p, s), gm2_den(p, s)
+    share = sense_gain(p, s) * gm1_den(p, s)
+    return (
+        (
+            (p.g1 + s * (p.c1 + p.cm1)) * v1_den(p, s),
+            share * p.sense_gate.at(s),
+            -s * p.cm1 * v1_den(p, s) + share * p.sense_vout.at(s),
+        ),
+        (-p.gm2 * dc, ((p.g2 + s * (p.c2 + cgf)) * dc + s * p.cm2) * d2, -(s * cgf * dc + p.ab * s * p.cm2) * d2),
+        (-s * p.cm1, p.gmp - s * cgf, p.gl + s * (p.cl + cgf + p.cm1)),
+    )
+
+
+def determinant(a):
+    return (a[0][0] * (a[1][1] * a[2][2] - a[1][2] * a[2][1])
+            - a[0][1] * (a[1][0] * a[2][2] - a[1][2] * a[2][0])
+            + a[0][2] * (a[1][0] * a[2][1] - a[1][1] * a[2][0]))
+
+
+def loop_gain_parts(p: Stages, s):
+    """T(s) = -beta(s) Gfb(s) (a21 a32 - a22 a31) / det, as numerator and denominator."""
+    a = matrix(p, s)
+    forward = a[1][0] * a[2][1] - a[1][1] * a[2][0]
+    numerator = -beta_num(p, s) * fb_gain(p, s) * forward
+    denominator = beta_den(p, s) * determinant(a)
+    return numerator, denominator
+
+
+def loop_gain(p: Stages, frequency):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    numerator, denominator = loop_gain_parts(p, s)
+    return numerator / denominator
+
+
+def poles_zeros(p: Stages) -> tuple[np.ndarray, np.ndarray]:
+    """Poles and zeros of T(s) in Hz, as complex numbers, lowest first.
+
+    Roots common to both (the gate row's factors where they cancel) are left in both lists.
+    """
+    s = Polynomial([0.0, 1.0])
+    numerator, denominator = loop_gain_parts(p, s)
+    poles = denominator.roots() / (2 * np.pi)
+    zeros = numerator.roots() / (2 * np.pi)
+    return poles[np.argsort(np.abs(poles))], zeros[np.argsort(np.abs(zeros))]
+
+
+@dataclass(frozen=True)
+class Margins:
+    pm_deg: float
+    gm_db: float | None
+    ugf_hz: float
+    dc_gain_db: float
+
+
+def margins(p: Stages, frequencies: np.ndarray = MARGIN_HZ) -> Margins:
+    """Phase margin at the last unity crossing, and the gain margin above it, as the loop bench."""
+    gain = loop_gain(p, frequencies)
+    gain_db = 20 * np.log10(np.abs(gain))
+    phase_deg = np.degrees(np.unwrap(np.angle(gain)))
+    # the loop bench's phase starts near 0 deg for a loop gain near +|T|
+    phase_deg -= 360 * np.round(phase_deg[0] / 360)
+    above = gain_db > 0
+    crossings = np.flatnonzero(above[:-1] & ~above[1:])
+    if len(crossings) == 0:
+        raise ModelError("the model's loop gain never falls through 0 dB")
+    k = crossings[-1]
+    x0, x1 = np.log10(frequencies[k]), np.log10(frequencies[k + 1])
+    t = gain_db[k] / (gain_db[k] - gain_db[k + 1])
+    ugf = 10 ** (x0 + t * (x1 - x0))
+    phase = phase_deg[k] + t * (phase_deg[k + 1] - phase_deg[k])
+    beyond = (phase_deg <= -180) & (frequencies > ugf)
+    gm_db = float(np.min(-gain_db[beyond])) if beyond.any() else None
+    return Margins(180 + phase, gm_db, ugf, float(gain_db[0]))
+
+
+@dataclass(frozen=True)
+class Supply:
+    """Where vin reaches the model's nodes, as the current into each node per volt.
+
+    direct[path][node] is vin's own way in. nb follows vin through the bias block,
+    nb = bias_vin / nb_self, and reaches each node through nb_into[node].
+    """
+
+    direct: dict[str, dict[str, Admittance]]
+    bias_vin: Admittance
+    nb_self: Admittance
+    nb_into: dict[str, Admittance]
+
+    def injections(self, s) -> dict[str, dict[str, complex]]:
+        paths = {path: {node: value.at(s) for node, value in nodes.items()}
+                 for path, nodes in self.direct.items()}
+        nb = self.bias_vin.at(s) / self.nb_self.at(s)
+        paths["nb"] = {node: value.at(s) * nb for node, value in self.nb_into.items()}
+        return paths
+
+
+def vout_for(p: Stages, s, into: dict[str, complex]):
+    """The closed loop's output for currents injected into the nodes, by Cramer's rule.
+
+    A current into the follower's output reaches the gate through Yc as if the follower's
+    source moved by that current over gob; one between Rz and Cm2 splits between Rt and Cm2. One into fb, sense or ref moves that node by the
+    current over its own admittance, and reaches v1 as those nodes do. With the loop closed,
+    fb = beta(s) vout enters the v1 row.
+    """
+    yc = s * p.cm2 / comp_den(p, s)
+    beta = beta_num(p, s) / beta_den(p, s)
+    right = [
+        (into.get("v1", 0) * v1_den(p, s)
+         + fb_gain(p, s) * into.get("fb", 0) / beta_den(p, s)
+         + sense_gain(p, s) * gm1_den(p, s) * into.get("sense", 0)
+         - p.v1_ref.at(s) * gm1_den(p, s) * p.sense_self.at(s) * into.get("ref", 0)),
+        (into.get("gate", 0) + yc * into.get("buffer", 0) / p.gob + yc * p.rt * into.get("zero", 0))
+        * comp_den(p, s) * gm2_den(p, s),
+        into.get("vout", 0),
+    ]
+    a = [list(row) for row in matrix(p, s)]
+    a[0][2] = a[0][2] - fb_gain(p, s) * beta
+    replaced = [row[:2] + [value] for row, value in zip(a, right)]
+    return determinant(replaced) / determinant(a)
+
+
+def vout_per_vin(p: Stages, supply: Supply, frequency, paths=PATHS):
+    s = 2j * np.pi * frequency
+    injections = supply.injections(s)
+    total = {node: 0j for node in NODES}
+    for path in paths:
+        for node, current in injections.get(path, {}).items():
+            total[node] += current
+    return vout_for(p, s, total)
+
+
+def psrr_db(p: Stages, supply: Supply, frequency) -> float:
+    return float(-20 * np.log10(abs(vout_per_vin(p, supply, frequency))))
+
+
+def path_shares(p: Stages, supply: Supply, frequency) -> dict[str, tuple[float, float]]:
+    """Each path's PSRR alone (dB) and its share of the output (%), the shares adding to 100."""
+    total = vout_per_vin(p, supply, frequency)
+    shares = {}
+    for path in PATHS:
+        part = vout_per_vin(p, supply, frequency, (path,))
+        alone = float(-20 * np.log10(abs(part))) if part != 0 else float("inf")
+        shares[path] = (alone, float(100 * (part * np.conj(total)).real / abs(total) ** 2))
+    return shares
+
+
+@dataclass(frozen=True)
+class NoiseSource:
+    """A block's noise current density (A/rtHz) into a node.
+
+    A current into nb reaches the nodes as nb's voltage times spread[node], the current into
+    each node per volt on nb.
+    """
+
+    block: str
+    node: str
+    density: np.ndarray
+    spread: dict[str, Admittance] = field(default_factory=dict)
+    spread_self: Admittance | None = None
+
+
+def ref_noise(temp_c: float, hz: np.ndarray) -> NoiseSource:
+    """The bench's 10 kOhm at ref, as its noise current into the ref node."""
+    amps = np.sqrt(4 * BOLTZMANN * (temp_c + KELVIN) / REF_OHM) * np.ones(len(hz))
+    return NoiseSource("ref", "ref", amps)
+
+
+def noise_spectra(p: Stages, hz: np.ndarray, sources: list[NoiseSource]) -> dict[str, np.ndarray]:
+    """Output noise power density (V^2/Hz) by block."""
+    spectra: dict[str, np.ndarray] = {}
+    for source in sources:
+        power = np.zeros(len(hz))
+        for k, frequency in enumerate(hz):
+            s = 2j * np.pi * frequency
+            if source.spread:
+                node_v = 1 / source.spread_self.at(s)
+                into = {node: value.at(s) * node_v for node, value in source.spread.items()}
+            else:
+                into = {source.node: 1.0}
+            power[k] = abs(vout_for(p, s, into)) ** 2 * source.density[k] ** 2
+        spectra[source.block] = spectra.get(source.block, 0) + power
+    return spectra
+
+
+def integrated_uvrms(hz: np.ndarray, power: np.ndarray) -> float:
+    return float(1e6 * np.sqrt(np.trapezoid(power, hz)))
+
+
+# Reading the block benches
+
+G_HZ = 1e3
+C_HZ = 1e6
+
+
+class Blocks:
+    """The block benches' admittances, y(port, column, frequency) for ports named block_port.
+
+    Each is the current into the block at port per volt on column, the other ports held.
+    """
+
+    def __init__(self, table: dict[tuple[str, str, float], complex]):
+        self.table = table
+
+    def __call__(self, row: str, column: str, frequency: float) -> complex:
         try:
-            return self[name]
+            return self.table[(row, column, frequency)]
         except KeyError:
-            raise AttributeError(name) from None
+            raise ModelError(f"no admittance of {row} to {column} at {frequency:g} Hz") from None
+
+    def g(self, row: str, column: str) -> float:
+        return self(row, column, G_HZ).real
+
+    def c(self, row: str, column: str) -> float:
+        return self(row, column, C_HZ).imag / (2 * np.pi * C_HZ)
+
+    def into(self, row: str, column: str) -> Admittance:
+        """Current into the node per volt on column, minus the block's own reading."""
+        return Admittance(-self.g(row, column), -self.c(row, column))
+
+    def admittance(self, row: str, column: str) -> Admittance:
+        return Admittance(self.g(row, column), self.c(row, column))
+
+    def self_sum(self, *ports: str) -> Admittance:
+        return Admittance(sum(self.g(port, port) for port in ports), sum(self.c(port, port) for port in ports))
+
+    def delay(self, row: str, column: str) -> float:
+        """The delay of a transconductance, from its phase at C_HZ."""
+        value = -self(row, column, C_HZ)
+        return float(-np.angle(value) / (2 * np.pi * C_HZ))
 
 
-def kcl(y: Values, v: Values) -> dict[str, complex]:
-    """Current into each node from its branches. The node voltages make every one zero.
+def stages_from(b: Blocks) -> Stages:
+    """The named parameters, each read where its block bench puts it.
 
-    Each branch is an admittance g + jwC. A transconductance that lowers its node's voltage
-    carries a minus sign, so every branch reads positive.
+    Capacitances named as branches (Cm1, Cf, Cm2, Cgd) are taken out of the node totals they
+    sit in, so each counts once. The reference's 10 kOhm is the bench's, not a block's.
     """
-    return {
-        # reference pin, its 10 kOhm and the pair's gates
-        # The tail share reaches ref and fb only through the tail node and the pair's Cgs, so
-        # share_ref and share_fb read as capacitance.
-        "ref": y.ref_fb * v.fb - y.share_ref * v.sense - y.ref_self * v.ref,
-        # feedback tap
-        "fb": y.divider * v.vout + y.fb_supply * v.vin - y.share_fb * v.sense - y.fb_self * v.fb,
-        # bias line
-        "nb": y.bias_supply * v.vin + y.nb_gate * v.gate - y.nb_self * v.nb,
-        # ldo_ea1 into v1, and Cm1
-        # share_v1 is the common-mode leak of the tail share, and its sign follows the mirror's
-        # balance (negative at slow).
-        "v1": (y.gm1 * v.fb - y.gm1_ref * v.ref + y.ea1_supply * v.vin - y.ea1_tail * v.nb
-               - y.share_v1 * v.sense + y.cm1 * v.vout + y.follower_gate * v.shift - y.v1_self * v.v1),
-        # ldo_ea2 level shift
-        "shift": y.shift_gm * v.v1 - y.shift_sink * v.nb + y.shift_supply * v.vin - y.shift_self * v.shift,
-        # ldo_ea2 common source into the mirror diode
-        "mirror": -y.cs_gm * v.shift + y.mirror_supply * v.vin - y.mirror_self * v.mirror,
-        # ldo_ea2 mirror output at the pass gate, Cm2, Cf
-        "gate": (-y.mirror_gm * v.mirror + y.gate_supply * v.vin - y.gate_sink * v.nb
-                 + y.gate_vout * v.vout + y.cm2 * v.zero - y.gate_self * v.gate),
-        # pass device, Cm1, divider and load at vout
-        # pass_gm carries the gate-to-drain capacitance of the pass device and Cf as a negative C.
-        "vout": (-y.pass_gm * v.gate + y.pass_source * v.vin + y.divider * v.fb + y.cm1 * v.v1
-                 + y.buffer_gate * v.buffer - y.vout_self * v.vout),
-        # output buffer, the follower that drives Rz
-        "buffer": (y.buffer_gm * v.vout + y.buffer_supply * v.vin - y.buffer_sink * v.nb
-                   + y.rz * v.zero - y.buffer_self * v.buffer),
-        # between Rz and Cm2
-        "zero": y.rz * v.buffer + y.cm2 * v.gate - y.zero_self * v.zero,
-        # sense finger through its cascode into the sense diode
-        # Coupling through the cascode shows up as negative C in the sense row's branches.
-        "sense": (-y.sense_gm * v.gate + y.sense_supply * v.vin - y.sense_cascode * v.vout
-                  - y.sense_self * v.sense),
+    cm1 = -b.c("comp_v1", "comp_vout")
+    cf = -b.c("comp_gate", "comp_vout")
+    cm2 = -b.c("comp_gate", "comp_zero")
+    cgd = -b.c("pass_gate", "pass_vout")
+    rz = -1 / b.g("comp_buffer", "comp_zero")
+    v1 = b.self_sum("ea1_v1", "ea2_v1", "comp_v1")
+    gate = b.self_sum("ea2_gate", "comp_gate", "pass_gate")
+    vout = b.self_sum("comp_vout", "pass_vout")
+    fb = b.self_sum("ea1_fb", "pass_fbtap")
+    ref = b.self_sum("ea1_ref", "bias_ref")
+    return Stages(
+        gm1=-b.g("ea1_v1", "ea1_fb"),
+        tau1=b.delay("ea1_v1", "ea1_fb"),
+        g1=v1.g,
+        c1=v1.c - cm1,
+        v1_ref=b.admittance("ea1_v1", "ea1_ref"),
+        ref_fb=b.admittance("ea1_ref", "ea1_fb"),
+        ref_self=Admittance(ref.g + 1 / REF_OHM, ref.c),
+        v1_sense=b.admittance("ea1_v1", "ea1_sense"),
+        ref_sense=b.admittance("ea1_ref", "ea1_sense"),
+        gm2=-b.g("ea2_gate", "ea2_v1"),
+        tau2=b.delay("ea2_gate", "ea2_v1"),
+        g2=gate.g,
+        c2=gate.c - cf - cm2 - cgd,
+        gmp=b.g("pass_vout", "pass_gate"),
+        cgd=cgd,
+        gl=vout.g,
+        cl=vout.c - cm1 - cf - cgd,
+        sense_gate=b.admittance("pass_sense", "pass_gate"),
+        sense_vout=b.admittance("pass_sense", "pass_vout"),
+        sense_self=b.self_sum("ea1_sense", "pass_sense"),
+        cm1=cm1,
+        cf=cf,
+        cm2=cm2,
+        rz=rz,
+        gmb=-b.g("comp_buffer", "comp_vout"),
+        gob=b.g("comp_buffer", "comp_buffer") - 1 / rz,
+        gtop=-b.g("pass_fbtap", "pass_vout"),
+        gfb=fb.g,
+        cs=-b.c("pass_fbtap", "pass_vout"),
+        cfb=fb.c,
+    )
+
+
+def into_sum(b: Blocks, pairs: list[tuple[str, str]]) -> Admittance:
+    parts = [b.into(row, column) for row, column in pairs]
+    return Admittance(sum(part.g for part in parts), sum(part.c for part in parts))
+
+
+def supply_from(b: Blocks) -> Supply:
+    """Where vin and nb enter, from the same benches, grouped by the device that carries vin."""
+    direct = {
+        "pass": {"vout": b.into("pass_vout", "pass_vin"), "gate": b.into("pass_gate", "pass_vin")},
+        "sense": {"sense": b.into("pass_sense", "pass_vin")},
+        "ea1_load": {"v1": b.into("ea1_v1", "ea1_vin")},
+        "ea2": {"gate": b.into("ea2_gate", "ea2_vin"), "v1": b.into("ea2_v1", "ea2_vin")},
+        "comp": {"buffer": b.into("comp_buffer", "comp_vin"), "gate": b.into("comp_gate", "comp_vin"),
+                 "vout": b.into("comp_vout", "comp_vin"), "v1": b.into("comp_v1", "comp_vin")},
+        "other": {"fb": into_sum(b, [("ea1_fb", "ea1_vin"), ("pass_fbtap", "pass_vin")]),
+                  "ref": into_sum(b, [("ea1_ref", "ea1_vin"), ("bias_ref", "bias_vin")])},
     }
-
-
-BRANCHES = (
-    "ref_self", "ref_fb", "share_ref",
-    "fb_self", "divider", "fb_supply", "share_fb",
-    "nb_self", "bias_supply", "nb_gate",
-    "v1_self", "gm1", "gm1_ref", "ea1_supply", "ea1_tail", "share_v1", "cm1", "follower_gate",
-    "shift_self", "shift_gm", "shift_sink", "shift_supply",
-    "mirror_self", "cs_gm", "mirror_supply",
-    "gate_self", "mirror_gm", "gate_supply", "gate_sink", "gate_vout", "cm2",
-    "vout_self", "pass_gm", "pass_source", "buffer_gate",
-    "buffer_self", "buffer_gm", "buffer_supply", "buffer_sink", "rz",
-    "zero_self",
-    "sense_self", "sense_gm", "sense_supply", "sense_cascode",
-)
-
-# The supply branches, grouped by the device that carries vin
-# The sense finger is one finger of the pass array and is kept in its path. Taken apart, the two
-# read as large shares of opposite sign (70 and -64% at tt), since the sense current follows the
-# pass device's Vsg and the loop moves the gate for both.
-SUPPLY_PATHS = {
-    "pass": ("pass_source", "sense_supply"),
-    "ea2": ("mirror_supply", "gate_supply"),
-    "ea1_load": ("ea1_supply",),
-    "nb": ("bias_supply",),
-    "other": ("fb_supply", "shift_supply", "buffer_supply"),
-}
-
-# Branches for the report: label, branch, part (g, c or r), scale to the unit
-REPORT = (
-    ("gm1_us", "gm1", "g", 1e6),
-    ("ea1_out_us", "v1_self", "g", 1e6),
-    ("ea1_supply_us", "ea1_supply", "g", 1e6),
-    ("cm1_pf", "cm1", "c", 1e12),
-    ("shift_gm_us", "shift_gm", "g", 1e6),
-    ("cs_gm_us", "cs_gm", "g", 1e6),
-    ("mirror_gm_us", "mirror_gm", "g", 1e6),
-    ("ea2_supply_us", "gate_supply", "g", 1e6),
-    ("gate_out_us", "gate_self", "g", 1e6),
-    ("pass_gm_ms", "pass_gm", "g", 1e3),
-    ("pass_cgs_pf", "gate_supply", "c", 1e12),
-    ("gate_vout_pf", "gate_vout", "c", 1e12),
-    ("buffer_gm_us", "buffer_gm", "g", 1e6),
-    ("rz_kohm", "rz", "r", 1e-3),
-    ("cm2_pf", "cm2", "c", 1e12),
-    ("vout_pf", "vout_self", "c", 1e12),
-    ("sense_gm_us", "sense_gm", "g", 1e6),
-    ("sense_cascode_us", "sense_cascode", "g", 1e6),
-    ("sense_diode_us", "sense_self", "g", 1e6),
-    ("sense_pf", "sense_self", "c", 1e12),
-    ("share_v1_us", "share_v1", "g", 1e6),
-    ("share_fb_ff", "share_fb", "c", 1e15),
-)
-
-
-def _probe(branch: str, node: str) -> dict[str, complex]:
-    y = Values({name: 1.0 if name == branch else 0.0 for name in BRANCHES})
-    v = Values({port: 1.0 if port == node else 0.0 for port in PORTS})
-    return kcl(y, v)
-
-
-def branch_places() -> dict[str, list[tuple[str, str, float]]]:
-    """Where each branch stands in the equations: (row, column, sign)."""
-    places: dict[str, list[tuple[str, str, float]]] = {name: [] for name in BRANCHES}
-    for name in BRANCHES:
-        for column in PORTS:
-            for row, current in _probe(name, column).items():
-                if current != 0:
-                    places[name].append((row, column, float(np.real(current))))
-    return places
-
-
-@dataclass(frozen=True)
-class Network:
-    """Nodal equations (G + jwC) v = i over PORTS, with vin as the driven port.
-
-    conductance[k, j] and capacitance[k, j] give the current that leaves node k into the
-    network for one volt on node j.
-    """
-
-    conductance: np.ndarray
-    capacitance: np.ndarray
-
-    def admittance(self, frequency: float) -> np.ndarray:
-        return self.conductance + 2j * np.pi * frequency * self.capacitance
-
-    def node_admittance(self, frequency: float) -> np.ndarray:
-        return self.admittance(frequency)[1:, 1:]
-
-    def solve(self, frequency: float, injection: np.ndarray) -> np.ndarray:
-        """Node voltages for currents injected into NODES."""
-        try:
-            return np.linalg.solve(self.node_admittance(frequency), injection)
-        except np.linalg.LinAlgError as error:
-            raise ModelError(f"network is singular at {frequency:g} Hz") from error
-
-    def vout_per_vin(self, frequency: float) -> complex:
-        column = self.admittance(frequency)[1:, 0]
-        return self.solve(frequency, -column)[NODES.index("vout")]
-
-    def psrr_db(self, frequency: float) -> float:
-        return float(-20 * np.log10(abs(self.vout_per_vin(frequency))))
-
-    def output_noise_uvrms(self, frequencies: np.ndarray, densities: dict[str, np.ndarray]) -> float:
-        """Output noise over the band, from uncorrelated noise currents into the nodes (A/rtHz)."""
-        out = NODES.index("vout")
-        spectrum = np.zeros(len(frequencies))
-        for point, frequency in enumerate(frequencies):
-            transfer = np.linalg.inv(self.node_admittance(frequency))[out]
-            for node, density in densities.items():
-                spectrum[point] += abs(transfer[NODES.index(node)]) ** 2 * density[point] ** 2
-        return float(1e6 * np.sqrt(np.trapezoid(spectrum, frequencies)))
-
-
-def network_from_holds(holds: dict[tuple[str, str, float], complex]) -> Network:
-    """The whole measured network from the port benches' hold currents.
-
-    holds[(row, column, frequency)] is the current that flows from node row into its 1 F hold
-    while column's source is at 1 V and the rest at 0. The node voltages differ from the
-    sources by that current across the hold, so we solve for the admittance with the true
-    voltages: Y = -I V^-1.
-    """
-    size = len(PORTS)
-    measured = {}
-    for frequency in (G_FREQUENCY, C_FREQUENCY):
-        current = np.zeros((size, size), complex)
-        for k, row in enumerate(PORTS):
-            for j, column in enumerate(PORTS):
-                key = (row, column, frequency)
-                if key not in holds:
-                    raise ModelError(f"no hold current for row {row}, column {column} at {frequency:g} Hz")
-                current[k, j] = holds[key]
-        voltage = np.eye(size) + current / (2j * np.pi * frequency * HOLD_F)
-        measured[frequency] = -current @ np.linalg.inv(voltage)
-    conductance = measured[G_FREQUENCY].real
-    capacitance = measured[C_FREQUENCY].imag / (2 * np.pi * C_FREQUENCY)
-    return Network(conductance, capacitance)
-
-
-@dataclass(frozen=True)
-class Regulator:
-    """The model: every branch of kcl() as a conductance and a capacitance."""
-
-    conductance: dict[str, float]
-    capacitance: dict[str, float]
-
-    @classmethod
-    def from_network(cls, measured: Network) -> Regulator:
-        """Each branch read where the equations place it, averaged where it stands twice."""
-        conductance, capacitance = {}, {}
-        for name, places in branch_places().items():
-            readings_g, readings_c = [], []
-            for row, column, sign in places:
-                k, j = PORTS.index(row), PORTS.index(column)
-                readings_g.append(-measured.conductance[k, j] / sign)
-                readings_c.append(-measured.capacitance[k, j] / sign)
-            conductance[name] = float(np.mean(readings_g))
-            capacitance[name] = float(np.mean(readings_c))
-        return cls(conductance, capacitance)
-
-    def network(self, supply: tuple[str, ...] | None = None) -> Network:
-        """The nodal matrices that kcl() gives, with only the named supply branches when given."""
-        left_out = set()
-        if supply is not None:
-            left_out = {name for names in SUPPLY_PATHS.values() for name in names} - set(supply)
-        size = len(PORTS)
-        matrices = []
-        for part in (self.conductance, self.capacitance):
-            y = Values({name: 0.0 if name in left_out else part[name] for name in BRANCHES})
-            matrix = np.zeros((size, size))
-            for j, column in enumerate(PORTS):
-                v = Values({port: 1.0 if port == column else 0.0 for port in PORTS})
-                for row, current in kcl(y, v).items():
-                    matrix[PORTS.index(row), j] = -current
-            matrices.append(matrix)
-        return Network(*matrices)
-
-    def psrr_db(self, frequency: float) -> float:
-        return self.network().psrr_db(frequency)
-
-    def psrr_without_db(self, frequency: float, path: str) -> float:
-        """PSRR with one supply path left out, as a model without it would read."""
-        kept = tuple(name for other, names in SUPPLY_PATHS.items() if other != path for name in names)
-        return self.network(kept).psrr_db(frequency)
-
-    def path_shares(self, frequency: float) -> dict[str, tuple[float, float]]:
-        """Each supply path's PSRR alone (dB) and its share of the output (%).
-
-        The share is the path's output projected on the total, so the shares add to 100 and a
-        path that cancels another's reads negative.
-        """
-        total = self.network().vout_per_vin(frequency)
-        shares = {}
-        for path, names in SUPPLY_PATHS.items():
-            part = self.network(names).vout_per_vin(frequency)
-            alone_db = float(-20 * np.log10(abs(part))) if part != 0 else float("inf")
-            share_pct = float(100 * (part * np.conj(total)).real / abs(total) ** 2)
-            shares[path] = (alone_db, share_pct)
-        return shares
-
-    def output_noise_uvrms(self, frequencies: np.ndarray, densities: dict[str, np.ndarray]) -> float:
-        return self.network().output_noise_uvrms(frequencies, densities)
-
-    def report(self, label: str) -> float:
-        for name, branch, part, scale in REPORT:
-            if name == label:
-                if part == "g":
-                    return scale * self.conductance[branch]
-                if part == "c":
-                    return scale * self.capacitance[branch]
-                if self.conductance[branch] == 0:
-                    raise ModelError(f"branch {branch} has no conductance")
-                return scale / self.conductance[branch]
-        raise KeyError(label)
-
-
-@dataclass(frozen=True)
-class OperatingPoint:
-    vout: float
-    fb: float
-    ref: float
-
-    @property
-    def offset_mv(self) -> float:
-        """ldo_ea1's input offset as the loop holds it, systematic and finite-gain parts."""
-        return 1e3 * (self.fb - self.ref)
-
-    @property
-    def beta(self) -> float:
-        return self.fb / self.vout
-
-    @property
-    def divider_err_pct(self) -> float:
-        return 100 * (self.beta / BETA_DRAWN - 1)
-
-    @property
-    def vout_model(self) -> float:
-        """vout = (vref + offset) / beta."""
-        return (VREF + 1e-3 * self.offset_mv) / self.beta
+    nb_into = {
+        "v1": into_sum(b, [("ea1_v1", "ea1_nb"), ("ea2_v1", "ea2_nb"), ("comp_v1", "comp_nb")]),
+        "gate": into_sum(b, [("ea2_gate", "ea2_nb"), ("comp_gate", "comp_nb"), ("pass_gate", "pass_nb")]),
+        "vout": into_sum(b, [("comp_vout", "comp_nb"), ("pass_vout", "pass_nb")]),
+        "buffer": b.into("comp_buffer", "comp_nb"),
+        "fb": into_sum(b, [("ea1_fb", "ea1_nb"), ("pass_fbtap", "pass_nb")]),
+        "sense": into_sum(b, [("ea1_sense", "ea1_nb"), ("pass_sense", "pass_nb")]),
+        "ref": into_sum(b, [("ea1_ref", "ea1_nb"), ("bias_ref", "bias_nb")]),
+    }
+    return Supply(
+        direct=direct,
+        bias_vin=b.into("bias_nb", "bias_vin"),
+        nb_self=b.self_sum("ea1_nb", "ea2_nb", "comp_nb", "pass_nb", "bias_nb"),
+        nb_into=nb_into,
+    )

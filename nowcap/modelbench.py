@@ -1,4 +1,5 @@
-"""The model bench: port benches at the corner, the model built from them, and the transistors' PSRR."""
+"""The model bench: the whole regulator for its levels, the block benches at those levels, the
+three-stage model from them beside the transistors, and the measured network as a check."""
 
 from __future__ import annotations
 
@@ -10,17 +11,40 @@ from pathlib import Path
 
 import numpy as np
 
-from nowcap.model import (
-    C_FREQUENCY, G_FREQUENCY, NODES, PORTS, REPORT, ModelError, Network, OperatingPoint, Regulator,
-    network_from_holds,
+from nowcap import model
+from nowcap.network import (
+    NODES, PORTS, REPORT, ModelError, Network, OperatingPoint, Regulator, network_from_holds,
 )
 
+REGULATOR_DECK = "benches/model_regulator.sp"
+BLOCKS_DECK = "benches/model_blocks.sp"
 PORTS_DECK = "benches/model_ports.sp"
-PSRR_DECK = "benches/model_psrr.sp"
 PARENT_NETLIST = "netlist/ldo.spice"
 CURVES = "psrr_curves.csv"
+ROOTS = "poles_zeros.csv"
 
-CHECK_FREQUENCIES = {"10k": 1e4, "100k": 1e5, "1m": 1e6}
+CHECK_FREQUENCIES = {"10k": 1e4, "100k": 1e5, "1m": 1e6, "10m": 1e7}
+LEVELS = ("vin", "ref", "fb", "vout", "gate", "nb", "sense", "v1")
+
+# Nets whose extracted wire load the block benches carry: the core's nets by their names in the
+# extraction, and the nets between blocks by their estimates in ldo_open
+CORE_WIRES = {"v1": "v1", "fb": "fb", "ref": "ref", "gate": "gate", "vout": "vout", "nb": "nb", "sense": "sense"}
+TOP_WIRES = {"gate_top": "cw_gate", "vout_top": "cw_vout", "fbtap": "cw_fbtap", "nb": "cw_nb", "sense": "cw_sense"}
+
+# Block ports that carry a noise current, the model's node each enters, and the block it is booked to
+NOISE_PORTS = {
+    "ea1_v1": ("v1", "ea1"),
+    "ea2_gate": ("gate", "ea2"),
+    "comp_gate": ("gate", "comp"),
+    "comp_vout": ("vout", "comp"),
+    "comp_buffer": ("buffer", "comp"),
+    "comp_zero": ("zero", "comp"),
+    "pass_gate": ("gate", "pass"),
+    "pass_vout": ("vout", "pass"),
+    "pass_fbtap": ("fb", "divider"),
+    "pass_sense": ("sense", "pass"),
+    "bias_nb": ("nb", "bias"),
+}
 
 
 class ModelBenchError(Exception):
@@ -116,29 +140,204 @@ def at_frequency(frequencies: np.ndarray, values: np.ndarray, frequency: float) 
     return float(values[hits[0]])
 
 
-def figures(record: PortRecord, measured: Network, model: Regulator, psrr_hz: np.ndarray,
-            psrr_db: np.ndarray) -> dict[str, float]:
+def network_figures(record: PortRecord, measured: Network, network: Regulator, psrr_hz: np.ndarray,
+                    psrr_db: np.ndarray) -> dict[str, float]:
+    """The measured network's PSRR beside the transistors', with its branch readings."""
     result: dict[str, float] = {}
     for label, frequency in CHECK_FREQUENCIES.items():
-        transistors = at_frequency(psrr_hz, psrr_db, frequency)
-        predicted = model.psrr_db(frequency)
+        predicted = network.psrr_db(frequency)
+        result[f"network_psrr_{label}_db"] = predicted
+        result[f"network_psrr_{label}_err_db"] = abs(predicted - at_frequency(psrr_hz, psrr_db, frequency))
+    result["network_all_entries_psrr_100k_db"] = measured.psrr_db(1e5)
+    result["network_noise_uvrms"] = network.output_noise_uvrms(record.noise_hz, record.noise)
+    for label, *_ in REPORT:
+        result[f"network_{label}"] = network.report(label)
+    return result
+
+
+@dataclass(frozen=True)
+class RegulatorRecord:
+    levels: dict[str, float]
+    psrr_hz: np.ndarray
+    psrr_db: np.ndarray
+    loop: dict[str, float]
+
+
+def read_regulator(text: str) -> RegulatorRecord:
+    """Levels, the supply curve, the loop's margins and the output noise of the whole regulator."""
+    check_log(text, "model_regulator")
+    levels: dict[str, float] = {}
+    loop: dict[str, float] = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].startswith("level_"):
+            if len(fields) != 3 or fields[1] != "=":
+                raise ModelBenchError(f"garbled level line: {line.strip()}")
+            levels[fields[0][6:]] = numbers(fields[2:], line)[0]
+        elif fields[0] in ("loop_pm_deg", "loop_gm_db", "loop_ugf_hz", "noise_uvrms"):
+            if len(fields) != 2:
+                raise ModelBenchError(f"garbled line: {line.strip()}")
+            loop[fields[0]] = numbers(fields[1:], line)[0]
+    for name in LEVELS:
+        if name not in levels:
+            raise ModelBenchError(f"no level for {name}")
+    for name in ("loop_pm_deg", "loop_ugf_hz", "noise_uvrms"):
+        if name not in loop:
+            raise ModelBenchError(f"the regulator printed no {name}")
+    psrr_hz, psrr_db = read_psrr(text)
+    return RegulatorRecord(levels, psrr_hz, psrr_db, loop)
+
+
+@dataclass(frozen=True)
+class BlockRecord:
+    blocks: model.Blocks
+    noise_hz: np.ndarray
+    noise: dict[str, np.ndarray]
+
+
+def read_blocks(text: str) -> BlockRecord:
+    """The block benches' admittances and noise currents."""
+    check_log(text, "model_blocks")
+    table: dict[tuple[str, str, float], complex] = {}
+    noise: dict[str, np.ndarray] = {}
+    noise_hz = None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "y":
+            if len(fields) != 6:
+                raise ModelBenchError(f"garbled admittance line: {line.strip()}")
+            frequency, real, imag = numbers(fields[3:], line)
+            table[(fields[1], fields[2], frequency)] = complex(real, imag)
+        elif fields[0] == "noise_hz":
+            values = np.array(numbers(fields[1:], line))
+            if noise_hz is not None and not np.array_equal(values, noise_hz):
+                raise ModelBenchError("noise runs disagree on their frequencies")
+            noise_hz = values
+        elif fields[0] == "noise":
+            if len(fields) < 3 or fields[1] not in NOISE_PORTS:
+                raise ModelBenchError(f"garbled noise line: {line.strip()}")
+            noise[fields[1]] = np.array(numbers(fields[2:], line))
+    if not table:
+        raise ModelBenchError("the block benches printed no admittance")
+    if noise_hz is None:
+        raise ModelBenchError("no noise frequencies")
+    for port in NOISE_PORTS:
+        if port not in noise or len(noise[port]) != len(noise_hz):
+            raise ModelBenchError(f"no noise density for {port} over every frequency")
+    return BlockRecord(model.Blocks(table), noise_hz, noise)
+
+
+def core_wires(netlist: str) -> dict[str, float]:
+    """Total extracted capacitance on each core net, from the sign-off's netlist of ldo_core."""
+    lower = netlist.lower()
+    start = lower.find(".subckt ldo_core")
+    if start < 0:
+        raise ModelBenchError("the sign-off's netlist holds no ldo_core")
+    end = lower.find(".ends", start)
+    totals: dict[str, float] = {}
+    for line in netlist[start:end].splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "cC":
+            for net in fields[1:3]:
+                totals[net] = totals.get(net, 0.0) + spice_number(fields[3])
+    return totals
+
+
+def top_wires(parent: str) -> dict[str, float]:
+    """The estimated wire loads between blocks in ldo_open."""
+    loads = {}
+    for line in parent.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].startswith("cw_"):
+            loads[fields[0]] = spice_number(fields[3])
+    return loads
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text: str) -> float:
+    lower = text.lower()
+    try:
+        if lower[-1] in SUFFIXES:
+            return float(lower[:-1]) * SUFFIXES[lower[-1]]
+        return float(lower)
+    except (ValueError, IndexError):
+        raise ModelBenchError(f"unreadable value {text}") from None
+
+
+def wire_loads(netlist: str, parent: str) -> dict[str, float]:
+    """The wire loads each block bench carries, the core's extracted and the estimates between blocks."""
+    core, top = core_wires(netlist), top_wires(parent)
+    loads = {}
+    for name, net in CORE_WIRES.items():
+        if net not in core:
+            raise ModelBenchError(f"the extracted core has no capacitance on {net}")
+        loads[name] = core[net]
+    for name, element in TOP_WIRES.items():
+        if element not in top:
+            raise ModelBenchError(f"ldo_open has no wire load {element}")
+        loads[name] = loads.get(name, 0.0) + top[element]
+    return loads
+
+
+def noise_sources(record: BlockRecord, temp_c: float) -> list[model.NoiseSource]:
+    b = record.blocks
+    nb_spread = model.supply_from(b).nb_into
+    nb_self = b.self_sum("ea1_nb", "ea2_nb", "comp_nb", "pass_nb", "bias_nb")
+    sources = []
+    for port, (node, block) in NOISE_PORTS.items():
+        if node == "nb":
+            sources.append(model.NoiseSource(block, node, record.noise[port], nb_spread, nb_self))
+        else:
+            sources.append(model.NoiseSource(block, node, record.noise[port]))
+    sources.append(model.ref_noise(temp_c, record.noise_hz))
+    return sources
+
+
+def model_figures(regulator: RegulatorRecord, blocks: BlockRecord, temp_c: float) -> dict[str, float]:
+    stages = model.stages_from(blocks.blocks)
+    supply = model.supply_from(blocks.blocks)
+    result: dict[str, float] = {}
+    for label, frequency in CHECK_FREQUENCIES.items():
+        transistors = at_frequency(regulator.psrr_hz, regulator.psrr_db, frequency)
+        predicted = model.psrr_db(stages, supply, frequency)
         result[f"psrr_{label}_err_db"] = abs(predicted - transistors)
         result[f"model_psrr_{label}_db"] = predicted
         result[f"transistor_psrr_{label}_db"] = transistors
-    result["model_all_entries_psrr_100k_db"] = measured.psrr_db(1e5)
+    for label in ("100k", "1m"):
+        for path, (alone_db, share_pct) in model.path_shares(stages, supply, CHECK_FREQUENCIES[label]).items():
+            result[f"model_path_{path}_{label}_db"] = alone_db
+            result[f"model_share_{path}_{label}_pct"] = share_pct
 
-    for path, (alone_db, share_pct) in model.path_shares(1e5).items():
-        result[f"model_path_{path}_100k_db"] = alone_db
-        result[f"model_share_{path}_100k_pct"] = share_pct
-    result["model_psrr_100k_without_ea1_load_db"] = model.psrr_without_db(1e5, "ea1_load")
+    margins = model.margins(stages)
+    result["model_pm_deg"] = margins.pm_deg
+    result["loop_pm_deg"] = regulator.loop["loop_pm_deg"]
+    result["pm_err_deg"] = abs(margins.pm_deg - regulator.loop["loop_pm_deg"])
+    result["model_ugf_hz"] = margins.ugf_hz
+    result["loop_ugf_hz"] = regulator.loop["loop_ugf_hz"]
+    if margins.gm_db is not None:
+        result["model_gm_db"] = margins.gm_db
+    if "loop_gm_db" in regulator.loop and regulator.loop["loop_gm_db"] < 500:
+        result["loop_gm_db"] = regulator.loop["loop_gm_db"]
+    result["model_dc_gain_db"] = margins.dc_gain_db
 
-    result["model_offset_mv"] = record.op.offset_mv
-    result["model_beta"] = record.op.beta
-    result["model_divider_err_pct"] = record.op.divider_err_pct
-    result["model_vout_v"] = record.op.vout_model
-    result["model_noise_uvrms"] = model.output_noise_uvrms(record.noise_hz, record.noise)
-    for label, *_ in REPORT:
-        result[f"model_{label}"] = model.report(label)
+    spectra = model.noise_spectra(stages, blocks.noise_hz, noise_sources(blocks, temp_c))
+    total = sum(spectra.values())
+    result["model_noise_uvrms"] = model.integrated_uvrms(blocks.noise_hz, total)
+    result["transistor_noise_uvrms"] = regulator.loop["noise_uvrms"]
+    for block, power in spectra.items():
+        result[f"model_noise_{block}_uvrms"] = model.integrated_uvrms(blocks.noise_hz, power)
+        result[f"model_noise_share_{block}_pct"] = 100 * float(np.trapezoid(power, blocks.noise_hz)
+                                                             / np.trapezoid(total, blocks.noise_hz))
+
+    for name, value in stages.__dict__.items():
+        if isinstance(value, float):
+            result[f"model_{name}"] = value
     return result
 
 
@@ -154,16 +353,24 @@ def core_names(deck: str, netlist: str) -> str:
     return deck
 
 
-def write_deck(source: Path, target: Path, header: Path, netlist: Path) -> None:
+def write_deck(source: Path, target: Path, header: Path, netlist: Path, parent: bool = True,
+               params: dict[str, float] | None = None) -> None:
+    """The deck with the sign-off's models and cells, ldo_open when it needs it, and its levels."""
     body = source.read_text().splitlines(keepends=True)
     netlist_text = netlist.read_text()
-    includes = [f".include {header}\n", f".include {netlist}\n", f".include {Path.cwd() / PARENT_NETLIST}\n"]
-    target.write_text(core_names("".join(body[:1] + includes + body[1:]), netlist_text))
+    lines = [f".include {header}\n", f".include {netlist}\n"]
+    if parent:
+        lines.append(f".include {Path.cwd() / PARENT_NETLIST}\n")
+    for name, value in (params or {}).items():
+        lines.append(f".param {name} = {value!r}\n")
+    text = "".join(body[:1] + lines + body[1:]).replace(".include netlist/", f".include {Path.cwd()}/netlist/")
+    target.write_text(core_names(text, netlist_text))
 
 
-def run_deck(name: str, source: str, run_dir: Path, header: Path, netlist: Path) -> str:
+def run_deck(name: str, source: str, run_dir: Path, header: Path, netlist: Path, parent: bool = True,
+             params: dict[str, float] | None = None) -> str:
     deck = run_dir / f"{name}.sp"
-    write_deck(Path(source), deck, header, netlist)
+    write_deck(Path(source), deck, header, netlist, parent, params)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (run_dir / f"{name}.log").write_text(log)
@@ -172,11 +379,21 @@ def run_deck(name: str, source: str, run_dir: Path, header: Path, netlist: Path)
     return log
 
 
-def write_curves(path: Path, model: Regulator, psrr_hz: np.ndarray, psrr_db: np.ndarray) -> None:
-    network = model.network()
-    lines = ["frequency_hz,transistor_psrr_db,model_psrr_db"]
+def write_curves(path: Path, stages: model.Stages, supply: model.Supply, network: Regulator,
+                 psrr_hz: np.ndarray, psrr_db: np.ndarray) -> None:
+    measured = network.network()
+    lines = ["frequency_hz,transistor_psrr_db,model_psrr_db,network_psrr_db"]
     for frequency, transistors in zip(psrr_hz, psrr_db):
-        lines.append(f"{frequency:.6g},{transistors:.4f},{network.psrr_db(frequency):.4f}")
+        lines.append(f"{frequency:.6g},{transistors:.4f},{model.psrr_db(stages, supply, frequency):.4f},"
+                     f"{measured.psrr_db(frequency):.4f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_roots(path: Path, stages: model.Stages) -> None:
+    poles, zeros = model.poles_zeros(stages)
+    lines = ["kind,real_hz,imag_hz"]
+    lines += [f"pole,{root.real:.6g},{root.imag:.6g}" for root in poles]
+    lines += [f"zero,{root.real:.6g},{root.imag:.6g}" for root in zeros]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -185,22 +402,36 @@ def main() -> int:
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as error:
         print(f"model: {error.args[0]} is not set", file=sys.stderr)
         return 1
 
     try:
-        record = read_ports(run_deck("model_ports", PORTS_DECK, run_dir, header, netlist))
-        psrr_hz, psrr_db = read_psrr(run_deck("model_psrr", PSRR_DECK, run_dir, header, netlist))
-        measured = network_from_holds(record.holds)
-        model = Regulator.from_network(measured)
-        result = figures(record, measured, model, psrr_hz, psrr_db)
-        write_curves(run_dir / CURVES, model, psrr_hz, psrr_db)
-    except (ModelBenchError, ModelError, OSError) as error:
+        regulator = read_regulator(run_deck("model_regulator", REGULATOR_DECK, run_dir, header, netlist))
+        params = {f"level_{name}": regulator.levels[name] for name in LEVELS}
+        wires = wire_loads(netlist.read_text(), (Path.cwd() / PARENT_NETLIST).read_text())
+        params.update({f"wire_{name}": value for name, value in wires.items()})
+        blocks = read_blocks(run_deck("model_blocks", BLOCKS_DECK, run_dir, header, netlist, False, params))
+        result = model_figures(regulator, blocks, temp_c)
+
+        ports = read_ports(run_deck("model_ports", PORTS_DECK, run_dir, header, netlist))
+        measured = network_from_holds(ports.holds)
+        network = Regulator.from_network(measured)
+        result.update(network_figures(ports, measured, network, regulator.psrr_hz, regulator.psrr_db))
+
+        stages = model.stages_from(blocks.blocks)
+        write_curves(run_dir / CURVES, stages, model.supply_from(blocks.blocks), network,
+                     regulator.psrr_hz, regulator.psrr_db)
+        write_roots(run_dir / ROOTS, stages)
+    except (ModelBenchError, ModelError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"note: conductances read at {G_FREQUENCY:g} Hz, capacitances at {C_FREQUENCY:g} Hz")
+    print(f"note: block admittances read at {model.G_HZ:g} Hz for conductance and {model.C_HZ:g} Hz for capacitance")
+    poles, zeros = model.poles_zeros(stages)
+    for kind, roots in (("poles", poles), ("zeros", zeros)):
+        print(f"note: {kind} of T(s) in Hz: " + ", ".join(f"{root.real:.4g}{root.imag:+.4g}j" for root in roots))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
