@@ -496,3 +496,17 @@ The faster preload also comes on sooner in the dip, so every dip fell by 23 to 3
 little light-load gain margin at 0.1 mA, where the preload is on: light_load_gm fell from 11.75 to
 11.23 dB at tt, 14.61 to 13.73 dB at slow and 9.33 to 9.25 dB at fast (``make signoff``, before
 and after). With no load the gain margin at fast went from 5.5 to 5.6 dB (``make loadmargins``). Every other row moved by less than 0.3% of its limit.
+
+Offset spread from the block bench
+----------------------------------
+
+The offset bench biases ldo_ea1 alone at the regulator's levels and reads its input offset from a
+sweep of fb. Over the sign-off's 30 samples at tt, 1.8 V and 5 mA that offset spreads by 1.91 mV
+(1 sigma), where the regulator's own fb less ref spreads by 1.65 mV. The model's output therefore
+spreads by 3.16 mV against the regulator's 2.55 mV, and misses our 3 mV row
+(``signoff sim signoff/ldo.toml offset --samples 30``). Without mismatch the two outputs agree
+within 10 uV at all 27 line, load and temperature points, so the model's arithmetic holds. Every
+ngspice run draws its own devices, so the block bench's pair is not the regulator's pair, and two
+sets of 30 draws from one spread differ by a variance ratio of 1.34 or more about one time in five.
+Nothing in the circuit was changed for it, and the row stays on the pending list. The trim record
+takes the larger, block-bench spread as drawn.
