@@ -112,8 +112,12 @@ def _loads(row: dict) -> list[float | None]:
 
 
 def _parse_value(record: dict) -> Value:
-    """One line of values.csv, whose where reads 'tt', 'fast iload=0.01' or 'tt temp=-40 sample 3'."""
-    words = (record["where"] or "").split()
+    """One line of values.csv, whose where reads 'tt', 'fast iload=0.01' or 'tt temp=-40 sample 3'.
+
+    A row with a statistic gives one value, whose where ends in the statistic: 'tt iload=0.005, sigma
+    of 30 samples'.
+    """
+    words = (record["where"] or "").split(",", 1)[0].split()
     if not words:
         raise ValueError("the where column is empty")
     conditions, sample = {}, None
@@ -198,7 +202,9 @@ def _condition(row: dict, load: float | None) -> str:
             parts.append(f"{_listed(settings)} °C")
         else:
             parts.append(f"{key} = {_listed(settings)}")
-    if "samples" in row:
+    if "samples" in row and "statistic" in row:
+        parts.append(f"{row['statistic']} of {row['samples']} mismatch samples")
+    elif "samples" in row:
         parts.append(f"{row['samples']} mismatch samples")
     if "corners" in row:
         parts.append(f"{_listed(row['corners'])} only")

@@ -39,6 +39,15 @@ samples = 3
 at = {temp = [-40, 125]}
 
 [[spec]]
+name = "offset_spread"
+figure = "offset.model_error_mv"
+max = 3
+unit = "mV"
+statistic = "sigma"
+samples = 30
+at = {iload = 0.005}
+
+[[spec]]
 name = "model_psrr"
 figure = "model.psrr_100k_err_db"
 max = 3
@@ -96,6 +105,7 @@ gain_margin,slow iload=0.0005,16.5,dB,schematic
 gain_margin,fast iload=0.0005,10.8,dB,schematic
 gain_margin,tt iload=0.01,22.0,dB,schematic
 bias_startup,tt,2e-06,%,schematic
+offset_spread,"tt iload=0.005, sigma of 30 samples",2.55,mV,schematic
 """
 
 
@@ -194,3 +204,8 @@ def test_missing_include(project):
 def test_render_escapes_percent():
     line = datasheet.Line("error", "", "1", "1", "1", "≤ 1", "%", "extracted core", "signoff run x")
     assert "     - \\%\n" in render([line])
+
+
+def test_a_statistic_row_gives_one_value(project):
+    spread = table(project)[("offset_spread", "5 mA, sigma of 30 mismatch samples")]
+    assert (spread.least, spread.typical, spread.greatest) == ("2.55", "2.55", "2.55")
