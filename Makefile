@@ -1,9 +1,9 @@
 PYTHON = python3
 GMID = build/gmid
 TABLES = $(GMID)/nfet_01v8_lvt.csv $(GMID)/nfet_01v8.csv $(GMID)/pfet_01v8.csv
-BENCHES = dc loop psrr loadstep startup iq noise kick ea1_mirror noload enable shutdown loadsweep share bias_startup model mux trim release trim_logic trim_flow
+BENCHES = dc loop psrr loadstep startup iq noise kick ea1_mirror noload enable shutdown loadsweep share bias_startup model mux trim release trim_logic trim_flow offset
 
-.PHONY: all install trim gmid sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints
+.PHONY: all install trim gmid sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints record
 
 all: install trim sizing typical
 
@@ -120,3 +120,16 @@ datasheet:
 	$(PYTHON) -m nowcap.datasheet --values build/signoff/ldo/spec/values.csv --config signoff/ldo.toml \
 		--core-values build/signoff/core/spec/values.csv --core-config signoff/core.toml \
 		--out doc/datasheet_table.rst
+
+# the trim record over 10,000 parts from the offset bench's model, outside CI, into doc/trim_record.rst
+# A missed spread row makes signoff sim exit non-zero, so the runs go on and the record reads
+# every run it needs; a run that printed nothing fails the record.
+RECORD = build/record
+record: layout
+	@mkdir -p $(RECORD)
+	signoff sim signoff/ldo.toml offset --corner tt --samples 30 -j 2 --out $(RECORD)/samples \
+		|| echo "record: a spread row missed or a sample did not run"
+	signoff sim signoff/ldo.toml offset --corner tt --samples 0 -j 2 --out $(RECORD)/points \
+		--at vdd=1.62,1.8,1.98 --at iload=0.0005,0.005,0.01 --at temp=-40,27,125
+	$(PYTHON) -m nowcap.record --samples $(RECORD)/samples --points $(RECORD)/points --search build/signoff \
+		--out doc/trim_record.rst
