@@ -510,3 +510,46 @@ ngspice run draws its own devices, so the block bench's pair is not the regulato
 sets of 30 draws from one spread differ by a variance ratio of 1.34 or more about one time in five.
 Nothing in the circuit was changed for it, and the row stays on the pending list. The trim record
 takes the larger, block-bench spread as drawn.
+
+The three-stage model's phase margin and the reference's 10 kOhm
+----------------------------------------------------------------
+
+The first closed form of the loop gain (ldo_ea1's gm1 with its mirror delay, ldo_ea2's gm2 with
+one lumped pole, the pass device, Cm1, Cf, the follower with Rz and Cm2, and the divider with its
+speed-up capacitor) predicted 66.1 deg of phase margin at tt and 10 mA where the loop bench reads
+61.0 deg, and 23.3 dB of gain margin against 19.6 dB. The unity-gain frequency agreed within 2%,
+so a lag near 2.3 MHz was missing. We assembled every block bench's full admittance matrix into
+one nodal solve as a check. It gave 60.5 deg, so the block benches held the lag and the closed
+form had left it out. Dropping one coupling at a time from that solve found it: without the ref
+row of ldo_ea1 the phase at the crossing moved by 5.7 deg, and no other coupling moved it by more
+than 0.1 deg. The pair's tail follows fb, and the ref-side gates' Cgs (about 0.8 pF from fb to ref
+through the tail) move ref against the bench's 10 kOhm, so ldo_ea1 sees less than the fb signal
+above a few MHz. The closed form now carries the ref node (its 10 kOhm, its capacitance and its
+coupling from fb) and the sense node with the tail share, and predicts 60.7 deg (error 0.3 deg).
+
+A first try also booked the sense finger's supply path as if the gate were held, which made it
+-22% of the ripple at 100 kHz. In the loop the gate follows vin, so the finger's Vsg barely moves;
+with the sense node solved from the gate and vout as well, its share is -10%. The gain margin is
+still 3.5 to 4 dB above the loop bench's at every corner, because the couplings are read as
+g + sC from 1 kHz and 1 MHz and the tail node's own pole near 20 MHz is not in them. It is
+printed beside the loop bench's and gates nothing.
+
+Block benches in one deck
+-------------------------
+
+The five block benches were first five decks that shared their ac loop through ngspice's
+``source`` of a command file. ngspice read that file as a circuit and ran none of its commands.
+They are now one deck, benches/model_blocks.sp, with each block alone on its own held ports, so
+one operating point biases all five apart and one loop reads every port. A noise run in a deck
+that has run ac analyses before names its integrated plot noise3, not noise2, so the regulator's
+deck reads the integrated noise from the current plot.
+
+A planted fault that the model's phase margin did not catch
+-----------------------------------------------------------
+
+The first fault for a model row drew the speed-up capacitor 4.2 um on a side in place of 42 um.
+The model read 52.7 deg of phase margin at tt and 0.5 mA and the loop bench 53.5 deg, both above
+the 45 deg row: without the capacitor the divider's ratio falls above 1.5 MHz, so the unity-gain
+frequency falls with the phase. The fault kept is the same capacitor wired from fbtap to gnd, a
+wiring slip that puts its 3.5 pF on the feedback node, where the loop bench reads 8.7 deg at tt
+and 10 mA.
