@@ -1,9 +1,9 @@
 PYTHON = python3
 GMID = build/gmid
 TABLES = $(GMID)/nfet_01v8_lvt.csv $(GMID)/nfet_01v8.csv $(GMID)/pfet_01v8.csv
-BENCHES = dc loop psrr loadstep startup iq noise kick ea1_mirror noload enable shutdown loadsweep share bias_startup model mux trim release trim_logic trim_flow
+BENCHES = dc loop psrr loadstep startup iq noise kick ea1_mirror noload enable shutdown loadsweep share bias_startup model mux trim release trim_logic trim_flow trim_search
 
-.PHONY: all install trim gmid sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints
+.PHONY: all install trim gmid sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints trimsearch
 
 all: install trim sizing typical
 
@@ -120,3 +120,17 @@ datasheet:
 	$(PYTHON) -m nowcap.datasheet --values build/signoff/ldo/spec/values.csv --config signoff/ldo.toml \
 		--core-values build/signoff/core/spec/values.csv --core-config signoff/core.toml \
 		--out doc/datasheet_table.rst
+
+# The production trim on the sign-off's 30 samples at tt, with the reference 2% off either way, and
+# at the slow and fast corners, outside CI, into doc/trim_search.rst. A missed row makes signoff
+# sim exit non-zero, so every case runs and the page lists the runs that gave no figures.
+TRIMSEARCH_JOBS = 2
+TRIMSEARCH = signoff sim signoff/ldo.toml trim_search --samples 30 -j $(TRIMSEARCH_JOBS)
+trimsearch: layout
+	@mkdir -p build/trimsearch
+	-$(TRIMSEARCH) --corner tt --out build/trimsearch/tt
+	-$(TRIMSEARCH) --corner tt --at vref=0.784 --out build/trimsearch/ref_low
+	-$(TRIMSEARCH) --corner tt --at vref=0.816 --out build/trimsearch/ref_high
+	-$(TRIMSEARCH) --corner slow --out build/trimsearch/slow
+	-$(TRIMSEARCH) --corner fast --out build/trimsearch/fast
+	$(PYTHON) -m nowcap.trimreport --runs build/trimsearch --out doc/trim_search.rst
