@@ -1,7 +1,7 @@
 PYTHON = python3
 GMID = build/gmid
 TABLES = $(GMID)/nfet_01v8_lvt.csv $(GMID)/nfet_01v8.csv $(GMID)/pfet_01v8.csv
-BENCHES = dc loop psrr loadstep startup iq noise kick ea1_mirror noload enable shutdown loadsweep share bias_startup model mux trim release trim_logic trim_flow offset trim_search
+BENCHES = dc loop psrr loadstep startup iq noise kick ea1_mirror noload enable shutdown loadsweep share bias_startup model network mux trim release trim_logic trim_flow offset trim_search
 
 .PHONY: all install trim gmid sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints record trimsearch
 

@@ -187,6 +187,33 @@ output delay:
 The kit's fast Liberty stops at 1.95 V and 100 C, under the analog fast corner. There the decoder
 is covered by the ngspice runs, which simulate it at transistor level at every corner.
 
+Production trim
+^^^^^^^^^^^^^^^
+
+The code is found once, at test: with en high and the code at 0, at 1.8 V, 5 mA and room
+temperature, read vout; the code is round((1.2 V - vout) / 2.7 mV), held within -16 to 15; write
+it and read vout again. 2.7 mV is the divider's design step, a constant of the test program, not
+a measurement on each part. The code then holds the output within 0.75% of 1.2 V (1.191 to
+1.209 V) over line, load and -40 to 125 C, and within the 0.5% aim on every sample we have run.
+
+.. list-table:: Production trim (bench trim_search; ``make trimsearch``; ``make record``)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - case
+     - untrimmed at the trim point
+     - trimmed, over line, load and temperature
+     - inside 0.75%, inside 0.5%
+   * - tt, ref 0.8 V, 30 samples on transistors (``signoff run signoff/ldo.toml``)
+     - -4.0 to +7.5 mV
+     - 1.1942 to 1.2050 V
+     - 30, 30 of 30
+TRIM_ROWS
+The untrimmed outputs at the trim point spread by 2.55 mV (1 sigma) on transistors. The record
+over 10,000 parts draws each part's offset and divider ratio from the model's spread (3.16 mV at
+the output, the larger of the two), trims it by the same procedure and holds it over the same
+points, with the reference at 0.8 V and at 0.784 and 0.816 V in place while it is trimmed.
+
 Characteristics
 ---------------
 
@@ -207,85 +234,95 @@ margin at light load. The ground current is specified at tt only.
 Model
 -----
 
-nowcap/model.py writes the regulator's small-signal network as one node equation each for ref,
-fb, nb, v1, shift, mirror, gate, vout, buffer, zero and sense, with vin as the driven port. Its 45
-branches are named after what carries them, for example gm1 from fb into v1, Cm1 between v1 and
-vout, Rz between the follower and the node under Cm2, ea1_supply, the supply conductance of
-ldo_ea1's load into v1, sense_gm, the sense finger's transconductance from the gate, and the tail
-share's branches from sense into v1, fb and ref. The model bench (``model``, run by ``signoff run signoff/ldo.toml`` at
-each corner and 10 mA) holds every node of the whole regulator through 1 F to an ac source,
-drives one node at a time and reads the current into each hold. Conductances are read at 1 kHz
-and capacitances at 1 MHz, so each branch is one g + jwC, and the model solves its equations for
-PSRR at any frequency. The same bench reads the noise current into each held node with .noise,
-the operating point for offset and divider ratio, and runs the transistors' own PSRR to compare.
+nowcap/model.py is the specification's model: the loop gain T(s) of the three stages in closed
+form, with every parameter from benches on each block alone at the corner. One run of the whole
+regulator at the corner and load gives the levels of v1, the gate, vout, fb, ref, nb and sense.
+benches/model_blocks.sp then biases ldo_ea1, ldo_ea2 and ldo_comp (from their own schematic files,
+with the core's extracted wire loads on v1, fb, ref, the gate and vout), ldo_pass with the divider
+and its multiplexer at code 0 and the 100 pF load, and ldo_bias, each alone at those levels, and
+reads its admittance at every port, vin among them, at 1 kHz, 1 MHz and 10 MHz. The parameters
+are those admittances by name:
 
-Because its branches are lumped from the same circuit, the model follows the transistors closely
-up to a few MHz. What it adds is the breakdown. Each supply path can be switched off alone, which
-shows that ldo_ea1's cascoded load, not the pass device, sets PSRR at 100 kHz.
-
-.. list-table:: Model figures at 10 mA (model bench, ``signoff run signoff/ldo.toml``)
+.. list-table:: Model parameters, tt and 10 mA (model bench, ``signoff run signoff/ldo.toml``)
    :header-rows: 1
-   :widths: 52 16 16 16
+   :widths: 20 50 30
 
-   * - figure
-     - tt
-     - slow
-     - fast
-   * - PSRR at 10 kHz, model / transistors (dB)
-     - 41.78 / 41.79
-     - 39.02 / 39.02
-     - 42.87 / 42.87
-   * - PSRR at 100 kHz, model / transistors (dB)
-     - 40.08 / 40.11
-     - 37.05 / 37.08
-     - 41.30 / 41.34
-   * - PSRR at 1 MHz, model / transistors (dB)
-     - 18.85 / 18.91
-     - 15.08 / 15.14
-     - 21.24 / 21.30
-   * - share of the output's supply ripple at 100 kHz: ldo_ea1's load
-     - 80.9%
-     - 78.0%
-     - 82.0%
-   * - share at 100 kHz: pass device's source, with the sense finger
-     - 7.9%
-     - 5.6%
-     - 6.1%
-   * - share at 100 kHz: the two followers' drains and the pair's gate-drain coupling into fb
-     - 11.8%
-     - 16.7%
-     - 11.9%
-   * - share at 100 kHz: ldo_ea2's mirror, and nb
-     - -0.2%, -0.3%
-     - -0.6%, 0.2%
-     - 0.7%, -0.7%
-   * - PSRR at 100 kHz with ldo_ea1's load path left out (dB)
-     - 52.34
-     - 48.47
-     - 53.52
-   * - ldo_ea1 input offset at the operating point (mV)
-     - 1.01
-     - 3.72
-     - -1.59
-   * - divider ratio error (%)
-     - -3.4e-4
-     - -3.7e-4
-     - -7.9e-4
-   * - output noise, 10 Hz to 100 kHz, model / .noise (uVrms)
-     - 24.08 / 24.03
-     - 21.72 / 21.68
-     - 27.48 / 27.43
+   * - parameter
+     - read from
+     - value
+   * - gm1, tau1
+     - ldo_ea1: current into v1 per volt on fb at 1 kHz; its delay from the phase at 1 MHz
+     - 162 uS, 4.8 ns
+   * - g1, C1
+     - v1's own conductance and capacitance in ldo_ea1, ldo_ea2 and ldo_comp, less Cm1
+     - 0.84 uS, 0.20 pF
+   * - gm2, tau2
+     - ldo_ea2: current into the gate per volt on v1, shift and 1:3 mirror included
+     - 274 uS, 2.3 ns
+   * - g2, C2
+     - the gate's own in ldo_ea2, ldo_comp and ldo_pass, less Cm2, Cf and Cgd
+     - 3.0 uS, 4.54 pF
+   * - gmp, Cgd
+     - ldo_pass: current into vout per volt on the gate, and the gate-to-vout capacitance
+     - 59.8 mS, 0.11 pF
+   * - gL, CL
+     - vout's own in ldo_pass (the divider, the preload and the 100 pF) and ldo_comp, less Cm1, Cf and Cgd
+     - 1.19 mS, 105 pF
+   * - Cm1, Cf, Cm2
+     - ldo_comp: v1 to vout, gate to vout, and gate to the node under Cm2, that node held
+     - 6.08, 1.94, 6.53 pF
+   * - Rz, gmb, gob
+     - ldo_comp: buffer to that node, vout to buffer, and the buffer's own less 1/Rz
+     - 2.88 kOhm, 452 uS, 537 uS
+   * - Gtop, Cs; Gfb, Cfb
+     - ldo_pass with the divider: fbtap to vout, and fbtap's own with ldo_ea1's fb
+     - 12.2 uS, 3.53 pF; 18.3 uS, 5.61 pF
 
-A share is the path's output ripple projected on the total, so the shares add up to 100% and a path
-that cancels part of another reads negative. The offset is the systematic one that the loop holds
-at 10 mA. The random offset is in the mismatch rows above. At code 0 the divider's heads and bodies split
-1:2 above and below fb, so its ratio is 2/3 within 8 parts per million at every corner. The model's noise sums the held nodes' noise currents as uncorrelated, which leaves
-out the small correlation of the divider's and Rz's noise between their two ends.
+With Yc(s) = s Cm2 / (1 + s Cm2 (Rz + 1/gob)) for the inner branch, Ab = gmb/gob for the
+follower and beta(s) = (Gtop + s Cs) / (Gfb + s Cfb) for the divider, the nodal equations are
 
-The model's branches at tt and 10 mA include gm1 = 161 uS (the tail carries its share of the
-load there), an output conductance at v1 of 0.83 uS and a supply conductance of ldo_ea1's load of
-0.87 uS, Cm1 = 6.12 pF, Cm2 = 6.58 pF and Rz = 2.88 kOhm, a buffer gm of 452 uS, a pass device gm
-of 60 mS, a sense finger gm of 388 uS and 1.4 pF on sense.
+.. code-block:: text
+
+   v1:   (g1 + s(C1 + Cm1)) v1 - Ks(s) sense - s Cm1 vout                          = Gfb(s) fb
+   gate: -gm2(s) v1 + (g2 + s(C2 + Cgd + Cf) + Yc) vg - (s(Cgd + Cf) + Ab Yc) vout = 0
+   vout: -s Cm1 v1 + (gmp - s(Cgd + Cf)) vg + (gL + s(CL + Cgd + Cf + Cm1)) vout  = 0
+
+where gm1(s) = gm1 (1 + s tau1)/(1 + 2 s tau1) is the pair with its mirror's pole and zero,
+gm2(s) = gm2/(1 + s tau2) lumps ldo_ea2's level shift and mirror, Gfb(s) is gm1(s) less what the
+tail gives back through ref against the reference's 10 kOhm, and Ks(s) is the tail share from the
+sense node, which the sense finger moves with the gate and vout. T(s) = -beta(s) vout/fb from
+Cramer's rule, so its poles and zeros are the roots of two polynomials. PSRR(s) is the same
+equations with fb = beta(s) vout and vin's currents into each node on the right: the pass
+device's source and Cgs, the sense finger, ldo_ea1's load, ldo_ea2's mirror and follower, the
+follower's drain in ldo_comp, the bias line nb through every sink, and fb and ref. The same
+equations shape each block's noise current from .noise on the block alone.
+
+.. include:: datasheet_model.rst
+
+The model follows the transistors (extracted core) within 0.72 dB at 100 kHz, 1.04 dB at 1 MHz and
+0.52 dB at 10 MHz at every corner and load, and its phase margin within 0.38 deg. Its gain margin
+reads 2.7 to 6.6 dB above the loop bench's, since the couplings are read as g + sC and miss the
+pair's tail pole near 20 MHz; it is printed and gates nothing. The poles show the design as
+built: the dominant pole near 30 Hz at 10 mA, the doublet of the divider's speed-up capacitor
+near 0.5 MHz, the nulling resistor's zero at 5.1 MHz, the complex pair of the inner loop at
+13 +/- j26 MHz, and the mirror of ldo_ea1 at 17 MHz with its zero at twice that. At 100 kHz ldo_ea1's load carries 63 to 84% of the supply
+ripple at the output, and at 1 MHz the pass device's source carries 75% at tt. The output noise
+follows .noise within 0.8%; ldo_ea1 gives 59% of it at tt and 10 mA, the divider 34% and the
+reference's 10 kOhm 6%.
+
+The measured network of the earlier model is kept beside it as a check: the bench ``network``
+holds every node of the whole regulator through 1 F to an ac source at 10 mA and solves the
+ten-node network it reads (nowcap/network.py). It agrees with the transistors within 0.04 dB at
+100 kHz, as it must, since it is measured on them (our stretch row network_psrr).
+
+Offset and divider error come from their own block benches (bench ``offset``): ldo_ea1 alone at
+the regulator's levels, from its own schematic file, gives the input offset from a sweep of fb,
+and ldo_divider alone gives its ratio at every code. The model's output is (ref + offset)/ratio.
+Without mismatch the model's output and the regulator's agree within 10 uV at all 27 line, load
+and temperature points (``make record``). Under the sign-off's 30 samples at tt the model's output
+spreads by 3.16 mV (1 sigma) and the regulator's by 2.55 mV; each ngspice run draws its own
+devices, so the spreads compare and the samples do not. Our row on the model's spread (3 mV) is
+missed and pending.
 
 Curves
 ------

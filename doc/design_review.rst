@@ -213,6 +213,11 @@ copies of the project and reruns the row that each must fail, at every corner:
    * - v1_shunt_missing
      - the power-down shunt on v1 left out of the schematic and the drawing
      - shutdown_current, from the transient after en falls with vout held at 1.2 V
+   * - speedup_cap_to_gnd
+     - the divider's speed-up capacitor wired from fbtap to gnd in place of from vout to fbtap; the
+       divider's block bench carries it into the three-stage model
+     - model_pm, the model's predicted phase margin, 5.0 deg at slow and 10 mA (the loop bench reads
+       8.7 deg at tt and 10 mA on the patched copy, where the model reads 8.3 deg)
 
 Review of the second landing, and the plan for power-down and the load range
 ----------------------------------------------------------------------------
@@ -249,9 +254,11 @@ sign-off and Magic's extraction. R25 to R29 stay open for the drawing of the who
      - The model's branches are read from the whole regulator, so its agreement holds by
        construction.
      - the model checks little
-     - Open: the three-stage transfer function from block benches belongs to the trim and model
-       work. The model now takes the sense path as branches of its own.
-     - model bench at every corner
+     - Closed: nowcap/model.py is the three-stage transfer function in closed form, with every
+       parameter from benches on each block alone at the regulator's levels (benches/model_blocks.sp);
+       the measured network stays beside it as a check.
+     - model_psrr from the block-bench model at every corner, 0.18 dB at worst (``signoff run
+       signoff/ldo.toml``); our rows model_pm and model_pm_err at 0.5 and 10 mA
    * - R18
      - ``make`` installed nothing and stopped at the first bench with a missed row.
      - the README's main command fails
@@ -330,8 +337,8 @@ Review of the third landing, and the plan for trim, the model and the drawing
 
 R30 to R34 came from a reading of the plan for trim, the model from block benches and the whole
 drawing that simulated nothing, R35 and R36 from running the landed regulator and reading its CI
-run. The trim, its decoder and R35 and R36 are built. R34 and the after-trim rows of R32 belong to
-the model from block benches, and the drawing's findings (R25 to R29) to the whole regulator drawn.
+run. The trim, its decoder, the model from block benches, the production trim and R35 and R36
+are built. The drawing's findings (R25 to R29) belong to the whole regulator drawn.
 
 .. list-table::
    :header-rows: 1
@@ -365,7 +372,9 @@ the model from block benches, and the drawing's findings (R25 to R29) to the who
      - A step of 0.225% (one 360 Ohm unit against 160 kOhm), 15 codes up and 16 down; after trim,
        0.75% as the row and 0.5% as the aim, for the production procedure.
      - trim_range_up, trim_range_down, trim_step_mean and trim_dnl at every corner; the after-trim
-       rows are open (signoff/pending, trim_procedure)
+       rows trimmed_vout_low and trimmed_vout_high on the 30 samples (trim_search), with the 0.5%
+       aim as stretch rows; ``make trimsearch`` and ``make record`` for the reference 2% off, slow
+       and fast, and 10,000 parts
    * - R33
      - The decoder at transistor level in every bench, and a trim search over many points on
        transistors, would take CI far past its aim.
@@ -377,9 +386,10 @@ the model from block benches, and the drawing's findings (R25 to R29) to the who
      - The netlist that the sign-off hands the model command holds ldo_core flat and extracted, so
        block benches cannot find ldo_ea1, ldo_ea2 or ldo_comp in it.
      - the specification's model never built
-     - Open, with the model from block benches: its command will include the blocks' own
-       schematic files.
-     - model_psrr from the block-bench model at every corner
+     - Closed: the model bench and the offset bench include netlist/ldo_ea1.spice, ldo_ea2.spice
+       and ldo_comp.spice beside the sign-off's header, and take ldo_pass, ldo_divider and ldo_bias
+       from the sign-off's netlist; no 'tool:' row.
+     - model_psrr from the block-bench model at every corner, 0.18 dB at worst
    * - R35
      - The dc bench took most of CI's time, each operating point through gmin and source stepping
        on two copies of the regulator, and CI ran every typical bench twice.
@@ -400,3 +410,36 @@ the model from block benches, and the drawing's findings (R25 to R29) to the who
        passives (62.4 to 54.8 mV).
      - our rows release_overshoot (60 mV) and release_dip (150 mV) at every corner; the release
        bench prints the no-load supply current; the release bench at the four crossings
+
+The model from block benches and the production trim
+------------------------------------------------------
+
+R37 and R38 came from building the three-stage model and the production trim and comparing them
+with the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R37
+     - The first closed form left ldo_ea1's ref input as ac ground. It predicted 66.1 deg of phase
+       margin at tt and 10 mA against the loop bench's 61.0 deg, because the pair's tail couples
+       fb to ref and the reference's 10 kOhm lets ref follow above a few MHz.
+     - the model passes a loop that the transistors would fail by 5 deg
+     - The ref node (its 10 kOhm, its capacitance and the tail's coupling from fb) and the sense
+       node with the tail share are in the v1 row (design notes).
+     - our row model_pm_err (5 deg) at every corner and both loads; the fault speedup_cap_to_gnd,
+       caught by model_pm
+   * - R38
+     - The model's output spread from block benches, 3.16 mV over the 30 samples, is larger than
+       the regulator's 2.55 mV, because each ngspice run draws its own devices.
+     - the random error budget reads as missed in the model
+     - None in the circuit; the spreads, not the samples, are compared, and the record over many
+       parts takes the larger spread.
+     - our rows offset_model_spread (pending) and offset_vout_spread; ``make record``
+

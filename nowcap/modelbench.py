@@ -1,5 +1,5 @@
-"""The model bench: the whole regulator for its levels, the block benches at those levels, the
-three-stage model from them beside the transistors, and the measured network as a check."""
+"""The model bench: the whole regulator for its levels, the block benches at those levels and the
+three-stage model from them beside the transistors; with --network, the measured network as a check."""
 
 from __future__ import annotations
 
@@ -379,13 +379,19 @@ def run_deck(name: str, source: str, run_dir: Path, header: Path, netlist: Path,
     return log
 
 
-def write_curves(path: Path, stages: model.Stages, supply: model.Supply, network: Regulator,
-                 psrr_hz: np.ndarray, psrr_db: np.ndarray) -> None:
-    measured = network.network()
-    lines = ["frequency_hz,transistor_psrr_db,model_psrr_db,network_psrr_db"]
+def write_curves(path: Path, stages: model.Stages, supply: model.Supply, psrr_hz: np.ndarray,
+                 psrr_db: np.ndarray) -> None:
+    lines = ["frequency_hz,transistor_psrr_db,model_psrr_db"]
     for frequency, transistors in zip(psrr_hz, psrr_db):
-        lines.append(f"{frequency:.6g},{transistors:.4f},{model.psrr_db(stages, supply, frequency):.4f},"
-                     f"{measured.psrr_db(frequency):.4f}")
+        lines.append(f"{frequency:.6g},{transistors:.4f},{model.psrr_db(stages, supply, frequency):.4f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_network_curves(path: Path, network: Regulator, psrr_hz: np.ndarray, psrr_db: np.ndarray) -> None:
+    measured = network.network()
+    lines = ["frequency_hz,transistor_psrr_db,network_psrr_db"]
+    for frequency, transistors in zip(psrr_hz, psrr_db):
+        lines.append(f"{frequency:.6g},{transistors:.4f},{measured.psrr_db(frequency):.4f}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -397,7 +403,9 @@ def write_roots(path: Path, stages: model.Stages) -> None:
     path.write_text("\n".join(lines) + "\n")
 
 
-def main() -> int:
+def main(argv: list[str] | None = None) -> int:
+    """The model bench, or with --network the measured network beside the transistors."""
+    network_only = "--network" in (sys.argv[1:] if argv is None else argv)
     try:
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -409,29 +417,34 @@ def main() -> int:
 
     try:
         regulator = read_regulator(run_deck("model_regulator", REGULATOR_DECK, run_dir, header, netlist))
-        params = {f"level_{name}": regulator.levels[name] for name in LEVELS}
-        wires = wire_loads(netlist.read_text(), (Path.cwd() / PARENT_NETLIST).read_text())
-        params.update({f"wire_{name}": value for name, value in wires.items()})
-        blocks = read_blocks(run_deck("model_blocks", BLOCKS_DECK, run_dir, header, netlist, False, params))
-        result = model_figures(regulator, blocks, temp_c)
-
-        ports = read_ports(run_deck("model_ports", PORTS_DECK, run_dir, header, netlist))
-        measured = network_from_holds(ports.holds)
-        network = Regulator.from_network(measured)
-        result.update(network_figures(ports, measured, network, regulator.psrr_hz, regulator.psrr_db))
-
-        stages = model.stages_from(blocks.blocks)
-        write_curves(run_dir / CURVES, stages, model.supply_from(blocks.blocks), network,
-                     regulator.psrr_hz, regulator.psrr_db)
-        write_roots(run_dir / ROOTS, stages)
+        if network_only:
+            ports = read_ports(run_deck("model_ports", PORTS_DECK, run_dir, header, netlist))
+            measured = network_from_holds(ports.holds)
+            network = Regulator.from_network(measured)
+            result = network_figures(ports, measured, network, regulator.psrr_hz, regulator.psrr_db)
+            for label, frequency in CHECK_FREQUENCIES.items():
+                result[f"transistor_psrr_{label}_db"] = at_frequency(regulator.psrr_hz, regulator.psrr_db, frequency)
+            write_network_curves(run_dir / CURVES, network, regulator.psrr_hz, regulator.psrr_db)
+        else:
+            params = {f"level_{name}": regulator.levels[name] for name in LEVELS}
+            wires = wire_loads(netlist.read_text(), (Path.cwd() / PARENT_NETLIST).read_text())
+            params.update({f"wire_{name}": value for name, value in wires.items()})
+            blocks = read_blocks(run_deck("model_blocks", BLOCKS_DECK, run_dir, header, netlist, False, params))
+            result = model_figures(regulator, blocks, temp_c)
+            stages = model.stages_from(blocks.blocks)
+            write_curves(run_dir / CURVES, stages, model.supply_from(blocks.blocks), regulator.psrr_hz,
+                         regulator.psrr_db)
+            write_roots(run_dir / ROOTS, stages)
     except (ModelBenchError, ModelError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"note: block admittances read at {model.G_HZ:g} Hz for conductance and {model.C_HZ:g} Hz for capacitance")
-    poles, zeros = model.poles_zeros(stages)
-    for kind, roots in (("poles", poles), ("zeros", zeros)):
-        print(f"note: {kind} of T(s) in Hz: " + ", ".join(f"{root.real:.4g}{root.imag:+.4g}j" for root in roots))
+    if not network_only:
+        print(f"note: block admittances read at {model.G_HZ:g} Hz for conductance and {model.C_HZ:g} Hz "
+              "for capacitance")
+        poles, zeros = model.poles_zeros(stages)
+        for kind, roots in (("poles", poles), ("zeros", zeros)):
+            print(f"note: {kind} of T(s) in Hz: " + ", ".join(f"{root.real:.4g}{root.imag:+.4g}j" for root in roots))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -120,8 +120,8 @@ extracted from its layout (capacitance only), ldo_pass, ldo_divider and ldo_bias
 with junction areas and estimated wire loads, and the decoder as its routed netlist with the kit's
 cells. The sign-off labels such a row "met on the schematic", because those blocks are not drawn.
 Worst is over tt, slow and fast and every load or temperature the row sets. Rows with mismatch use
-the sign-off's 30 fixed-seed samples at tt. The model column comes from the model bench in the
-same run, at 10 mA. The datasheet in doc/ gives every row with its minimum, typical and maximum,
+the sign-off's 30 fixed-seed samples at tt. The model column comes from the three-stage model from block benches
+in the same run, at 10 mA unless the row says otherwise. The datasheet in doc/ gives every row with its minimum, typical and maximum,
 the model's figures and the curves.
 
 | row (bench) | tt | worst (where) | limit | status | from | model, tt (worst) |
@@ -133,15 +133,15 @@ the model's figures and the curves.
 | vout_low_mismatch, -40 and 125 C (dc) | | 1.1916 V (125 C) | at least 1.176 V | met | extracted core |  |
 | vout_high_mismatch (dc) | | 1.2118 V (-40 C) | at most 1.224 V | met | extracted core |  |
 | phase_margin, 0.5 and 10 mA (loop) | 61.0 deg | 58.5 deg (slow, 10 mA) | at least 45 deg | met | extracted core |  |
-| psrr_100k, 10 mA (psrr) | 40.1 dB | 37.1 dB (slow) | at least 24 dB | met | extracted core | 40.08 dB (37.05 dB, slow) |
-| psrr_1m, 10 mA, stretch (psrr) | 18.9 dB | 15.1 dB (slow) | at least 12 dB | met, stretch | extracted core | 18.85 dB (15.08 dB, slow) |
+| psrr_100k, 10 mA (psrr) | 40.1 dB | 37.1 dB (slow) | at least 24 dB | met | extracted core | 40.27 dB (36.95 dB, slow) |
+| psrr_1m, 10 mA, stretch (psrr) | 18.9 dB | 15.1 dB (slow) | at least 12 dB | met, stretch | extracted core | 19.49 dB (15.88 dB, slow) |
 | undershoot, 0.5 to 5 mA in 1 us (loadstep) | 19.5 mV | 20.2 mV (fast) | at most 150 mV | met | extracted core |  |
 | settling to 1% (loadstep) | 0.12 us | 0.17 us (slow) | at most 5 us | met | extracted core |  |
 | ground_current, 0.5 mA, from a transient (iq) | 81.7 uA | | at most 120 uA | met | extracted core |  |
 | startup, 0.5 and 10 mA, en tied to vin (startup) | 0.0057 % | 0.73 % (slow, 0.5 mA) | at most 1 % | met | extracted core |  |
 | bias_startup (bias_startup) | 5.7e-5 % | 1.3e-4 % (slow) | at most 1 % | met | schematic |  |
-| model_psrr, 10 mA (model) | 0.035 dB | 0.036 dB (fast) | at most 3 dB | met | model against extracted core | |
-| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 28.9 uVrms at 0.5 mA | 32.1 uVrms (fast, 0.5 mA) | at most 40 uVrms | met | extracted core | 24.08 uVrms at 10 mA |
+| model_psrr, 10 mA, three-stage model from block benches (model) | 0.15 dB | 0.18 dB (fast) | at most 3 dB | met | model against extracted core | |
+| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 28.9 uVrms at 0.5 mA | 32.1 uVrms (fast, 0.5 mA) | at most 40 uVrms | met | extracted core | 28.74 uVrms at 0.5 mA (32.07 uVrms, fast) |
 | trim_logic_failures, all 32 codes on the RTL and the routed netlist (trim_logic) | 0 | | 0 | met | logic | |
 | trim_logic_unknowns, reset test (trim_logic) | 0 | | 0 | met | logic | |
 | trim_flow_violations (trim_flow) | 0 | | 0 | met | routed decoder | |
@@ -183,6 +183,13 @@ Rows of our own, from the design review in doc/:
 | trim_pm, codes -16 and 15, 0.5 and 10 mA (loop) | 60.8 deg | 58.4 deg (slow, 10 mA) | at least 45 deg | met | extracted core |
 | trim_gm, codes -16 and 15 (loop) | 18.5 dB | 15.8 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
 | trim_psrr_100k, codes -16 and 15 (psrr) | 36.8 dB | 33.7 dB (slow, 0.5 mA) | at least 24 dB | met | extracted core |
+| model_pm, the model's predicted phase margin, 0.5 and 10 mA (model) | 60.7 deg | 58.2 deg (slow, 10 mA) | at least 45 deg | met | model from block benches |
+| model_pm_err, against the loop bench (model) | 0.34 deg | 0.38 deg (fast, 10 mA) | at most 5 deg | met | model against extracted core |
+| offset_model_spread, model's output, 1 sigma of 30 samples (offset) | 3.16 mV | | at most 3 mV | missed, pending | model from block benches |
+| offset_vout_spread, regulator's output, 1 sigma of 30 samples (offset) | 2.55 mV | | at most 3 mV | met | extracted core |
+| trimmed_vout_low, after the production trim, 30 samples, line, load, -40 to 125 C (trim_search) | | 1.1942 V | at least 1.191 V | met | extracted core |
+| trimmed_vout_high (trim_search) | | 1.2050 V | at most 1.209 V | met | extracted core |
+| trimmed_vout_low_aim and trimmed_vout_high_aim, the 0.5% aim, stretch (trim_search) | | 1.1942 to 1.2050 V | 1.194 to 1.206 V | met, stretch | extracted core |
 
 The release bench also prints the supply current with no load once the output has settled: 154.3
 uA at tt, 117.0 uA at slow and 215.0 uA at fast, about half of it the preload. The trim bench prints
@@ -198,9 +205,10 @@ The mismatch samples from the same run, with the distance of their mean to the n
 | lowest output over line and load | -40 C | 1.2018 V | 2.6 mV | 9.9 sigma |
 | lowest output over line and load | 125 C | 1.1974 V | 2.6 mV | 8.4 sigma |
 
-One figure falls short. The regulator gains up to 2.8 dB from its supply between 7 and 30 MHz
+Two figures fall short. The regulator gains up to 2.8 dB from its supply between 7 and 30 MHz
 (psrr_floor), which three recorded attempts could not cure without losing gain margin at light
-load. The design notes in doc/ tell that story. The release clamp's drain on the gate took about
+load. The model's output spread from block benches, 3.16 mV against our own 3 mV row
+(offset_model_spread), is larger than the regulator's own 2.55 mV and is pending. The design notes in doc/ tell that story. The release clamp's drain on the gate took about
 0.1 dB from it.
 
 Every operating point of the regulator converges through ngspice's gmin stepping, and some through
@@ -210,19 +218,43 @@ one regulator at its nine line and load points and reads every figure from them.
 
 ## Model
 
-nowcap/model.py writes the regulator's small-signal network as one node equation each for v1, the
-level shift, ldo_ea2's mirror node, gate, vout, the follower's node, the node between Rz and Cm2,
-fb, ref, nb and sense, with vin as the driven port. Its 45 branches are named (gm1, Cm1, Rz, the
-load's supply conductance, the sense finger's gm, the tail share into v1, fb and ref, and so on).
-Its command bench, `model`, holds every node of the whole regulator through 1 F to an ac source at
-the corner, drives one node at a time and reads each branch as a conductance at 1 kHz and a
-capacitance at 1 MHz. It also reads the noise current into each node, the offset and the divider
-ratio, and runs the transistors' PSRR to compare. In `signoff run signoff/ldo.toml`, with the core
-extracted, the model matches the transistors within 0.036 dB at 100 kHz and 0.064 dB at 1 MHz,
-and its noise is within 0.2% of .noise. Its use is the breakdown: at 100 kHz ldo_ea1's cascoded
-load carries 78 to 82% of the supply ripple at the output and the pass device with its sense
-finger 6 to 8%, and without the load's path the model would read 48.5 to 53.5 dB. The sense finger's own
-supply path is counted with the pass device's, because the two nearly cancel when split.
+nowcap/model.py is the specification's model: the loop gain T(s) of the three stages in closed
+form (gm1, g1 and C1 at v1; gm2, g2 and C2 at the gate; gmp, Cgd, gL and CL at vout; Cm1; the
+follower's gmb and gob with Rz and Cm2; Cf; the divider's beta with its speed-up capacitor; and
+the ref and sense nodes, which the pair's tail and its share couple to v1), and PSRR(s) as every
+supply path into those nodes over the closed loop. Its command bench, `model`, runs the whole
+regulator once at the corner and load for the levels of v1, the gate, vout, fb, ref, nb and sense,
+then benches ldo_ea1, ldo_ea2 and ldo_comp from their own schematic files (with the core's
+extracted wire loads), ldo_pass with the divider at code 0, and ldo_bias, each alone at those
+levels, and reads each one's admittances at its ports, vin among them. The same run gives the
+transistors' PSRR, loop gain and noise to compare. In `signoff run signoff/ldo.toml`, with the
+core extracted, the model is within 0.72 dB of the transistors at 100 kHz, 1.04 dB at 1 MHz and
+0.52 dB at 10 MHz at every corner and at 0.5 and 10 mA, its phase margin is within 0.38 deg of
+the loop bench's, and its noise within 0.8% of .noise. Its gain margin reads 2.7 to 6.6 dB high
+and gates nothing. At 100 kHz ldo_ea1's cascoded load carries 63 to 84% of the supply ripple at
+the output; at 1 MHz the pass device's source carries most of it. The datasheet gives the
+parameters, the poles and zeros at every corner and load, each path's share and each block's
+share of the noise.
+
+The network that the first model measured on the regulator's ports (nowcap/network.py) is printed
+beside it as a check by the bench `network`, at 10 mA, with a stretch row. The offset bench, `offset`, reads ldo_ea1's input offset on ldo_ea1 alone
+and the divider's ratio at every code on ldo_divider alone; over the 30 samples the model's output
+spreads by 3.16 mV and the regulator's by 2.55 mV (1 sigma), which misses our 3 mV row for the
+model (pending, since each run draws its own devices).
+
+## Production trim
+
+At test, with en high, the code at 0, 1.8 V, 5 mA and room temperature, read vout. The code is
+round((1.2 V - vout) / 2.7 mV), held within -16 to 15; write it and read vout again. 2.7 mV is the
+divider's design step (one 360 Ohm unit over the 160 kOhm below fb), a constant of the test
+program. The bench trim_search runs this procedure on each of the sign-off's 30 samples at tt,
+then holds the code over 1.62 and 1.98 V, 0.5 and 10 mA, at -40, 27 and 125 C. In `signoff run
+signoff/ldo.toml` the untrimmed outputs at the trim point lie from -4.0 to +7.5 mV (1 sigma 2.55 mV),
+the codes chosen run from -3 to 1, and every trimmed output over those 12 points lies from 1.1942 to
+1.2050 V, inside the 0.75% rows and inside the 0.5% aim (stretch rows).
+`make trimsearch` runs the same with the reference 2% off either way and at slow and fast
+(doc/trim_search.rst), and `make record` trims 10,000 parts drawn from the model's offset and
+divider spread (doc/trim_record.rst).
 
 ## Layout
 
@@ -247,6 +279,7 @@ signoff/ldo.toml` and `signoff run signoff/core.toml`, with the core extracted.
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | cm1_half_size | ldo.toml | Cm1 at half its area in the schematic and the drawing; the model's Cm1 and PSRR move with the transistors' | light_load_gm, 3.7 dB at fast, 0.1 mA (loop bench on a patched copy) |
+| speedup_cap_to_gnd | ldo.toml | the divider's speed-up capacitor wired from fbtap to gnd in place of from vout to fbtap, so its 3.5 pF loads the feedback node | model_pm, the model's predicted phase margin, 5.0 to 36.2 deg at every corner and load |
 | divider_segment | ldo.toml | one segment of the divider's bottom leg in ldo_divider at half length | regulates, 1.249 to 1.258 V |
 | sink_dummy_on_nb | core.toml | a sink-row dummy drawn on the nb gate line, a live 5 uA sink | LVS |
 | v1_shunt_missing | ldo.toml | the power-down shunt on v1 left out of the schematic and the drawing, so v1 keeps its charge after en falls and the level shift conducts into its own shunt | shutdown_current, up to 107 uA (slow) 2 ms after en falls with vout held (shutdown bench on a patched schematic) |
@@ -301,7 +334,9 @@ failed is on the pending list.
 | `make loadprints` | gate and v1 over a load sweep from 0 to 10 mA, and the tail share against the load, every corner, logged to build/loadprints.log |
 | `make loadmargins` | phase and gain margin at ten loads from no load to 10 mA, every corner, extracted core, into doc/datasheet_margins.png |
 | `make crossings` | every bench at the four crossing corners, outside CI, logged to build/crossings.log |
-| `make plots datasheet` | after `make signoff`, the datasheet's curves and its results table in doc/ |
+| `make plots datasheet` | after `make signoff`, the datasheet's curves, its results table and its model tables in doc/ |
+| `make trimsearch` | the production trim on transistors over the sign-off's 30 samples, at tt with the reference at 0.8, 0.784 and 0.816 V and at slow and fast, outside CI, into doc/trim_search.rst |
+| `make record` | the trim record over 10,000 parts from the model's offset and divider spread, outside CI, into doc/trim_record.rst |
 
 Open items, each with its reason, are listed in signoff/pending and printed by `make test`.
 
@@ -314,7 +349,7 @@ Open items, each with its reason, are listed in signoff/pending and printed by `
 | flow/ | the decoder's flow script, its OpenROAD-flow-scripts configuration and its constraints |
 | benches/ | ngspice decks, one for each bench |
 | layout/ | the core's drawing script and its picture script |
-| nowcap/ | gm/ID sweeps and table reader, sizing script, load-step, trim and wiring measurements, the model and its bench, the decoder's netlist export, logic bench and flow report reader, the datasheet's plots and table |
+| nowcap/ | gm/ID sweeps and table reader, sizing script, load-step, trim and wiring measurements, the three-stage model (model.py) with its bench and tables, the measured network kept as a check, the offset bench and the trim record, the trim search and its page, the decoder's netlist export, logic bench and flow report reader, the datasheet's plots and table |
 | tests/ | pytest suite, and the planted faults in tests/cases/faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | design/ | configurations for design-time runs outside CI (margins, crossings, the bias alone) |
