@@ -332,7 +332,8 @@ signoff/ldo.toml``.
 
 .. image:: datasheet_psrr.png
 
-PSRR at 10 mA, transistors and model, at the three corners.
+PSRR at 10 mA, transistors (extracted core) and the three-stage model from block benches, at the
+three corners.
 
 .. image:: datasheet_loop.png
 

@@ -309,8 +309,8 @@ def model_figures(regulator: RegulatorRecord, blocks: BlockRecord, temp_c: float
         result[f"psrr_{label}_err_db"] = abs(predicted - transistors)
         result[f"model_psrr_{label}_db"] = predicted
         result[f"transistor_psrr_{label}_db"] = transistors
-    for label in ("100k", "1m"):
-        for path, (alone_db, share_pct) in model.path_shares(stages, supply, CHECK_FREQUENCIES[label]).items():
+    for label, frequency in CHECK_FREQUENCIES.items():
+        for path, (alone_db, share_pct) in model.path_shares(stages, supply, frequency).items():
             result[f"model_path_{path}_{label}_db"] = alone_db
             result[f"model_share_{path}_{label}_pct"] = share_pct
 

@@ -143,6 +143,8 @@ def table_for(p: Stages) -> dict:
         ("pass_gate", "pass_vout"): (0.0, -p.cgd), ("pass_gate", "pass_gate"): (0.0, p.cgd),
         ("pass_vout", "pass_gate"): (p.gmp, -p.cgd), ("pass_vout", "pass_vout"): (p.gl, p.cl + p.cgd),
         ("pass_fbtap", "pass_vout"): (-p.gtop, -p.cs), ("pass_fbtap", "pass_fbtap"): (p.gfb, p.cfb),
+        ("pass_sense", "pass_sense"): (1e-3, 0.0), ("bias_nb", "bias_nb"): (1e-5, 0.0),
+        ("pass_vout", "pass_vin"): (-p.gmp, 0.0), ("ea1_v1", "ea1_vin"): (-2e-7, 0.0),
     }
     table = {}
     for (row, column), (g, c) in entries.items():
@@ -180,3 +182,22 @@ def test_a_missing_reading_fails():
 def test_a_loop_that_never_crosses_fails():
     with pytest.raises(model.ModelError):
         model.margins(replace(plain(), gm1=1e-15), np.logspace(0, 2, 10))
+
+
+def test_the_bench_figures_come_from_the_model():
+    from nowcap.modelbench import NOISE_PORTS, BlockRecord, RegulatorRecord, model_figures
+
+    p = miller(tau1=0.0, tau2=0.0)
+    hz = np.array([10.0, 1e3, 1e5])
+    blocks = BlockRecord(Readings(table_for(p)), hz, {port: np.full(3, 1e-12) for port in NOISE_PORTS})
+    psrr_hz = np.array([1e4, 1e5, 1e6, 1e7])
+    regulator = RegulatorRecord({}, psrr_hz, np.full(4, 30.0),
+                                {"loop_pm_deg": 50.0, "loop_ugf_hz": 2e6, "loop_gm_db": 15.0, "noise_uvrms": 20.0})
+    result = model_figures(regulator, blocks, 27.0)
+    read = model.stages_from(blocks.blocks)
+    assert result["model_pm_deg"] == pytest.approx(model.margins(read).pm_deg)
+    assert result["pm_err_deg"] == pytest.approx(abs(result["model_pm_deg"] - 50.0))
+    assert result["psrr_100k_err_db"] == pytest.approx(abs(result["model_psrr_100k_db"] - 30.0))
+    assert sum(result[f"model_share_{path}_1m_pct"] for path in model.PATHS) == pytest.approx(100.0)
+    shares = [result[key] for key in result if key.startswith("model_noise_share_")]
+    assert sum(shares) == pytest.approx(100.0)
