@@ -250,15 +250,15 @@ are those admittances by name:
    * - parameter
      - read from
      - value
-   * - gm1, tau1
-     - ldo_ea1: current into v1 per volt on fb at 1 kHz; its delay from the phase at 1 MHz
-     - 162 uS, 4.8 ns
+   * - gm1, tau1z, tau1p
+     - ldo_ea1: current into v1 per volt on fb at 1 kHz, with a zero and a pole fitted at 10 MHz
+     - GM1_VALUES
    * - g1, C1
      - v1's own conductance and capacitance in ldo_ea1, ldo_ea2 and ldo_comp, less Cm1
      - 0.84 uS, 0.20 pF
-   * - gm2, tau2
-     - ldo_ea2: current into the gate per volt on v1, shift and 1:3 mirror included
-     - 274 uS, 2.3 ns
+   * - gm2, tau2z, tau2p
+     - ldo_ea2: current into the gate per volt on v1, shift and 1:3 mirror included, fitted the same way
+     - GM2_VALUES
    * - g2, C2
      - the gate's own in ldo_ea2, ldo_comp and ldo_pass, less Cm2, Cf and Cgd
      - 3.0 uS, 4.54 pF
@@ -287,8 +287,8 @@ follower and beta(s) = (Gtop + s Cs) / (Gfb + s Cfb) for the divider, the nodal 
    gate: -gm2(s) v1 + (g2 + s(C2 + Cgd + Cf) + Yc) vg - (s(Cgd + Cf) + Ab Yc) vout = 0
    vout: -s Cm1 v1 + (gmp - s(Cgd + Cf)) vg + (gL + s(CL + Cgd + Cf + Cm1)) vout  = 0
 
-where gm1(s) = gm1 (1 + s tau1)/(1 + 2 s tau1) is the pair with its mirror's pole and zero,
-gm2(s) = gm2/(1 + s tau2) lumps ldo_ea2's level shift and mirror, Gfb(s) is gm1(s) less what the
+where gm1(s) = gm1 (1 + s tau1z)/(1 + s tau1p) and gm2(s) = gm2 (1 + s tau2z)/(1 + s tau2p) are
+each stage's transconductance with the zero and pole that its reading at 10 MHz gives, Gfb(s) is gm1(s) less what the
 tail gives back through ref against the reference's 10 kOhm, and Ks(s) is the tail share from the
 sense node, which the sense finger moves with the gate and vout. T(s) = -beta(s) vout/fb from
 Cramer's rule, so its poles and zeros are the roots of two polynomials. PSRR(s) is the same

@@ -529,10 +529,17 @@ coupling from fb) and the sense node with the tail share, and predicts 60.7 deg 
 
 A first try also booked the sense finger's supply path as if the gate were held, which made it
 -22% of the ripple at 100 kHz. In the loop the gate follows vin, so the finger's Vsg barely moves;
-with the sense node solved from the gate and vout as well, its share is -10%. The gain margin is
-still 3.5 to 4 dB above the loop bench's at every corner, because the couplings are read as
-g + sC from 1 kHz and 1 MHz and the tail node's own pole near 20 MHz is not in them. It is
-printed beside the loop bench's and gates nothing.
+with the sense node solved from the gate and vout as well, its share is -10%.
+
+The gain margin then still read 2.7 to 6.6 dB above the loop bench's (23.2 against 19.6 dB at tt
+and 10 mA). The full nodal solve from the same block readings gave 19.4 dB, so again the closed
+form had left something out, and no coupling moved that solve's gain margin by more than 0.1 dB.
+It was ldo_ea1's transconductance: at 10 MHz the block bench reads 166 uS at -16.9 deg, where the
+mirror's pole and zero that we had fitted to its phase at 1 MHz give 145 uS at -14.3 deg. Each
+stage's transconductance now carries one zero and one pole fitted to its reading at 10 MHz (for
+ldo_ea1 a zero in the right half-plane near 42 MHz and a pole near 170 MHz). On the same sign-off
+run folders the gain margin then agrees within 0.43 dB and the phase margin within 0.56 deg at
+every corner and load.
 
 Block benches in one deck
 -------------------------

@@ -432,7 +432,9 @@ with the transistors.
        fb to ref and the reference's 10 kOhm lets ref follow above a few MHz.
      - the model passes a loop that the transistors would fail by 5 deg
      - The ref node (its 10 kOhm, its capacitance and the tail's coupling from fb) and the sense
-       node with the tail share are in the v1 row (design notes).
+       node with the tail share are in the v1 row, and each transconductance carries a zero and a
+       pole fitted at 10 MHz, which brought the gain margin from 2.7 to 6.6 dB high to within
+       0.43 dB (design notes).
      - our row model_pm_err (5 deg) at every corner and both loads; the fault speedup_cap_to_gnd,
        caught by model_pm
    * - R38

@@ -37,17 +37,18 @@ class Admittance:
 class Stages:
     """The three stages and what sits around them, in SI units.
 
-    ldo_ea1 gives gm1 into v1, with half its signal through the mirror, which delays it by tau1
-    (a pole at 1/(2 tau1) and a zero at twice that). The pair's tail couples fb to ref, which the
-    reference's 10 kOhm leaves free to move, and the tail share couples the sense node to v1 and
-    ref. ldo_ea2 gives gm2 into the gate, with the level shift's and the mirror's poles lumped
-    into tau2. The pass device gives gmp into vout, and its sense finger moves the sense node.
+    ldo_ea1 gives gm1 into v1, half of it through the mirror, and ldo_ea2 gives gm2 into the gate
+    through its level shift and 1:3 mirror. Each carries one zero and one pole, with time
+    constants tau_z and tau_p, fitted to its reading at FIT_HZ (a negative tau_z is a zero in the
+    right half-plane). The pair's tail couples fb to ref, which the reference's 10 kOhm leaves
+    free to move, and the tail share couples the sense node to v1 and ref. The pass device gives gmp into vout, and its sense finger moves the sense node.
     Couplings are admittances as the block benches read them: the current into the block at the
     first node per volt on the second.
     """
 
     gm1: float
-    tau1: float
+    tau1z: float
+    tau1p: float
     g1: float
     c1: float
     v1_ref: Admittance
@@ -56,7 +57,8 @@ class Stages:
     v1_sense: Admittance
     ref_sense: Admittance
     gm2: float
-    tau2: float
+    tau2z: float
+    tau2p: float
     g2: float
     c2: float
     gmp: float
@@ -95,11 +97,11 @@ class Stages:
 # lines give the response and the polynomials whose roots are the poles and zeros.
 
 def gm1_num(p: Stages, s):
-    return p.gm1 * (1 + s * p.tau1)
+    return p.gm1 * (1 + s * p.tau1z)
 
 
 def gm1_den(p: Stages, s):
-    return 1 + 2 * s * p.tau1
+    return 1 + s * p.tau1p
 
 
 def beta_num(p: Stages, s):
@@ -115,12 +117,16 @@ def comp_den(p: Stages, s):
     return 1 + s * p.cm2 * p.rt
 
 
+def gm2_num(p: Stages, s):
+    return p.gm2 * (1 + s * p.tau2z)
+
+
 def gm2_den(p: Stages, s):
-    return 1 + s * p.tau2
+    return 1 + s * p.tau2p
 
 
 def v1_den(p: Stages, s):
-    """The v1 row's denominator: the mirror's pole, the ref node and the sense node."""
+    """The v1 row's denominator: gm1's pole, the ref node and the sense node."""
     return gm1_den(p, s) * p.ref_self.at(s) * p.sense_self.at(s)
 
 
@@ -157,7 +163,7 @@ def matrix(p: Stages, s):
             share * p.sense_gate.at(s),
             -s * p.cm1 * v1_den(p, s) + share * p.sense_vout.at(s),
         ),
-        (-p.gm2 * dc, ((p.g2 + s * (p.c2 + cgf)) * dc + s * p.cm2) * d2, -(s * cgf * dc + p.ab * s * p.cm2) * d2),
+        (-gm2_num(p, s) * dc, ((p.g2 + s * (p.c2 + cgf)) * dc + s * p.cm2) * d2, -(s * cgf * dc + p.ab * s * p.cm2) * d2),
         (-s * p.cm1, p.gmp - s * cgf, p.gl + s * (p.cl + cgf + p.cm1)),
     )
 
@@ -341,6 +347,7 @@ def integrated_uvrms(hz: np.ndarray, power: np.ndarray) -> float:
 
 G_HZ = 1e3
 C_HZ = 1e6
+FIT_HZ = 1e7
 
 
 class Blocks:
@@ -374,10 +381,17 @@ class Blocks:
     def self_sum(self, *ports: str) -> Admittance:
         return Admittance(sum(self.g(port, port) for port in ports), sum(self.c(port, port) for port in ports))
 
-    def delay(self, row: str, column: str) -> float:
-        """The delay of a transconductance, from its phase at C_HZ."""
-        value = -self(row, column, C_HZ)
-        return float(-np.angle(value) / (2 * np.pi * C_HZ))
+    def zero_pole(self, row: str, column: str) -> tuple[float, float, float]:
+        """A transconductance g0 (1 + s tz) / (1 + s tp) through its readings at G_HZ and FIT_HZ."""
+        g0 = -self(row, column, G_HZ).real
+        if g0 == 0:
+            raise ModelError(f"no transconductance from {column} to {row}")
+        ratio = -self(row, column, FIT_HZ) / g0
+        if ratio.imag == 0:
+            return g0, 0.0, 0.0
+        q = (ratio - 1) / (2j * np.pi * FIT_HZ)
+        tp = -q.imag / ratio.imag
+        return g0, q.real + ratio.real * tp, tp
 
 
 def stages_from(b: Blocks) -> Stages:
@@ -396,9 +410,12 @@ def stages_from(b: Blocks) -> Stages:
     vout = b.self_sum("comp_vout", "pass_vout")
     fb = b.self_sum("ea1_fb", "pass_fbtap")
     ref = b.self_sum("ea1_ref", "bias_ref")
+    gm1, tau1z, tau1p = b.zero_pole("ea1_v1", "ea1_fb")
+    gm2, tau2z, tau2p = b.zero_pole("ea2_gate", "ea2_v1")
     return Stages(
-        gm1=-b.g("ea1_v1", "ea1_fb"),
-        tau1=b.delay("ea1_v1", "ea1_fb"),
+        gm1=gm1,
+        tau1z=tau1z,
+        tau1p=tau1p,
         g1=v1.g,
         c1=v1.c - cm1,
         v1_ref=b.admittance("ea1_v1", "ea1_ref"),
@@ -406,8 +423,9 @@ def stages_from(b: Blocks) -> Stages:
         ref_self=Admittance(ref.g + 1 / REF_OHM, ref.c),
         v1_sense=b.admittance("ea1_v1", "ea1_sense"),
         ref_sense=b.admittance("ea1_ref", "ea1_sense"),
-        gm2=-b.g("ea2_gate", "ea2_v1"),
-        tau2=b.delay("ea2_gate", "ea2_v1"),
+        gm2=gm2,
+        tau2z=tau2z,
+        tau2p=tau2p,
         g2=gate.g,
         c2=gate.c - cf - cm2 - cgd,
         gmp=b.g("pass_vout", "pass_gate"),

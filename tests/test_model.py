@@ -13,9 +13,9 @@ ONE = Admittance(1.0, 0.0)
 def plain(**changes) -> Stages:
     """Three stages with round numbers, no sense or ref coupling and no compensation."""
     values = dict(
-        gm1=1e-4, tau1=0.0, g1=1e-6, c1=1e-12,
+        gm1=1e-4, tau1z=0.0, tau1p=0.0, g1=1e-6, c1=1e-12,
         v1_ref=ZERO, ref_fb=ZERO, ref_self=ONE, v1_sense=ZERO, ref_sense=ZERO,
-        gm2=1e-4, tau2=0.0, g2=1e-6, c2=1e-12,
+        gm2=1e-4, tau2z=0.0, tau2p=0.0, g2=1e-6, c2=1e-12,
         gmp=1e-2, cgd=0.0, gl=1e-3, cl=1e-10,
         sense_gate=ZERO, sense_vout=ZERO, sense_self=ONE,
         cm1=0.0, cf=0.0, cm2=0.0, rz=1e3, gmb=1e-4, gob=1e-4,
@@ -27,7 +27,8 @@ def plain(**changes) -> Stages:
 
 def miller(**changes) -> Stages:
     """The regulator's own order of values, with Cm1 and the inner branch."""
-    values = dict(gm1=1.6e-4, tau1=5e-9, g1=8e-7, c1=2e-13, gm2=2.7e-4, tau2=2e-9, g2=3e-6, c2=4.5e-12,
+    values = dict(gm1=1.6e-4, tau1z=-3.8e-9, tau1p=9.5e-10, g1=8e-7, c1=2e-13, gm2=2.7e-4, tau2z=-3.3e-10,
+                  tau2p=1.9e-9, g2=3e-6, c2=4.5e-12,
                   gmp=6e-2, cgd=1e-13, gl=1.2e-3, cl=1.05e-10, cm1=6e-12, cf=2e-12, cm2=6.5e-12,
                   rz=2.9e3, gmb=4.5e-4, gob=5.4e-4, gtop=1.2e-5, gfb=1.8e-5, cs=3.5e-12, cfb=5.6e-12)
     values.update(changes)
@@ -131,7 +132,7 @@ def test_ref_noise_is_the_resistor_thermal_current():
 
 def table_for(p: Stages) -> dict:
     """Block bench readings that a circuit with these stages would print, the rest zero."""
-    w = {f: 2 * np.pi * f for f in (model.G_HZ, model.C_HZ)}
+    w = {f: 2 * np.pi * f for f in (model.G_HZ, model.C_HZ, model.FIT_HZ)}
     entries = {
         ("ea1_v1", "ea1_fb"): (-p.gm1, 0.0), ("ea1_v1", "ea1_v1"): (p.g1, p.c1),
         ("comp_v1", "comp_vout"): (0.0, -p.cm1), ("comp_v1", "comp_v1"): (0.0, p.cm1),
@@ -150,6 +151,7 @@ def table_for(p: Stages) -> dict:
     for (row, column), (g, c) in entries.items():
         table[(row, column, model.G_HZ)] = complex(g, w[model.G_HZ] * c)
         table[(row, column, model.C_HZ)] = complex(g, w[model.C_HZ] * c)
+        table[(row, column, model.FIT_HZ)] = complex(g, w[model.FIT_HZ] * c)
     return table
 
 
@@ -161,7 +163,7 @@ class Readings(model.Blocks):
 
 
 def test_stages_read_back_from_the_benches():
-    p = miller(tau1=0.0, tau2=0.0)
+    p = miller(tau1z=0.0, tau1p=0.0, tau2z=0.0, tau2p=0.0)
     read = model.stages_from(Readings(table_for(p)))
     for name in ("gm1", "g1", "c1", "gm2", "g2", "c2", "gmp", "cgd", "gl", "cl", "cm1", "cf", "cm2", "rz",
                  "gmb", "gob", "gtop", "gfb", "cs", "cfb"):
@@ -169,9 +171,18 @@ def test_stages_read_back_from_the_benches():
     assert read.ref_self == Admittance(1e-4, 0.0)
 
 
-def test_a_delayed_transconductance_reads_its_delay():
-    table = {("a", "b", model.C_HZ): complex(-1e-4, 1e-4 * 2 * np.pi * model.C_HZ * 5e-9)}
-    assert model.Blocks(table).delay("a", "b") == pytest.approx(5e-9, rel=1e-3)
+def test_a_zero_and_a_pole_read_back_from_two_frequencies():
+    g0, tz, tp = 1e-4, -4e-9, 1e-9
+    table = {}
+    for frequency in (model.G_HZ, model.FIT_HZ):
+        s = 2j * np.pi * frequency
+        table[("a", "b", frequency)] = -g0 * (1 + s * tz) / (1 + s * tp)
+    assert model.Blocks(table).zero_pole("a", "b") == pytest.approx((g0, tz, tp), rel=1e-6)
+
+
+def test_a_plain_transconductance_has_neither():
+    table = {("a", "b", model.G_HZ): -1e-4 + 0j, ("a", "b", model.FIT_HZ): -1e-4 + 0j}
+    assert model.Blocks(table).zero_pole("a", "b") == (1e-4, 0.0, 0.0)
 
 
 def test_a_missing_reading_fails():
@@ -187,7 +198,7 @@ def test_a_loop_that_never_crosses_fails():
 def test_the_bench_figures_come_from_the_model():
     from nowcap.modelbench import NOISE_PORTS, BlockRecord, RegulatorRecord, model_figures
 
-    p = miller(tau1=0.0, tau2=0.0)
+    p = miller(tau1z=0.0, tau1p=0.0, tau2z=0.0, tau2p=0.0)
     hz = np.array([10.0, 1e3, 1e5])
     blocks = BlockRecord(Readings(table_for(p)), hz, {port: np.full(3, 1e-12) for port in NOISE_PORTS})
     psrr_hz = np.array([1e4, 1e5, 1e6, 1e7])
