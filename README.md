@@ -207,9 +207,9 @@ The mismatch samples from the same run, with the distance of their mean to the n
 
 Two figures fall short. The regulator gains up to 2.8 dB from its supply between 7 and 30 MHz
 (psrr_floor), which three recorded attempts could not cure without losing gain margin at light
-load. The model's output spread from block benches, 3.16 mV against our own 3 mV row
-(offset_model_spread), is larger than the regulator's own 2.55 mV and is pending. The design notes in doc/ tell that story. The release clamp's drain on the gate took about
-0.1 dB from it.
+load. The design notes in doc/ tell that story. The release clamp's drain on the gate took about
+0.1 dB from it. The model's output spread from block benches, 3.16 mV against our own 3 mV row
+(offset_model_spread), is larger than the regulator's own 2.55 mV and is pending.
 
 Every operating point of the regulator converges through ngspice's gmin stepping, and some through
 its transient fallback, which the sign-off notes. The fallback runs for 60 us (the [spice] section
