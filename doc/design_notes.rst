@@ -496,3 +496,27 @@ The faster preload also comes on sooner in the dip, so every dip fell by 23 to 3
 little light-load gain margin at 0.1 mA, where the preload is on: light_load_gm fell from 11.75 to
 11.23 dB at tt, 14.61 to 13.73 dB at slow and 9.33 to 9.25 dB at fast (``make signoff``, before
 and after). With no load the gain margin at fast went from 5.5 to 5.6 dB (``make loadmargins``). Every other row moved by less than 0.3% of its limit.
+
+Trim search inside one run
+--------------------------
+
+The sign-off gives every mismatch sample its own run, so the trim search has to read the part at
+27 C and then hold its code at -40 and 125 C without leaving the run. We set the temperature with
+``option temp=`` in the control block, which takes effect at the next analysis. On a small deck
+with one nfet_01v8 and one res_high_po, operating points after ``option temp=-40`` and
+``option temp=125`` gave the same currents to the last printed digit as fresh runs with ``.temp``
+at those values. The corner's own temperature is kept from ``$temp`` before the first change.
+
+The first deck lost the trim pins' bits at the second operating point (``&bit4: no such
+variable``). A vector made with ``let`` belongs to the plot of the last analysis, and the next
+analysis starts a new plot, so every value the deck needs later is now kept with ``set``. The pins
+are driven by voltage-controlled sources from vin with a gain of 0 or 1, so a high pin follows the
+supply through a dc sweep. A run takes two operating points at the production point and a dc
+sweep of four points at each temperature, fourteen in all (fifteen at slow and fast, where the
+corner's own point is one more). Every point still passes through gmin stepping, and a run took
+38 to 70 s at tt with two runs in parallel (``make trimsearch``).
+
+A reference set with ``signoff sim ... --at vref=0.784`` reaches the deck as a .param, which the
+sign-off writes both before and after the deck's own ``.param vref = 0.8``, and the run read 0.784 V
+at the reference source. The sign-off rows set no vref, so they run at 0.8 V. The deck prints the
+reference it ran at, and the record page rejects a run whose reference is not its case's.
