@@ -122,7 +122,8 @@ datasheet:
 		--out doc/datasheet_table.rst
 	$(PYTHON) -m nowcap.modeltable --runs build/signoff/ldo/spec --out doc/datasheet_model.rst
 
-# the trim record over 10,000 parts from the offset bench's model, outside CI, into doc/trim_record.rst
+# the trim record over 10,000 parts from the offset bench's model, outside CI, into doc/trim_record.rst,
+# beside the transistor search's runs that make trimsearch leaves
 # A missed spread row makes signoff sim exit non-zero, so the runs go on and the record reads
 # every run it needs; a run that printed nothing fails the record.
 RECORD = build/record
@@ -132,7 +133,7 @@ record: layout
 		|| echo "record: a spread row missed or a sample did not run"
 	signoff sim signoff/ldo.toml offset --corner tt --samples 0 -j 2 --out $(RECORD)/points \
 		--at vdd=1.62,1.8,1.98 --at iload=0.0005,0.005,0.01 --at temp=-40,27,125
-	$(PYTHON) -m nowcap.record --samples $(RECORD)/samples --points $(RECORD)/points --search build/signoff \
+	$(PYTHON) -m nowcap.record --samples $(RECORD)/samples --points $(RECORD)/points --search build/trimsearch \
 		--out doc/trim_record.rst
 
 # The production trim on the sign-off's 30 samples at tt, with the reference 2% off either way, and
