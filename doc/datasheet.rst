@@ -282,13 +282,13 @@ are those admittances by name:
      - value
    * - gm1, tau1z, tau1p
      - ldo_ea1: current into v1 per volt on fb at 1 kHz, with a zero and a pole fitted at 10 MHz
-     - GM1_VALUES
+     - 162 uS, -3.83 ns (a zero at +42 MHz), 0.95 ns (a pole at 168 MHz)
    * - g1, C1
      - v1's own conductance and capacitance in ldo_ea1, ldo_ea2 and ldo_comp, less Cm1
      - 0.84 uS, 0.20 pF
    * - gm2, tau2z, tau2p
      - ldo_ea2: current into the gate per volt on v1, shift and 1:3 mirror included, fitted the same way
-     - GM2_VALUES
+     - 274 uS, -0.33 ns, 1.94 ns (a pole at 82 MHz)
    * - g2, C2
      - the gate's own in ldo_ea2, ldo_comp and ldo_pass, less Cm2, Cf and Cgd
      - 3.0 uS, 4.54 pF
@@ -330,20 +330,22 @@ equations shape each block's noise current from .noise on the block alone.
 .. include:: datasheet_model.rst
 
 The model follows the transistors (extracted core) within 0.72 dB at 100 kHz, 1.04 dB at 1 MHz and
-0.52 dB at 10 MHz at every corner and load, and its phase margin within 0.38 deg. Its gain margin
-reads 2.7 to 6.6 dB above the loop bench's, since the couplings are read as g + sC and miss the
-pair's tail pole near 20 MHz; it is printed and gates nothing. The poles show the design as
-built: the dominant pole near 30 Hz at 10 mA, the doublet of the divider's speed-up capacitor
-near 0.5 MHz, the nulling resistor's zero at 5.1 MHz, the complex pair of the inner loop at
-13 +/- j26 MHz, and the mirror of ldo_ea1 at 17 MHz with its zero at twice that. At 100 kHz ldo_ea1's load carries 63 to 84% of the supply
-ripple at the output, and at 1 MHz the pass device's source carries 75% at tt. The output noise
-follows .noise within 0.8%; ldo_ea1 gives 59% of it at tt and 10 mA, the divider 34% and the
-reference's 10 kOhm 6%.
+0.31 dB at 10 MHz at every corner and load, its phase margin within 0.56 deg of the loop bench's
+and its gain margin within 0.44 dB. The poles show the design as built: at 10 mA the dominant
+pole lies near 20 to 30 Hz, the divider's speed-up capacitor makes a pole and zero near 0.5 MHz,
+the nulling resistor gives a zero at 4 to 6.5 MHz, and the inner loop's complex pair sits at
+12 to 15 +/- j23 to 29 MHz (5 +/- j10 MHz at 0.5 mA). At 0.5 mA and at slow with 10 mA the lowest
+pole lies in the right half-plane, at 1.4 to 113 Hz. It belongs to the local loop from the gate
+through the sense finger and the tail share back to v1, which has a dc gain above one there; the
+main loop holds it, as the closed-loop rows show. At 100 kHz ldo_ea1's load carries 63 to 84% of
+the supply ripple at the output, and at 1 MHz the pass device's source carries 71 to 87%. The
+output noise follows .noise within 0.8%; ldo_ea1 gives 59% of it at tt and 10 mA, the divider
+34% and the reference's 10 kOhm 6%.
 
 The measured network of the earlier model is kept beside it as a check: the bench ``network``
 holds every node of the whole regulator through 1 F to an ac source at 10 mA and solves the
 ten-node network it reads (nowcap/network.py). It agrees with the transistors within 0.04 dB at
-100 kHz, as it must, since it is measured on them (our stretch row network_psrr).
+100 kHz, as it must, since it is measured on them (our stretch row network_psrr, 0.036 dB at worst).
 
 Offset and divider error come from their own block benches (bench ``offset``): ldo_ea1 alone at
 the regulator's levels, from its own schematic file, gives the input offset from a sweep of fb,

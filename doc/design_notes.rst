@@ -584,3 +584,17 @@ A reference set with ``signoff sim ... --at vref=0.784`` reaches the deck as a .
 sign-off writes both before and after the deck's own ``.param vref = 0.8``, and the run read 0.784 V
 at the reference source. The sign-off rows set no vref, so they run at 0.8 V. The deck prints the
 reference it ran at, and the record page rejects a run whose reference is not its case's.
+
+A pole in the right half-plane at light load
+--------------------------------------------
+
+The model's table of poles shows the lowest pole of T(s) in the right half-plane at 0.5 mA at
+every corner (1.4 to 3.7 Hz) and at slow with 10 mA (113 Hz), where the other cases have it near
+-20 to -30 Hz. It comes from the local loop that the load-following tail closes: the gate moves
+the sense finger's current, the sense diode moves the tail share, and an imbalance of ldo_ea1's
+mirror turns the tail current into current at v1, which ldo_ea2 takes back to the gate. Where that
+loop's gain at dc exceeds one with a positive sign, the loop with fb held has a slow growing mode.
+The main loop, with about 99 dB of gain at dc, holds it: the closed-loop rows (dc, load step,
+kick, start-up) show no drift at any corner, and the loop bench's phase margin matches the model's.
+We left it as it is and record it here, since a loop bench that assumes a stable open loop reads
+its low-frequency phase from 1 Hz up without flagging it.

@@ -216,8 +216,7 @@ copies of the project and reruns the row that each must fail, at every corner:
    * - speedup_cap_to_gnd
      - the divider's speed-up capacitor wired from fbtap to gnd in place of from vout to fbtap; the
        divider's block bench carries it into the three-stage model
-     - model_pm, the model's predicted phase margin, 5.0 deg at slow and 10 mA (the loop bench reads
-       8.7 deg at tt and 10 mA on the patched copy, where the model reads 8.3 deg)
+     - model_pm, the model's predicted phase margin, 5.0 deg at slow and 10 mA
 
 Review of the second landing, and the plan for power-down and the load range
 ----------------------------------------------------------------------------

@@ -134,7 +134,7 @@ the model's figures and the curves.
 | vout_high_mismatch (dc) | | 1.2118 V (-40 C) | at most 1.224 V | met | extracted core |  |
 | phase_margin, 0.5 and 10 mA (loop) | 61.0 deg | 58.5 deg (slow, 10 mA) | at least 45 deg | met | extracted core |  |
 | psrr_100k, 10 mA (psrr) | 40.1 dB | 37.1 dB (slow) | at least 24 dB | met | extracted core | 40.27 dB (36.95 dB, slow) |
-| psrr_1m, 10 mA, stretch (psrr) | 18.9 dB | 15.1 dB (slow) | at least 12 dB | met, stretch | extracted core | 19.49 dB (15.88 dB, slow) |
+| psrr_1m, 10 mA, stretch (psrr) | 18.9 dB | 15.1 dB (slow) | at least 12 dB | met, stretch | extracted core | 19.50 dB (15.89 dB, slow) |
 | undershoot, 0.5 to 5 mA in 1 us (loadstep) | 19.5 mV | 20.2 mV (fast) | at most 150 mV | met | extracted core |  |
 | settling to 1% (loadstep) | 0.12 us | 0.17 us (slow) | at most 5 us | met | extracted core |  |
 | ground_current, 0.5 mA, from a transient (iq) | 81.7 uA | | at most 120 uA | met | extracted core |  |
@@ -183,8 +183,8 @@ Rows of our own, from the design review in doc/:
 | trim_pm, codes -16 and 15, 0.5 and 10 mA (loop) | 60.8 deg | 58.4 deg (slow, 10 mA) | at least 45 deg | met | extracted core |
 | trim_gm, codes -16 and 15 (loop) | 18.5 dB | 15.8 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
 | trim_psrr_100k, codes -16 and 15 (psrr) | 36.8 dB | 33.7 dB (slow, 0.5 mA) | at least 24 dB | met | extracted core |
-| model_pm, the model's predicted phase margin, 0.5 and 10 mA (model) | 60.7 deg | 58.2 deg (slow, 10 mA) | at least 45 deg | met | model from block benches |
-| model_pm_err, against the loop bench (model) | 0.34 deg | 0.38 deg (fast, 10 mA) | at most 5 deg | met | model against extracted core |
+| model_pm, the model's predicted phase margin, 0.5 and 10 mA (model) | 60.6 deg | 58.1 deg (slow, 10 mA) | at least 45 deg | met | model from block benches |
+| model_pm_err, against the loop bench (model) | 0.48 deg | 0.56 deg (fast, 10 mA) | at most 5 deg | met | model against extracted core |
 | offset_model_spread, model's output, 1 sigma of 30 samples (offset) | 3.16 mV | | at most 3 mV | missed, pending | model from block benches |
 | offset_vout_spread, regulator's output, 1 sigma of 30 samples (offset) | 2.55 mV | | at most 3 mV | met | extracted core |
 | trimmed_vout_low, after the production trim, 30 samples, line, load, -40 to 125 C (trim_search) | | 1.1942 V | at least 1.191 V | met | extracted core |
@@ -229,12 +229,11 @@ extracted wire loads), ldo_pass with the divider at code 0, and ldo_bias, each a
 levels, and reads each one's admittances at its ports, vin among them. The same run gives the
 transistors' PSRR, loop gain and noise to compare. In `signoff run signoff/ldo.toml`, with the
 core extracted, the model is within 0.72 dB of the transistors at 100 kHz, 1.04 dB at 1 MHz and
-0.52 dB at 10 MHz at every corner and at 0.5 and 10 mA, its phase margin is within 0.38 deg of
-the loop bench's, and its noise within 0.8% of .noise. Its gain margin reads 2.7 to 6.6 dB high
-and gates nothing. At 100 kHz ldo_ea1's cascoded load carries 63 to 84% of the supply ripple at
-the output; at 1 MHz the pass device's source carries most of it. The datasheet gives the
-parameters, the poles and zeros at every corner and load, each path's share and each block's
-share of the noise.
+0.31 dB at 10 MHz at every corner and at 0.5 and 10 mA, its phase margin is within 0.56 deg and
+its gain margin within 0.44 dB of the loop bench's, and its noise within 0.8% of .noise. At 100
+kHz ldo_ea1's cascoded load carries 63 to 84% of the supply ripple at the output; at 1 MHz the
+pass device's source carries 71 to 87%. The datasheet gives the parameters, the poles and zeros
+at every corner and load, each path's share and each block's share of the noise.
 
 The network that the first model measured on the regulator's ports (nowcap/network.py) is printed
 beside it as a check by the bench `network`, at 10 mA, with a stretch row. The offset bench, `offset`, reads ldo_ea1's input offset on ldo_ea1 alone
@@ -279,7 +278,7 @@ signoff/ldo.toml` and `signoff run signoff/core.toml`, with the core extracted.
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | cm1_half_size | ldo.toml | Cm1 at half its area in the schematic and the drawing; the model's Cm1 and PSRR move with the transistors' | light_load_gm, 3.7 dB at fast, 0.1 mA (loop bench on a patched copy) |
-| speedup_cap_to_gnd | ldo.toml | the divider's speed-up capacitor wired from fbtap to gnd in place of from vout to fbtap, so its 3.5 pF loads the feedback node | model_pm, the model's predicted phase margin, 5.0 to 36.2 deg at every corner and load |
+| speedup_cap_to_gnd | ldo.toml | the divider's speed-up capacitor wired from fbtap to gnd in place of from vout to fbtap, so its 3.5 pF loads the feedback node | model_pm, the model's predicted phase margin, 5.0 to 36.0 deg at every corner and load |
 | divider_segment | ldo.toml | one segment of the divider's bottom leg in ldo_divider at half length | regulates, 1.249 to 1.258 V |
 | sink_dummy_on_nb | core.toml | a sink-row dummy drawn on the nb gate line, a live 5 uA sink | LVS |
 | v1_shunt_missing | ldo.toml | the power-down shunt on v1 left out of the schematic and the drawing, so v1 keeps its charge after en falls and the level shift conducts into its own shunt | shutdown_current, up to 107 uA (slow) 2 ms after en falls with vout held (shutdown bench on a patched schematic) |
