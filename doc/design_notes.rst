@@ -595,6 +595,6 @@ the sense finger's current, the sense diode moves the tail share, and an imbalan
 mirror turns the tail current into current at v1, which ldo_ea2 takes back to the gate. Where that
 loop's gain at dc exceeds one with a positive sign, the loop with fb held has a slow growing mode.
 The main loop, with about 99 dB of gain at dc, holds it: the closed-loop rows (dc, load step,
-kick, start-up) show no drift at any corner, and the loop bench's phase margin matches the model's.
+kick, start-up) are met at every corner, and the loop bench's phase margin matches the model's.
 We left it as it is and record it here, since a loop bench that assumes a stable open loop reads
 its low-frequency phase from 1 Hz up without flagging it.
