@@ -72,13 +72,38 @@ def check_log(text: str, name: str) -> None:
             raise ModelBenchError(f"{name}: ngspice reported: {line.strip()}")
 
 
+def read_noise(text: str, names) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Noise densities by name, each over the frequencies that every noise run shares."""
+    noise: dict[str, np.ndarray] = {}
+    noise_hz = None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "noise_hz":
+            values = np.array(numbers(fields[1:], line))
+            if noise_hz is not None and not np.array_equal(values, noise_hz):
+                raise ModelBenchError("noise runs disagree on their frequencies")
+            noise_hz = values
+        elif fields[0] == "noise":
+            if len(fields) < 3 or fields[1] not in names:
+                raise ModelBenchError(f"garbled noise line: {line.strip()}")
+            noise[fields[1]] = np.array(numbers(fields[2:], line))
+    if noise_hz is None:
+        raise ModelBenchError("no noise frequencies")
+    for name in names:
+        if name not in noise:
+            raise ModelBenchError(f"no noise density for {name}")
+        if len(noise[name]) != len(noise_hz):
+            raise ModelBenchError(f"noise density for {name} has {len(noise[name])} points, not {len(noise_hz)}")
+    return noise_hz, noise
+
+
 def read_ports(text: str) -> PortRecord:
     """Operating point, hold currents and noise densities from the port benches' log."""
     check_log(text, "model_ports")
     op: dict[str, float] = {}
     holds: dict[tuple[str, str, float], complex] = {}
-    noise: dict[str, np.ndarray] = {}
-    noise_hz = None
     for line in text.splitlines():
         fields = line.split()
         if not fields:
@@ -96,26 +121,11 @@ def read_ports(text: str) -> PortRecord:
             if key in holds:
                 raise ModelBenchError(f"hold current given twice: {line.strip()}")
             holds[key] = complex(real, imag)
-        elif tag == "noise_hz":
-            values = np.array(numbers(fields[1:], line))
-            if noise_hz is not None and not np.array_equal(values, noise_hz):
-                raise ModelBenchError("noise runs disagree on their frequencies")
-            noise_hz = values
-        elif tag == "noise":
-            if len(fields) < 3 or fields[1] not in NODES:
-                raise ModelBenchError(f"garbled noise line: {line.strip()}")
-            noise[fields[1]] = np.array(numbers(fields[2:], line))
 
     for name in ("vout", "fb", "ref"):
         if name not in op:
             raise ModelBenchError(f"no operating point for {name}")
-    if noise_hz is None:
-        raise ModelBenchError("no noise frequencies")
-    for node in NODES:
-        if node not in noise:
-            raise ModelBenchError(f"no noise density for {node}")
-        if len(noise[node]) != len(noise_hz):
-            raise ModelBenchError(f"noise density for {node} has {len(noise[node])} points, not {len(noise_hz)}")
+    noise_hz, noise = read_noise(text, NODES)
     return PortRecord(OperatingPoint(op["vout"], op["fb"], op["ref"]), holds, noise_hz, noise)
 
 
@@ -201,33 +211,16 @@ def read_blocks(text: str) -> BlockRecord:
     """The block benches' admittances and noise currents."""
     check_log(text, "model_blocks")
     table: dict[tuple[str, str, float], complex] = {}
-    noise: dict[str, np.ndarray] = {}
-    noise_hz = None
     for line in text.splitlines():
         fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "y":
+        if fields and fields[0] == "y":
             if len(fields) != 6:
                 raise ModelBenchError(f"garbled admittance line: {line.strip()}")
             frequency, real, imag = numbers(fields[3:], line)
             table[(fields[1], fields[2], frequency)] = complex(real, imag)
-        elif fields[0] == "noise_hz":
-            values = np.array(numbers(fields[1:], line))
-            if noise_hz is not None and not np.array_equal(values, noise_hz):
-                raise ModelBenchError("noise runs disagree on their frequencies")
-            noise_hz = values
-        elif fields[0] == "noise":
-            if len(fields) < 3 or fields[1] not in NOISE_PORTS:
-                raise ModelBenchError(f"garbled noise line: {line.strip()}")
-            noise[fields[1]] = np.array(numbers(fields[2:], line))
     if not table:
         raise ModelBenchError("the block benches printed no admittance")
-    if noise_hz is None:
-        raise ModelBenchError("no noise frequencies")
-    for port in NOISE_PORTS:
-        if port not in noise or len(noise[port]) != len(noise_hz):
-            raise ModelBenchError(f"no noise density for {port} over every frequency")
+    noise_hz, noise = read_noise(text, NOISE_PORTS)
     return BlockRecord(model.Blocks(table), noise_hz, noise)
 
 
