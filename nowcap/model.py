@@ -255,9 +255,9 @@ def vout_for(p: Stages, s, into: dict[str, complex]):
     """The closed loop's output for currents injected into the nodes, by Cramer's rule.
 
     A current into the follower's output reaches the gate through Yc as if the follower's
-    source moved by that current over gob; one between Rz and Cm2 splits between Rt and Cm2. One into fb, sense or ref moves that node by the
-    current over its own admittance, and reaches v1 as those nodes do. With the loop closed,
-    fb = beta(s) vout enters the v1 row.
+    source moved by that current over gob; one between Rz and Cm2 splits between Rt and Cm2.
+    One into fb, sense or ref moves that node by the current over its own admittance, and
+    reaches v1 as those nodes do. With the loop closed, fb = beta(s) vout enters the v1 row.
     """
     yc = s * p.cm2 / comp_den(p, s)
     beta = beta_num(p, s) / beta_den(p, s)
