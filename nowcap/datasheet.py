@@ -18,6 +18,9 @@ LOAD = "iload"
 NOT_MEASURED = "not measured"
 NO_TYPICAL = ""
 
+# benches whose figures come from a model, and figures named model_ in other benches
+MODEL_BENCHES = ("model", "network")
+
 NOTE = ("Rows marked extracted core run ldo_core extracted from its layout, and the regulator's rows add the "
         "pass device, the divider and the bias as schematics and the decoder as its routed netlist at transistor "
         "level. Rows marked logic come from the decoder's Icarus bench and its routed block's timing. Typ is the tt value, and min and max run over "
@@ -221,8 +224,8 @@ def _typical(values: list[Value], config: Config) -> float | None:
 
 
 def _source(row: dict, config: Config) -> str:
-    bench_name = row["figure"].split(".", 1)[0]
-    if bench_name == "model":
+    bench_name, figure = row["figure"].split(".", 1)
+    if bench_name in MODEL_BENCHES or figure.startswith("model_"):
         return "model"
     if config.benches.get(bench_name, {}).get("no_corners"):
         return "logic"

@@ -209,3 +209,10 @@ def test_render_escapes_percent():
 def test_a_statistic_row_gives_one_value(project):
     spread = table(project)[("offset_spread", "5 mA, sigma of 30 mismatch samples")]
     assert (spread.least, spread.typical, spread.greatest) == ("2.55", "2.55", "2.55")
+
+
+def test_model_figures_are_labelled_model_wherever_their_bench():
+    config = datasheet.Config(path=None)
+    assert datasheet._source({"figure": "network.network_psrr_100k_err_db"}, config) == "model"
+    assert datasheet._source({"figure": "offset.model_error_mv"}, config) == "model"
+    assert datasheet._source({"figure": "offset.vout_error_mv"}, config) == "extracted core"
