@@ -185,6 +185,7 @@ Rows of our own, from the design review in doc/:
 | trim_psrr_100k, codes -16 and 15 (psrr) | 36.8 dB | 33.7 dB (slow, 0.5 mA) | at least 24 dB | met | extracted core |
 | model_pm, the model's predicted phase margin, 0.5 and 10 mA (model) | 60.6 deg | 58.1 deg (slow, 10 mA) | at least 45 deg | met | model from block benches |
 | model_pm_err, against the loop bench (model) | 0.48 deg | 0.56 deg (fast, 10 mA) | at most 5 deg | met | model against extracted core |
+| network_psrr, the measured network against transistors, 10 mA, stretch (network) | 0.035 dB | 0.036 dB (fast) | at most 3 dB | met, stretch | model against extracted core |
 | offset_model_spread, model's output, 1 sigma of 30 samples (offset) | 3.16 mV | | at most 3 mV | missed, pending | model from block benches |
 | offset_vout_spread, regulator's output, 1 sigma of 30 samples (offset) | 2.55 mV | | at most 3 mV | met | extracted core |
 | trimmed_vout_low, after the production trim, 30 samples, line, load, -40 to 125 C (trim_search) | | 1.1942 V | at least 1.191 V | met | extracted core |
