@@ -11,7 +11,7 @@ import gdstk
 # compares their total area with the schematic's w * l.
 SIZES = {
     "pair": {"w": 25, "l": 4},              # ldo_ea1 XMFB1-4, XMRF1-4, nfet_01v8_lvt
-    "load": {"w": 10, "l": 0.5},            # ldo_ea1 XMLD1-2, XMLO1-2, XMCD1-2, XMCO1-2, pfet_01v8
+    "load": {"w": 10, "l": 0.5},            # ldo_ea1 XMLD1-4, XMLO1-4, XMCD1-2, XMCO1-2, pfet_01v8
     "bias": {"w": 1, "l": 2},               # ldo_ea1 XMPB, pfet_01v8
     "sink": {"w": 20, "l": 2},              # nb unit sinks XMSS, XMOS1-3, XMBS1-4, XMPS, dummies XMDS1-3, nfet_01v8
     "tail": {"w": 6, "l": 2, "nf": 2},      # ldo_ea1 XMT1 (w=12), nfet_01v8
@@ -433,10 +433,13 @@ def build(path):
     tie_dummies(cell, high, left + 0.2, right - 0.2)
 
     # one nwell: ea1 mirror with its cascodes, the cascode bias diode, ea2 mirror
-    y_well, x_load, x_bias, x_mirror, w_top = 97.0, 27.0, 42.5, 47.0, 112.11
+    # four mirror fingers a side; the row grew to the left, where the well had room
+    y_well, x_load, x_bias, x_mirror, w_top = 97.0, 22.8, 42.5, 47.0, 112.11
     ea1 = fet(cell, "pfet_01v8", x_load, y_well + load["w"], load["w"], load["l"],
-              ["vin", "pcas", "diode", "diode", "pcas", "pcas", "diode", "diode", "pcas", "vin"],
-              ["vin", "diode", "casd", "vin", "caso", "v1", "caso", "vin", "casd", "diode", "vin"],
+              ["vin", "pcas", "diode", "diode", "pcas", "pcas", "diode", "diode", "diode", "diode", "diode",
+               "diode", "pcas", "vin"],
+              ["vin", "diode", "casd", "vin", "caso", "v1", "caso", "vin", "casd", "vin", "caso", "vin",
+               "casd", "diode", "vin"],
               up=False, sd_buses=["vin", "casd", "caso", "diode", "v1"], gate_buses=["pcas", "diode"])
     pb = fet(cell, "pfet_01v8", x_bias, y_well + load["w"], bias["w"], bias["l"], ["pcas"], ["vin", "pcas"],
              up=False, bar="pcas", sd_buses=["vin", "pcas"], gate_buses=["pcas"])

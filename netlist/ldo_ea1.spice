@@ -1,12 +1,17 @@
 * ldo_ea1: first stage, lvt pair with a low-voltage cascode pfet mirror load
 .subckt ldo_ea1 vin gnd ref fb nb v1 run runb sense
 
-* mirror, two fingers a device, diode side on fb
-* gm/ID 16.5 at 5 uA; L=0.5 keeps the diode node up for the fb-side pair at slow
+* mirror, four fingers a device, diode side on fb
+* gm/ID 17.1 at 5 uA; L=0.5 keeps the diode node up for the fb-side pair at slow
+* Four fingers, not two, halve the mirror's Vt mismatch, which sets most of the input offset.
 XMLD1 casd diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLD2 casd diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLD3 casd diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLD4 casd diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLO1 caso diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLO2 caso diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLO3 caso diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLO4 caso diode vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascodes, one pair a side so both mirror halves sit at the same Vsd
 * The v1 side sets the stage's output resistance. The diode side only balances the mirror,
