@@ -207,8 +207,8 @@ the reference 2% low and all of them with the reference at 0.8 or 0.816 V.
      - trimmed, over line, load and temperature
      - inside 0.75%, inside 0.5%
    * - tt, ref 0.8 V, 30 samples on transistors (``signoff run signoff/ldo.toml``)
-     - -4.0 to +7.5 mV
-     - 1.1942 to 1.2050 V
+     - -6.0 to +4.0 mV
+     - 1.1943 to 1.2052 V
      - 30, 30 of 30
    * - tt, ref 0.784 V, 30 samples (``make trimsearch``)
      - -28.0 to -16.6 mV
@@ -239,8 +239,8 @@ the reference 2% low and all of them with the reference at 0.8 or 0.816 V.
      - 1.1944 to 1.2051 V
      - 100.00%, 100.00%
 
-The untrimmed outputs at the trim point spread by 2.55 mV (1 sigma) on transistors. The record
-over 10,000 parts draws each part's offset and divider ratio from the model's spread (3.16 mV at
+The untrimmed outputs at the trim point spread by 1.97 mV (1 sigma) on transistors. The record
+over 10,000 parts draws each part's offset and divider ratio from the model's spread (2.71 mV at
 the output, the larger of the two), trims it by the same procedure and holds it over the same
 points, with the reference at 0.8 V and at 0.784 and 0.816 V in place while it is trimmed.
 
@@ -282,7 +282,7 @@ are those admittances by name:
      - value
    * - gm1, tau1z, tau1p
      - ldo_ea1: current into v1 per volt on fb at 1 kHz, with a zero and a pole fitted at 10 MHz
-     - 162 uS, -3.83 ns (a zero at +42 MHz), 0.95 ns (a pole at 168 MHz)
+     - 162 uS, -3.80 ns (a zero at +42 MHz), 1.24 ns (a pole at 128 MHz)
    * - g1, C1
      - v1's own conductance and capacitance in ldo_ea1, ldo_ea2 and ldo_comp, less Cm1
      - 0.84 uS, 0.20 pF
@@ -329,18 +329,18 @@ equations shape each block's noise current from .noise on the block alone.
 
 .. include:: datasheet_model.rst
 
-The model follows the transistors (extracted core) within 0.72 dB at 100 kHz, 1.04 dB at 1 MHz and
-0.31 dB at 10 MHz at every corner and load, its phase margin within 0.56 deg of the loop bench's
-and its gain margin within 0.44 dB. The poles show the design as built: at 10 mA the dominant
+The model follows the transistors (extracted core) within 0.75 dB at 100 kHz, 1.07 dB at 1 MHz and
+0.34 dB at 10 MHz at every corner and load, its phase margin within 0.55 deg of the loop bench's
+and its gain margin within 0.48 dB. The poles show the design as built: at 10 mA the dominant
 pole lies near 20 to 30 Hz, the divider's speed-up capacitor makes a pole and zero near 0.5 MHz,
 the nulling resistor gives a zero at 4 to 6.5 MHz, and the inner loop's complex pair sits at
 12 to 15 +/- j23 to 29 MHz (5 +/- j10 MHz at 0.5 mA). At 0.5 mA and at slow with 10 mA the lowest
-pole lies in the right half-plane, at 1.4 to 113 Hz. It belongs to the local loop from the gate
+pole lies in the right half-plane, at 1.4 to 137 Hz. It belongs to the local loop from the gate
 through the sense finger and the tail share back to v1, which has a dc gain above one there; the
 main loop holds it, as the closed-loop rows show. At 100 kHz ldo_ea1's load carries 63 to 84% of
 the supply ripple at the output, and at 1 MHz the pass device's source carries 71 to 87%. The
-output noise follows .noise within 0.8%; ldo_ea1 gives 59% of it at tt and 10 mA, the divider
-34% and the reference's 10 kOhm 6%.
+output noise follows .noise within 0.9%; ldo_ea1 gives 52% of it at tt and 10 mA, the divider
+40% and the reference's 10 kOhm 8%.
 
 The measured network of the earlier model is kept beside it as a check: the bench ``network``
 holds every node of the whole regulator through 1 F to an ac source at 10 mA and solves the
@@ -351,10 +351,10 @@ Offset and divider error come from their own block benches (bench ``offset``): l
 the regulator's levels, from its own schematic file, gives the input offset from a sweep of fb,
 and ldo_divider alone gives its ratio at every code. The model's output is (ref + offset)/ratio.
 Without mismatch the model's output and the regulator's agree within 10 uV at all 27 line, load
-and temperature points (``make record``). Under the sign-off's 30 samples at tt the model's output
-spreads by 3.16 mV (1 sigma) and the regulator's by 2.55 mV; each ngspice run draws its own
-devices, so the spreads compare and the samples do not. Our row on the model's spread (3 mV) is
-missed and pending.
+and temperature points (``make record``). Under the sign-off's 30 samples at tt ldo_ea1's offset
+spreads by 1.63 mV and the divider's ratio by 0.085%, so the model's output spreads by 2.71 mV
+(1 sigma) and the regulator's by 1.97 mV, both under our 3 mV rows; each ngspice run draws its
+own devices, so the spreads compare and the samples do not.
 
 Curves
 ------

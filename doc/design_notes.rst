@@ -508,8 +508,16 @@ spreads by 3.16 mV against the regulator's 2.55 mV, and misses our 3 mV row
 within 10 uV at all 27 line, load and temperature points, so the model's arithmetic holds. Every
 ngspice run draws its own devices, so the block bench's pair is not the regulator's pair, and two
 sets of 30 draws from one spread differ by a variance ratio of 1.34 or more about one time in five.
-Nothing in the circuit was changed for it, and the row stays on the pending list. The trim record
-takes the larger, block-bench spread as drawn.
+
+The block bench also shows where the spread comes from. With ldo_ea1's mirror drawn twice as wide
+on a copy of the schematic alone, its offset spread fell from 1.91 to 1.39 mV and the model's
+output spread to 2.46 mV, so the mirror's Vt mismatch, not the pair's, sets most of it: each
+mirror device is 20 um by 0.5 um, where each half of the pair is 400 by 4. The mirror now has four
+fingers a side (XMLD1-4, XMLO1-4, gm/ID 17.1), drawn by growing the load row in ldo_core's nwell
+to the left, where it had room; the core's DRC, LVS and rows pass. In ``signoff run
+signoff/ldo.toml`` the model's spread is 2.71 mV and the regulator's 1.97 mV, the mirror pole
+fell from 54.1 to 45.6 MHz at slow (row 20.5 MHz), the output noise fell by about 8% with the
+mirror's flicker noise, and every other row stayed met.
 
 The three-stage model's phase margin and the reference's 10 kOhm
 ----------------------------------------------------------------
@@ -589,8 +597,8 @@ A pole in the right half-plane at light load
 --------------------------------------------
 
 The model's table of poles shows the lowest pole of T(s) in the right half-plane at 0.5 mA at
-every corner (1.4 to 3.7 Hz) and at slow with 10 mA (113 Hz), where the other cases have it near
--20 to -30 Hz. It comes from the local loop that the load-following tail closes: the gate moves
+every corner (1.4 to 5.1 Hz) and at slow with 10 mA (137 Hz, 113 Hz before the mirror had four
+fingers a side), where the other cases have it near -20 to -30 Hz. It comes from the local loop that the load-following tail closes: the gate moves
 the sense finger's current, the sense diode moves the tail share, and an imbalance of ldo_ea1's
 mirror turns the tail current into current at v1, which ldo_ea2 takes back to the gate. Where that
 loop's gain at dc exceeds one with a positive sign, the loop with fb held has a slow growing mode.

@@ -438,10 +438,11 @@ with the transistors.
      - our row model_pm_err (5 deg) at every corner and both loads; the fault speedup_cap_to_gnd,
        caught by model_pm
    * - R38
-     - The model's output spread from block benches, 3.16 mV over the 30 samples, is larger than
-       the regulator's 2.55 mV, because each ngspice run draws its own devices.
-     - the random error budget reads as missed in the model
-     - None in the circuit; the spreads, not the samples, are compared, and the record over many
-       parts takes the larger spread.
-     - our rows offset_model_spread (pending) and offset_vout_spread; ``make record``
+     - The model's output spread from block benches read 3.16 mV over the 30 samples against the
+       budget's 3 mV, with the regulator's at 2.55 mV; the block bench showed ldo_ea1's mirror,
+       two fingers of 10 by 0.5 um a side, as the main source.
+     - the random error budget missed
+     - The mirror has four fingers a side: 2.71 mV in the model and 1.97 mV in the regulator. The
+       spreads, not the samples, are compared, since each run draws its own devices.
+     - our rows offset_model_spread and offset_vout_spread (3 mV); ``make record``
 

@@ -126,22 +126,22 @@ the model's figures and the curves.
 
 | row (bench) | tt | worst (where) | limit | status | from | model, tt (worst) |
 |---|---|---|---|---|---|---|
-| regulates_tt, 1.8 V and 5 mA (dc) | 1.2013 V | | 1.176 to 1.224 V | met | extracted core |  |
-| regulates, every corner (dc) | 1.2013 V | 1.2056 V (slow) | 1.176 to 1.224 V | met | extracted core |  |
-| vout_low, line, load, -40 to 125 C (dc) | 1.1969 V | 1.1966 V (fast, 125 C) | at least 1.176 V | met | extracted core |  |
-| vout_high (dc) | 1.2052 V | 1.2056 V (slow, -40 C) | at most 1.224 V | met | extracted core |  |
-| vout_low_mismatch, -40 and 125 C (dc) | | 1.1916 V (125 C) | at least 1.176 V | met | extracted core |  |
-| vout_high_mismatch (dc) | | 1.2118 V (-40 C) | at most 1.224 V | met | extracted core |  |
-| phase_margin, 0.5 and 10 mA (loop) | 61.0 deg | 58.5 deg (slow, 10 mA) | at least 45 deg | met | extracted core |  |
-| psrr_100k, 10 mA (psrr) | 40.1 dB | 37.1 dB (slow) | at least 24 dB | met | extracted core | 40.27 dB (36.95 dB, slow) |
-| psrr_1m, 10 mA, stretch (psrr) | 18.9 dB | 15.1 dB (slow) | at least 12 dB | met, stretch | extracted core | 19.50 dB (15.89 dB, slow) |
+| regulates_tt, 1.8 V and 5 mA (dc) | 1.2010 V | | 1.176 to 1.224 V | met | extracted core |  |
+| regulates, every corner (dc) | 1.2010 V | 1.2053 V (slow) | 1.176 to 1.224 V | met | extracted core |  |
+| vout_low, line, load, -40 to 125 C (dc) | 1.1965 V | 1.1961 V (fast, 125 C) | at least 1.176 V | met | extracted core |  |
+| vout_high (dc) | 1.2048 V | 1.2053 V (slow, -40 C) | at most 1.224 V | met | extracted core |  |
+| vout_low_mismatch, -40 and 125 C (dc) | | 1.1894 V (125 C) | at least 1.176 V | met | extracted core |  |
+| vout_high_mismatch (dc) | | 1.2079 V (-40 C) | at most 1.224 V | met | extracted core |  |
+| phase_margin, 0.5 and 10 mA (loop) | 60.8 deg at 10 mA | 58.4 deg (slow, 10 mA) | at least 45 deg | met | extracted core |  |
+| psrr_100k, 10 mA (psrr) | 40.2 dB | 37.9 dB (slow) | at least 24 dB | met | extracted core | 40.36 dB (37.78 dB, slow) |
+| psrr_1m, 10 mA, stretch (psrr) | 18.9 dB | 15.4 dB (slow) | at least 12 dB | met, stretch | extracted core | 19.52 dB (16.16 dB, slow) |
 | undershoot, 0.5 to 5 mA in 1 us (loadstep) | 19.5 mV | 20.2 mV (fast) | at most 150 mV | met | extracted core |  |
 | settling to 1% (loadstep) | 0.12 us | 0.17 us (slow) | at most 5 us | met | extracted core |  |
 | ground_current, 0.5 mA, from a transient (iq) | 81.7 uA | | at most 120 uA | met | extracted core |  |
 | startup, 0.5 and 10 mA, en tied to vin (startup) | 0.0057 % | 0.73 % (slow, 0.5 mA) | at most 1 % | met | extracted core |  |
 | bias_startup (bias_startup) | 5.7e-5 % | 1.3e-4 % (slow) | at most 1 % | met | schematic |  |
-| model_psrr, 10 mA, three-stage model from block benches (model) | 0.15 dB | 0.18 dB (fast) | at most 3 dB | met | model against extracted core | |
-| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 28.9 uVrms at 0.5 mA | 32.1 uVrms (fast, 0.5 mA) | at most 40 uVrms | met | extracted core | 28.74 uVrms at 0.5 mA (32.07 uVrms, fast) |
+| model_psrr, 10 mA, three-stage model from block benches (model) | 0.16 dB | 0.18 dB (fast) | at most 3 dB | met | model against extracted core | |
+| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 26.5 uVrms at 0.5 mA | 29.6 uVrms (fast, 0.5 mA) | at most 40 uVrms | met | extracted core | 26.32 uVrms at 0.5 mA (29.56 uVrms, fast) |
 | trim_logic_failures, all 32 codes on the RTL and the routed netlist (trim_logic) | 0 | | 0 | met | logic | |
 | trim_logic_unknowns, reset test (trim_logic) | 0 | | 0 | met | logic | |
 | trim_flow_violations (trim_flow) | 0 | | 0 | met | routed decoder | |
@@ -152,65 +152,64 @@ Rows of our own, from the design review in doc/:
 
 | row (bench) | tt | worst (where) | limit | status | from |
 |---|---|---|---|---|---|
-| gain_margin, 0.5 and 10 mA (loop) | 18.6 dB | 15.9 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
-| light_load_pm, 0.1 mA (loop) | 76.8 deg | 75.1 deg (fast) | at least 45 deg | met | extracted core |
-| light_load_gm, 0.1 mA (loop) | 11.2 dB | 9.2 dB (fast) | at least 6 dB | met | extracted core |
+| gain_margin, 0.5 and 10 mA (loop) | 18.3 dB at 0.5 mA | 16.1 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
+| light_load_pm, 0.1 mA (loop) | 76.4 deg | 74.6 deg (fast) | at least 45 deg | met | extracted core |
+| light_load_gm, 0.1 mA (loop) | 11.3 dB | 9.3 dB (fast) | at least 6 dB | met | extracted core |
 | no_load_ring, 100 us after a 50 uA kick, no external load (noload) | 0 % | 0 % | at most 10 % | met | extracted core |
-| no_load_vout (noload) | 1.2008 V | 1.1965 to 1.2053 V | 1.176 to 1.224 V | met | extracted core |
-| psrr_100k_light, 0.5 mA (psrr) | 37.1 dB | 34.0 dB (slow) | at least 28 dB | met | extracted core |
-| psrr_floor, lowest PSRR from 1 kHz to 100 MHz (psrr) | -2.7 dB | -2.8 dB (fast, 10 mA) | at least 0 dB | missed, out of reach after three attempts | extracted core |
+| no_load_vout (noload) | 1.2005 V | 1.1960 to 1.2050 V | 1.176 to 1.224 V | met | extracted core |
+| psrr_100k_light, 0.5 mA (psrr) | 37.1 dB | 34.2 dB (slow) | at least 28 dB | met | extracted core |
+| psrr_floor, lowest PSRR from 1 kHz to 100 MHz (psrr) | -2.7 dB at 10 mA | -2.8 dB (fast, 10 mA) | at least 0 dB | missed, out of reach after three attempts | extracted core |
 | shutdown_current, en low, output free and held at 1.2 V (shutdown) | 0.0007 uA | 0.037 uA (fast) | at most 1 uA | met | extracted core |
 | enable_settle, 20 us after en rises (enable) | 1.7e-4 % | 1.0e-3 % (slow, 0.5 mA) | at most 1 % | met | extracted core |
 | enable_overshoot (enable) | 0 mV | 0.001 mV | at most 60 mV | met | extracted core |
-| en_glitch, 10 ns low glitch at 10 mA (enable) | 0.005 mV | 0.009 mV (fast) | at most 12 mV | met | extracted core |
-| discharge, unloaded output under 0.1 V after en falls (enable) | 1.67 us | 2.25 us (slow) | at most 20 us | met | extracted core |
+| en_glitch, 10 ns low glitch at 10 mA (enable) | 0.005 mV | 0.007 mV (slow) | at most 12 mV | met | extracted core |
+| discharge, unloaded output under 0.1 V after en falls (enable) | 1.66 us | 2.25 us (slow) | at most 20 us | met | extracted core |
 | startup_overshoot, 10 us supply ramp, en tied to vin (startup) | 0 mV | 0 mV | at most 60 mV | met | extracted core |
-| inner_loop_ringing, 1.5 us after a 10% kick (kick) | 0.056 % | 0.21 % (slow, 0.5 mA) | at most 10 % | met | extracted core |
-| inner_loop_damping, second swing over the first within 100 ns (kick) | 0.10 % | 3.8 % (fast, 10 mA) | at most 20 % | met | extracted core |
-| vout_low_centred, no mismatch (dc) | 1.1969 V | 1.1966 V (fast, 125 C) | at least 1.194 V | met | extracted core |
-| vout_high_centred, no mismatch (dc) | 1.2052 V | 1.2056 V (slow, -40 C) | at most 1.206 V | met | extracted core |
-| ea1_mirror_pole, from the diode node's impedance (ea1_mirror) | 66.5 MHz | 54.1 MHz (slow) | at least 20.5 MHz | met | extracted core |
+| inner_loop_ringing, 1.5 us after a 10% kick (kick) | 0.056 % | 0.20 % (slow, 0.5 mA) | at most 10 % | met | extracted core |
+| inner_loop_damping, second swing over the first within 100 ns (kick) | 0.056 % at 10 mA | 3.6 % (fast, 10 mA) | at most 20 % | met | extracted core |
+| vout_low_centred, no mismatch (dc) | 1.1965 V | 1.1961 V (fast, 125 C) | at least 1.194 V | met | extracted core |
+| vout_high_centred, no mismatch (dc) | 1.2048 V | 1.2053 V (slow, -40 C) | at most 1.206 V | met | extracted core |
+| ea1_mirror_pole, from the diode node's impedance (ea1_mirror) | 52.4 MHz | 45.6 MHz (slow) | at least 20.5 MHz | met | extracted core |
 | core_supply, core alone from a 5 uA bench bias (core) | 58.4 uA | 56.2 to 60.0 uA | 54 to 66 uA | met | extracted core |
-| wiring_v1, wiring_gate, wiring_fb (wiring) | 38.9, 52.0, 18.7 fF | | at most 40, 60, 20 fF | met | layout |
-| release_overshoot, 5 mA to no load in 1 us (release) | 45.7 mV | 45.7 mV (tt) | at most 60 mV | met | extracted core |
-| release_dip (release) | 89.7 mV | 111.0 mV (slow) | at most 150 mV | met | extracted core |
+| wiring_v1, wiring_gate, wiring_fb (wiring) | 39.2, 52.0, 18.7 fF | | at most 40, 60, 20 fF | met | layout |
+| release_overshoot, 5 mA to no load in 1 us (release) | 45.6 mV | 45.6 mV (tt) | at most 60 mV | met | extracted core |
+| release_dip (release) | 90.0 mV | 111.2 mV (slow) | at most 150 mV | met | extracted core |
 | mux_ron, the selected switch with fb at 0.8 V (mux) | 1143 Ohm | 1386 Ohm (fast) | at most 2000 Ohm | met | ldo_divider schematic |
 | mux_leak, the 31 off switches into fb (mux) | 0.0004 nA | 0.66 nA (fast) | at most 1 nA | met | ldo_divider schematic |
 | trim_range_up, code 15 over code 0 (trim) | 3.49 % | 3.43 % (fast) | at least 3.0 % | met | extracted core |
 | trim_range_down, code 0 over code -16 (trim) | 3.48 % | 3.41 % (fast) | at least 3.2 % | met | extracted core |
 | trim_step_mean (trim) | 0.225 % | 0.221 to 0.229 % | 0.2 to 0.25 % | met | extracted core |
 | trim_dnl, farthest step from the mean, in mean steps (trim) | 0.070 | 0.071 (slow) | at most 0.5 | met | extracted core |
-| trim_pm, codes -16 and 15, 0.5 and 10 mA (loop) | 60.8 deg | 58.4 deg (slow, 10 mA) | at least 45 deg | met | extracted core |
-| trim_gm, codes -16 and 15 (loop) | 18.5 dB | 15.8 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
-| trim_psrr_100k, codes -16 and 15 (psrr) | 36.8 dB | 33.7 dB (slow, 0.5 mA) | at least 24 dB | met | extracted core |
-| model_pm, the model's predicted phase margin, 0.5 and 10 mA (model) | 60.6 deg | 58.1 deg (slow, 10 mA) | at least 45 deg | met | model from block benches |
-| model_pm_err, against the loop bench (model) | 0.48 deg | 0.56 deg (fast, 10 mA) | at most 5 deg | met | model against extracted core |
-| network_psrr, the measured network against transistors, 10 mA, stretch (network) | 0.035 dB | 0.036 dB (fast) | at most 3 dB | met, stretch | model against extracted core |
-| offset_model_spread, model's output, 1 sigma of 30 samples (offset) | 3.16 mV | | at most 3 mV | missed, pending | model from block benches |
-| offset_vout_spread, regulator's output, 1 sigma of 30 samples (offset) | 2.55 mV | | at most 3 mV | met | extracted core |
-| trimmed_vout_low, after the production trim, 30 samples, line, load, -40 to 125 C (trim_search) | | 1.1942 V | at least 1.191 V | met | extracted core |
-| trimmed_vout_high (trim_search) | | 1.2050 V | at most 1.209 V | met | extracted core |
-| trimmed_vout_low_aim and trimmed_vout_high_aim, the 0.5% aim, stretch (trim_search) | | 1.1942 to 1.2050 V | 1.194 to 1.206 V | met, stretch | extracted core |
+| trim_pm, codes -16 and 15, 0.5 and 10 mA (loop) | 60.6 deg at 10 mA | 58.3 deg (slow, 10 mA) | at least 45 deg | met | extracted core |
+| trim_gm, codes -16 and 15 (loop) | 18.3 dB at 0.5 mA | 16.0 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
+| trim_psrr_100k, codes -16 and 15 (psrr) | 36.8 dB at 0.5 mA | 33.9 dB (slow, 0.5 mA) | at least 24 dB | met | extracted core |
+| model_pm, the model's predicted phase margin, 0.5 and 10 mA (model) | 60.3 deg at 10 mA | 58.0 deg (slow, 10 mA) | at least 45 deg | met | model from block benches |
+| model_pm_err, against the loop bench (model) | 0.47 deg at 10 mA | 0.55 deg (fast, 10 mA) | at most 5 deg | met | model against extracted core |
+| network_psrr, the measured network against transistors, 10 mA, stretch (network) | 0.034 dB | 0.036 dB (fast) | at most 3 dB | met, stretch | model against extracted core |
+| offset_model_spread, model's output, 1 sigma of 30 samples (offset) | 2.71 mV | | at most 3 mV | met | model from block benches |
+| offset_vout_spread, regulator's output, 1 sigma of 30 samples (offset) | 1.97 mV | | at most 3 mV | met | extracted core |
+| trimmed_vout_low, after the production trim, 30 samples, line, load, -40 to 125 C (trim_search) | | 1.1943 V | at least 1.191 V | met | extracted core |
+| trimmed_vout_high (trim_search) | | 1.2052 V | at most 1.209 V | met | extracted core |
+| trimmed_vout_low_aim and trimmed_vout_high_aim, the 0.5% aim, stretch (trim_search) | | 1.1943 to 1.2052 V | 1.194 to 1.206 V | met, stretch | extracted core |
 
 The release bench also prints the supply current with no load once the output has settled: 154.3
 uA at tt, 117.0 uA at slow and 215.0 uA at fast, about half of it the preload. The trim bench prints
 the output's excursion beyond its old and new levels when the code steps while the regulator
-runs, at most 0.017 mV at tt, 0.013 mV at slow and 0.052 mV at fast.
+runs, at most 0.017 mV at tt, 0.049 mV at slow and 0.052 mV at fast.
 
 The mismatch samples from the same run, with the distance of their mean to the nearer limit:
 
 | figure | temperature | mean | spread (1 sigma) | distance to limit |
 |---|---|---|---|---|
-| highest output over line and load | -40 C | 1.2057 V | 2.7 mV | 6.7 sigma |
-| highest output over line and load | 125 C | 1.2011 V | 2.6 mV | 9.0 sigma |
-| lowest output over line and load | -40 C | 1.2018 V | 2.6 mV | 9.9 sigma |
-| lowest output over line and load | 125 C | 1.1974 V | 2.6 mV | 8.4 sigma |
+| highest output over line and load | -40 C | 1.2045 V | 2.1 mV | 9.5 sigma |
+| highest output over line and load | 125 C | 1.1999 V | 2.0 mV | 11.8 sigma |
+| lowest output over line and load | -40 C | 1.2007 V | 2.0 mV | 12.5 sigma |
+| lowest output over line and load | 125 C | 1.1962 V | 2.0 mV | 10.1 sigma |
 
-Two figures fall short. The regulator gains up to 2.8 dB from its supply between 7 and 30 MHz
+One figure falls short. The regulator gains up to 2.8 dB from its supply between 7 and 30 MHz
 (psrr_floor), which three recorded attempts could not cure without losing gain margin at light
 load. The design notes in doc/ tell that story. The release clamp's drain on the gate took about
-0.1 dB from it. The model's output spread from block benches, 3.16 mV against our own 3 mV row
-(offset_model_spread), is larger than the regulator's own 2.55 mV and is pending.
+0.1 dB from it.
 
 Every operating point of the regulator converges through ngspice's gmin stepping, and some through
 its transient fallback, which the sign-off notes. The fallback runs for 60 us (the [spice] section
@@ -229,9 +228,9 @@ then benches ldo_ea1, ldo_ea2 and ldo_comp from their own schematic files (with 
 extracted wire loads), ldo_pass with the divider at code 0, and ldo_bias, each alone at those
 levels, and reads each one's admittances at its ports, vin among them. The same run gives the
 transistors' PSRR, loop gain and noise to compare. In `signoff run signoff/ldo.toml`, with the
-core extracted, the model is within 0.72 dB of the transistors at 100 kHz, 1.04 dB at 1 MHz and
-0.31 dB at 10 MHz at every corner and at 0.5 and 10 mA, its phase margin is within 0.56 deg and
-its gain margin within 0.44 dB of the loop bench's, and its noise within 0.8% of .noise. At 100
+core extracted, the model is within 0.75 dB of the transistors at 100 kHz, 1.07 dB at 1 MHz and
+0.34 dB at 10 MHz at every corner and at 0.5 and 10 mA, its phase margin is within 0.55 deg and
+its gain margin within 0.48 dB of the loop bench's, and its noise within 0.9% of .noise. At 100
 kHz ldo_ea1's cascoded load carries 63 to 84% of the supply ripple at the output; at 1 MHz the
 pass device's source carries 71 to 87%. The datasheet gives the parameters, the poles and zeros
 at every corner and load, each path's share and each block's share of the noise.
@@ -239,8 +238,9 @@ at every corner and load, each path's share and each block's share of the noise.
 The network that the first model measured on the regulator's ports (nowcap/network.py) is printed
 beside it as a check by the bench `network`, at 10 mA, with a stretch row. The offset bench, `offset`, reads ldo_ea1's input offset on ldo_ea1 alone
 and the divider's ratio at every code on ldo_divider alone; over the 30 samples the model's output
-spreads by 3.16 mV and the regulator's by 2.55 mV (1 sigma), which misses our 3 mV row for the
-model (pending, since each run draws its own devices).
+spreads by 2.71 mV and the regulator's by 1.97 mV (1 sigma), both under our 3 mV rows. Each run
+draws its own devices, so the spreads compare and the samples do not. The model's spread first
+read 3.16 mV, which led to ldo_ea1's mirror with four fingers a side (design notes).
 
 ## Production trim
 
@@ -249,9 +249,9 @@ round((1.2 V - vout) / 2.7 mV), held within -16 to 15; write it and read vout ag
 divider's design step (one 360 Ohm unit over the 160 kOhm below fb), a constant of the test
 program. The bench trim_search runs this procedure on each of the sign-off's 30 samples at tt,
 then holds the code over 1.62 and 1.98 V, 0.5 and 10 mA, at -40, 27 and 125 C. In `signoff run
-signoff/ldo.toml` the untrimmed outputs at the trim point lie from -4.0 to +7.5 mV (1 sigma 2.55 mV),
-the codes chosen run from -3 to 1, and every trimmed output over those 12 points lies from 1.1942 to
-1.2050 V, inside the 0.75% rows and inside the 0.5% aim (stretch rows).
+signoff/ldo.toml` the untrimmed outputs at the trim point lie from -6.0 to +4.0 mV (1 sigma 1.97 mV),
+the codes chosen run from -1 to 2, and every trimmed output over those 12 points lies from 1.1943 to
+1.2052 V, inside the 0.75% rows and inside the 0.5% aim (stretch rows).
 `make trimsearch` runs the same with the reference 2% off either way and at slow and fast
 (doc/trim_search.rst), and `make record` trims 10,000 parts drawn from the model's offset and
 divider spread (doc/trim_record.rst).
@@ -298,7 +298,7 @@ mux, trim and release benches ran at the four crossings in the same way. Every t
 multiplexer row is met there. release_overshoot first missed at ff with high passives, 62.4 mV
 against 60 mV; with the preload's mirror shortened it is 54.8 mV there, and the release bench
 ran again at the four crossings (the Crossings document has the table). `make crossings` was
-not run again:
+not run again, nor after ldo_ea1's mirror went to four fingers a side:
 
 | row | ss, 1.62 V, -40 C | ff, 1.62 V, 125 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|
