@@ -4,7 +4,7 @@ nowcap-ldo datasheet
 nowcap-ldo is a capless low-dropout regulator for SKY130. It makes 1.2 V from a 1.62 to 1.98 V
 supply for a processor's clock and PLL domain, for loads of 0.5 to 10 mA from -40 to 125 C, with
 only the domain's 100 pF of on-chip decoupling at its output. Its main figure is supply rejection
-at 100 kHz: 37.1 dB or more at 10 mA at every corner (psrr bench, extracted core, ``signoff run
+at 100 kHz: 37.9 dB or more at 10 mA at every corner (psrr bench, extracted core, ``signoff run
 signoff/ldo.toml``). An en pin powers it down to 0.037 uA or less, and the loop follows its load,
 so it is stable from no external load to 10 mA.
 
@@ -122,7 +122,7 @@ current is 0.037 uA or less at every corner, with vout
 free and with vout held at 1.2 V from outside (shutdown bench). A supply that holds vout up draws
 about 0.6 mA through the discharge resistor.
 
-en passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns glitch moves vout by 0.009 mV or
+en passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns glitch moves vout by 0.007 mV or
 less (enable bench, 10 mA). Once the deglitched en is high the bias starts, and on rises when the
 bias detector has seen current for about 0.5 us and vin is above 1.53 V (1.50 V falling), where
 ldo_ea1 has headroom at the slow corner. Only then are the pass gate and the discharge released.
@@ -136,7 +136,7 @@ under 0.1 V within 2.25 us.
 When the load falls from 5 mA to zero in 1 us, the loop first drives the pass gate past cut-off.
 A clamp in ldo_pass then holds the gate near the level at which the pass device would carry about
 30 uA, so the loop takes it back quickly. The light-load preload comes on within about 0.1 us of
-the load falling away, so the output stays within 45.7 mV above and 111.0 mV
+the load falling away, so the output stays within 45.6 mV above and 111.2 mV
 below its final value at every corner (release bench). With no load the regulator draws 154.3 uA
 at tt (117.0 uA at slow, 215.0 uA at fast), about half of it the preload that keeps the output
 pole up.
@@ -154,7 +154,7 @@ switch's resistance (1.4 kOhm or less) costs no accuracy.
 Set the code while en is low, or before the supply comes up. A code that changes while the
 regulator runs is safe, since its decoder and switches settle within nanoseconds: when the trim
 bench steps the code every 10 us, the output leaves the span between its old and new level by at
-most 0.052 mV (fast). The loop keeps 58.4 deg of phase margin, 15.8 dB of gain margin and 33.7 dB
+most 0.052 mV (fast). The loop keeps 58.3 deg of phase margin, 16.0 dB of gain margin and 33.9 dB
 of PSRR at 100 kHz at the two extreme codes.
 
 .. image:: datasheet_trim.png
