@@ -195,7 +195,7 @@ temperature, read vout; the code is round((1.2 V - vout) / 2.7 mV), held within 
 it and read vout again. 2.7 mV is the divider's design step, a constant of the test program, not
 a measurement on each part. The code then holds the output within 0.75% of 1.2 V (1.191 to
 1.209 V) over line, load and -40 to 125 C on every sample run on transistors, and within the 0.5%
-aim too, by 0.15 mV at worst. Of 10,000 parts drawn from the model, 99.84% stay within 0.5% with
+aim too, by 0.1 mV at worst. Of 10,000 parts drawn from the model, 98.30% stay within 0.5% with
 the reference 2% low and all of them with the reference at 0.8 or 0.816 V.
 
 .. list-table:: Production trim (bench trim_search; ``make trimsearch``; ``make record``)
@@ -211,31 +211,31 @@ the reference 2% low and all of them with the reference at 0.8 or 0.816 V.
      - 1.1943 to 1.2052 V
      - 30, 30 of 30
    * - tt, ref 0.784 V, 30 samples (``make trimsearch``)
-     - -28.0 to -16.6 mV
-     - 1.1942 to 1.2054 V
+     - -29.9 to -20.1 mV
+     - 1.1941 to 1.2053 V
      - 30, 30 of 30
    * - tt, ref 0.816 V, 30 samples (``make trimsearch``)
-     - +20.0 to +31.5 mV
-     - 1.1944 to 1.2052 V
+     - +18.0 to +28.0 mV
+     - 1.1944 to 1.2049 V
      - 30, 30 of 30
    * - slow, ref 0.8 V, 30 samples (``make trimsearch``)
-     - -3.6 to +7.9 mV
-     - 1.1942 to 1.2054 V
+     - -5.5 to +4.4 mV
+     - 1.1942 to 1.2053 V
      - 30, 30 of 30
    * - fast, ref 0.8 V, 30 samples (``make trimsearch``)
-     - -4.4 to +7.1 mV
-     - 1.1943 to 1.2053 V
+     - -6.3 to +3.6 mV
+     - 1.1942 to 1.2053 V
      - 30, 30 of 30
    * - tt, ref 0.8 V, 10,000 parts from the model (``make record``)
-     - 1 sigma 3.00 mV
+     - 1 sigma 2.61 mV
      - 1.1942 to 1.2052 V
      - 100.00%, 100.00%
    * - tt, ref 0.784 V, 10,000 parts from the model (``make record``)
-     - 1 sigma 2.99 mV (about the reference's 2%)
+     - 1 sigma 2.60 mV (about the reference's 2%)
      - 1.1939 to 1.2054 V
-     - 100.00%, 99.84%
+     - 100.00%, 98.30%
    * - tt, ref 0.816 V, 10,000 parts from the model (``make record``)
-     - 1 sigma 3.00 mV (about the reference's 2%)
+     - 1 sigma 2.62 mV (about the reference's 2%)
      - 1.1944 to 1.2051 V
      - 100.00%, 100.00%
 

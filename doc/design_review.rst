@@ -373,8 +373,8 @@ are built. The drawing's findings (R25 to R29) belong to the whole regulator dra
      - trim_range_up, trim_range_down, trim_step_mean and trim_dnl at every corner; the after-trim
        rows trimmed_vout_low and trimmed_vout_high on the 30 samples (trim_search), with the 0.5%
        aim as stretch rows; ``make trimsearch`` and ``make record`` for the reference 2% off, slow
-       and fast, and 10,000 parts. Every sample of the five transistor cases lies within 1.1942 to
-       1.2054 V, inside the aim as well.
+       and fast, and 10,000 parts. Every sample of the five transistor cases lies within 1.1941 to
+       1.2053 V, inside the aim as well.
    * - R33
      - The decoder at transistor level in every bench, and a trim search over many points on
        transistors, would take CI far past its aim.
