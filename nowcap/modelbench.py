@@ -278,23 +278,20 @@ def wire_loads(netlist: str, parent: str) -> dict[str, float]:
     return loads
 
 
-def noise_sources(record: BlockRecord, temp_c: float) -> list[model.NoiseSource]:
-    b = record.blocks
-    nb_spread = model.supply_from(b).nb_into
-    nb_self = b.self_sum("ea1_nb", "ea2_nb", "comp_nb", "pass_nb", "bias_nb")
+def noise_sources(record: BlockRecord, supply: model.Supply, temp_c: float) -> list[model.NoiseSource]:
+    """Each port's noise current; one into nb spreads as the supply's bias path does."""
     sources = []
     for port, (node, block) in NOISE_PORTS.items():
         if node == "nb":
-            sources.append(model.NoiseSource(block, node, record.noise[port], nb_spread, nb_self))
+            sources.append(model.NoiseSource(block, node, record.noise[port], supply.nb_into, supply.nb_self))
         else:
             sources.append(model.NoiseSource(block, node, record.noise[port]))
     sources.append(model.ref_noise(temp_c, record.noise_hz))
     return sources
 
 
-def model_figures(regulator: RegulatorRecord, blocks: BlockRecord, temp_c: float) -> dict[str, float]:
-    stages = model.stages_from(blocks.blocks)
-    supply = model.supply_from(blocks.blocks)
+def model_figures(regulator: RegulatorRecord, blocks: BlockRecord, stages: model.Stages, supply: model.Supply,
+                  temp_c: float) -> dict[str, float]:
     result: dict[str, float] = {}
     for label, frequency in CHECK_FREQUENCIES.items():
         transistors = at_frequency(regulator.psrr_hz, regulator.psrr_db, frequency)
@@ -319,7 +316,7 @@ def model_figures(regulator: RegulatorRecord, blocks: BlockRecord, temp_c: float
         result["loop_gm_db"] = regulator.loop["loop_gm_db"]
     result["model_dc_gain_db"] = margins.dc_gain_db
 
-    spectra = model.noise_spectra(stages, blocks.noise_hz, noise_sources(blocks, temp_c))
+    spectra = model.noise_spectra(stages, blocks.noise_hz, noise_sources(blocks, supply, temp_c))
     total = sum(spectra.values())
     result["model_noise_uvrms"] = model.integrated_uvrms(blocks.noise_hz, total)
     result["transistor_noise_uvrms"] = regulator.loop["noise_uvrms"]
@@ -388,8 +385,7 @@ def write_network_curves(path: Path, network: Regulator, psrr_hz: np.ndarray, ps
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_roots(path: Path, stages: model.Stages) -> None:
-    poles, zeros = model.poles_zeros(stages)
+def write_roots(path: Path, poles: np.ndarray, zeros: np.ndarray) -> None:
     lines = ["kind,real_hz,imag_hz"]
     lines += [f"pole,{root.real:.6g},{root.imag:.6g}" for root in poles]
     lines += [f"zero,{root.real:.6g},{root.imag:.6g}" for root in zeros]
@@ -423,11 +419,12 @@ def main(argv: list[str] | None = None) -> int:
             wires = wire_loads(netlist.read_text(), (Path.cwd() / PARENT_NETLIST).read_text())
             params.update({f"wire_{name}": value for name, value in wires.items()})
             blocks = read_blocks(run_deck("model_blocks", BLOCKS_DECK, run_dir, header, netlist, False, params))
-            result = model_figures(regulator, blocks, temp_c)
             stages = model.stages_from(blocks.blocks)
-            write_curves(run_dir / CURVES, stages, model.supply_from(blocks.blocks), regulator.psrr_hz,
-                         regulator.psrr_db)
-            write_roots(run_dir / ROOTS, stages)
+            supply = model.supply_from(blocks.blocks)
+            result = model_figures(regulator, blocks, stages, supply, temp_c)
+            write_curves(run_dir / CURVES, stages, supply, regulator.psrr_hz, regulator.psrr_db)
+            poles, zeros = model.poles_zeros(stages)
+            write_roots(run_dir / ROOTS, poles, zeros)
     except (ModelBenchError, ModelError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -435,7 +432,6 @@ def main(argv: list[str] | None = None) -> int:
     if not network_only:
         print(f"note: block admittances read at {model.G_HZ:g} Hz for conductance and {model.C_HZ:g} Hz "
               "for capacitance")
-        poles, zeros = model.poles_zeros(stages)
         for kind, roots in (("poles", poles), ("zeros", zeros)):
             print(f"note: {kind} of T(s) in Hz: " + ", ".join(f"{root.real:.4g}{root.imag:+.4g}j" for root in roots))
     for name, value in result.items():

@@ -204,8 +204,8 @@ def test_the_bench_figures_come_from_the_model():
     psrr_hz = np.array([1e4, 1e5, 1e6, 1e7])
     regulator = RegulatorRecord({}, psrr_hz, np.full(4, 30.0),
                                 {"loop_pm_deg": 50.0, "loop_ugf_hz": 2e6, "loop_gm_db": 15.0, "noise_uvrms": 20.0})
-    result = model_figures(regulator, blocks, 27.0)
     read = model.stages_from(blocks.blocks)
+    result = model_figures(regulator, blocks, read, model.supply_from(blocks.blocks), 27.0)
     assert result["model_pm_deg"] == pytest.approx(model.margins(read).pm_deg)
     assert result["pm_err_deg"] == pytest.approx(abs(result["model_pm_deg"] - 50.0))
     assert result["psrr_100k_err_db"] == pytest.approx(abs(result["model_psrr_100k_db"] - 30.0))
