@@ -33,9 +33,11 @@ $(TABLES) &: nowcap/gmid.py
 sizing: $(TABLES)
 	$(PYTHON) -m nowcap.sizing --tables $(GMID) --targets netlist/sizing.toml
 
-# the core's GDS, which signoff/core.toml checks
+# every drawn cell's GDS, each from its own script
+LAYOUTS = ldo_core
 layout:
-	$(PYTHON) layout/ldo_core.py build/layout
+	@mkdir -p build/layout
+	@for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py build/layout || exit 1; done
 
 # every bench of the regulator at the typical corner, then the rows that missed there
 # A missed row makes signoff sim exit non-zero, so the loop goes on and the log is read at the
