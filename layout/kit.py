@@ -9,6 +9,7 @@ LAYERS = {
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
     "rpm": (86, 20), "hvi": (75, 20), "prboundary": (235, 4),
+    "m4block": (71, 4), "m5block": (72, 4), "m4fillblock": (112, 4), "m5fillblock": (117, 4),
 }
 LEVELS = ["li", "m1", "m2", "m3", "m4"]
 VIAS = ["mcon", "via", "via2", "via3"]
@@ -86,6 +87,7 @@ def ring(cell, kind, x0, y0, x1, y1, width=0.41):
     tap_strip(cell, kind, x0, y1 - width, x1, y1)
     tap_strip(cell, kind, x0, y0 + width, x0 + width, y1 - width, (x0, y0 + width + 0.2, x0 + width, y1 - width - 0.2))
     tap_strip(cell, kind, x1 - width, y0 + width, x1, y1 - width, (x1 - width, y0 + width + 0.2, x1, y1 - width - 0.2))
+    return (x0, y0, x1, y1)
 
 
 # transistors
@@ -321,3 +323,43 @@ def ground(cell, x, y, y_rail):
     """An li1 strap from a tap at height y to a met1 line at y_rail, with a contact there."""
     box(cell, "li", x - 0.2, min(y, y_rail) - 0.2, x + 0.2, max(y, y_rail) + 0.2)
     cuts(cell, "mcon", x - 0.1, y_rail - 0.1, x + 0.1, y_rail + 0.1)
+
+
+# ring metal, boundary and blockage
+
+def ring_metal(cell, rect, width=0.41, keep=0.3, shortest=0.6):
+    """Met1 and mcon over the sides of a tap ring, kept clear of the met1 already drawn in the cell.
+
+    A side that other met1 crosses is cut there, and only straight pieces are kept, each with its
+    own contacts, so every piece sits on the ring's li1 and none floats."""
+    x0, y0, x1, y1 = rect
+    sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
+    number = LAYERS["m1"][0]
+    existing = [shape for shape in cell.polygons if shape.layer == number]
+    grown = gdstk.offset(existing, keep, join="miter") if existing else []
+    drawn = []
+    for side in sides:
+        strip = gdstk.rectangle(side[:2], side[2:])
+        for piece in (gdstk.boolean(strip, grown, "not") if grown else [strip]):
+            (px0, py0), (px1, py1) = piece.bounding_box()
+            if len(piece.points) != 4 or max(px1 - px0, py1 - py0) < shortest or min(px1 - px0, py1 - py0) < 0.35:
+                continue
+            drawn.append(box(cell, "m1", px0, py0, px1, py1))
+            cuts(cell, "mcon", px0 + 0.06, py0 + 0.06, px1 - 0.06, py1 - 0.06)
+    return drawn
+
+
+def boundary(cell, margin=0.0):
+    """A prBoundary over everything drawn in the cell."""
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return box(cell, "prboundary", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def blockage(cell, rect):
+    """Routing and fill blockage on met4 and met5 over a rectangle, as over a MIM's top plate.
+
+    Magic books met4 or met5 over a top plate on the bottom plate's net, so a wire of another net
+    there would hide its coupling to the top plate."""
+    for layer in ("m4block", "m5block", "m4fillblock", "m5fillblock"):
+        box(cell, layer, *rect)

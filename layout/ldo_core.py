@@ -6,8 +6,8 @@ import sys
 
 import gdstk
 
-from kit import (BUS_GAP, GATE_SIDE, HEAD, box, cuts, drop, fet, ground, hwire, join, mim, middle, port, reach,
-                 res_high_po, ring, tap_strip, tie_dummies, tie_source, via, vwire)
+from kit import (BUS_GAP, GATE_SIDE, HEAD, blockage, boundary, box, cuts, drop, fet, ground, hwire, join, mim, middle,
+                 port, reach, res_high_po, ring, ring_metal, tap_strip, tie_dummies, tie_source, via, vwire)
 
 # Device sizes in um. A group of fingers lists the width of one finger. Each MIM is drawn as nx by ny
 # equal units on one met3 plate, because the kit's generator stops at 30 um; LVS merges the units and
@@ -77,13 +77,14 @@ def build(path):
     tail, share, switch = SIZES["tail"], SIZES["share"], SIZES["switch"]
     shift, cs, mirror, buffer, rz = (SIZES[name] for name in ("shift", "cs", "mirror", "buffer", "rz"))
     hug = 0.3 + 0.41
+    p_rings = []
 
     # nb sink row
     gates, sds, far = sink_fingers()
     sinks = fet(cell, "nfet_01v8", 5.0, 6.0, sink["w"], sink["l"], gates, sds, bar="nb", far_heads=far,
                 sd_buses=["gnd", "shift", "gate", "buffer", "pcas"], gate_buses=["nb"])
     s_left, s_right, s_top = sinks.diff[0] - hug, sinks.diff[2] + hug, sinks.diff[3] + GATE_SIDE + 0.41
-    ring(cell, "p", s_left, sinks.diff[1] - GATE_SIDE - 0.41, s_right, s_top)
+    p_rings.append(ring(cell, "p", s_left, sinks.diff[1] - GATE_SIDE - 0.41, s_right, s_top))
     tie_dummies(cell, sinks, s_left + 0.2, s_right - 0.2)
     for head in sinks.far_heads.values():
         box(cell, "li", head[0], head[1], head[2], s_top - 0.2)
@@ -97,7 +98,7 @@ def build(path):
                     ["gnd", "sense", "sense", "sense", "gnd"], ["gnd", "tail", "gnd", "tail", "gnd", "tail"],
                     up=False, bar="sense", sd_buses=["tail", "gnd"], gate_buses=["sense"])
     t_left, t_right = x_tail - hug, share_row.diff[2] + hug
-    ring(cell, "p", t_left, fixed.diff[1] - GATE_SIDE - 0.41, t_right, share_row.diff[3] + GATE_SIDE + 0.41)
+    p_rings.append(ring(cell, "p", t_left, fixed.diff[1] - GATE_SIDE - 0.41, t_right, share_row.diff[3] + GATE_SIDE + 0.41))
     tie_dummies(cell, share_row, t_left + 0.2, t_right - 0.2)
 
     # input pair: row 2 below row 1, ABBA over BAAB, gate buses shared in the middle
@@ -109,7 +110,7 @@ def build(path):
                ["gnd", "fb", "ref", "ref", "fb", "gnd"], ["tail", "diode", "tail", "v1", "tail", "diode", "tail"],
                sd_buses=["tail", "diode", "v1"], gate_buses=["fb", "ref"], stub=0.2, sd=PAIR_SD, strap=PAIR_STRAP)
     left, right = low.diff[0] - hug, low.diff[2] + hug
-    ring(cell, "p", left, low.diff[1] - hug, right, high.diff[3] + hug)
+    p_rings.append(ring(cell, "p", left, low.diff[1] - hug, right, high.diff[3] + hug))
     centre = y_pair + pair["w"] + gap / 2
     tap_strip(cell, "p", left + 0.41, centre - 0.205, right - 0.41, centre + 0.205,
               (left + 0.61, centre - 0.205, right - 0.61, centre + 0.205))
@@ -136,6 +137,10 @@ def build(path):
     for x in strips:
         tap_strip(cell, "n", x, y_well - 0.3, x + 0.41, w_top - 0.41, (x, y_well, x + 0.41, w_top - 0.61))
     box(cell, "nwell", w_left - 0.18, y_well - hug - 0.18, w_right + 0.18, w_top + 0.18)
+
+    # The mirror row's right end has the well running on past the tap strip, so its left end gets
+    # 3 um more well than the ring needs, to keep the well edge as far from both end fingers.
+    box(cell, "nwell", w_left - 3.18, y_well - hug - 0.18, w_left, w_top + 0.18)
     tie_dummies(cell, ea1, w_left + 0.2, strips[0] + 0.2)
     tie_dummies(cell, ea2, strips[1] + 0.2, w_right - 0.2)
 
@@ -144,11 +149,11 @@ def build(path):
     follower = fet(cell, "nfet_01v8_lvt", x_b, 88.74, shift["w"], shift["l"], ["v1"] * shift["nf"],
                    ["shift", "vin"] * (shift["nf"] // 2) + ["shift"], up=False, bar="v1",
                    sd_buses=["vin", "shift"], gate_buses=["v1"])
-    ring(cell, "p", x_b - hug, follower.diff[1] - hug, follower.diff[2] + hug, follower.diff[3] + GATE_SIDE + 0.41)
+    p_rings.append(ring(cell, "p", x_b - hug, follower.diff[1] - hug, follower.diff[2] + hug, follower.diff[3] + GATE_SIDE + 0.41))
     source = fet(cell, "nfet_01v8_lvt", x_b, 62.0, cs["w"], cs["l"], ["shift"] * cs["nf"],
                  ["gnd", "mirror"] * (cs["nf"] // 2) + ["gnd"], bar="shift",
                  sd_buses=["mirror", "gnd"], gate_buses=["shift"])
-    ring(cell, "p", x_b - hug, source.diff[1] - GATE_SIDE - 0.41, source.diff[2] + hug, source.diff[3] + hug)
+    p_rings.append(ring(cell, "p", x_b - hug, source.diff[1] - GATE_SIDE - 0.41, source.diff[2] + hug, source.diff[3] + hug))
 
     # power-down shunts right of the follower's ring, sources on that ring
     x_shunt = 52.6
@@ -169,17 +174,19 @@ def build(path):
     buf = fet(cell, "nfet_01v8", 61.0, 8.0, buffer["w"], buffer["l"], ["vout"] * buffer["nf"],
               ["buffer", "vin"] * (buffer["nf"] // 2) + ["buffer"], bar="vout",
               sd_buses=["buffer", "vin"], gate_buses=["vout"])
-    ring(cell, "p", buf.diff[0] - hug, buf.diff[1] - GATE_SIDE - 0.41, buf.diff[2] + hug, buf.diff[3] + hug)
+    p_rings.append(ring(cell, "p", buf.diff[0] - hug, buf.diff[1] - GATE_SIDE - 0.41, buf.diff[2] + hug, buf.diff[3] + hug))
     x_rz, y_rz = 74.0, 13.0
     bottom_head, top_head = res_high_po(cell, x_rz, y_rz, rz["w"], rz["l"])
     span = rz["l"] / 2 + 2.08 + 0.7
-    ring(cell, "p", x_rz - rz["w"] / 2 - 1.11, y_rz - span - 0.41, x_rz + rz["w"] / 2 + 1.11, y_rz + span + 0.41)
+    p_rings.append(ring(cell, "p", x_rz - rz["w"] / 2 - 1.11, y_rz - span - 0.41, x_rz + rz["w"] / 2 + 1.11, y_rz + span + 0.41))
 
     # capacitors: Cm2 at the bottom, Cm1 and Cf above it, Cm1 and Cf on one vout plate
     cm2_plate, cm2_centre = mim(cell, 78.5, 0.25, **SIZES["cm2"])
     cm1_plate, cm1_centre = mim(cell, 60.0, 62.5, **SIZES["cm1"])
     cf_plate, cf_centre = mim(cell, cm1_plate[2] + 0.8, 62.5, **SIZES["cf"])
     box(cell, "m3", cm1_plate[2] - 0.2, cm1_plate[1], cf_plate[0] + 0.2, cm1_plate[3])
+    y_tab = middle(cf_plate)
+    vout_pin = box(cell, "m3", cf_plate[2] - 0.2, y_tab - 1.0, cf_plate[2] + 0.5, y_tab + 1.0)
 
     # rails
     rail_gnd = (0.3, 1.0, 76.8, 2.6)
@@ -217,12 +224,15 @@ def build(path):
     join(cell, 46.5, pb.buses["vin"], ea2.buses["vin"])
     join(cell, 58.0, rail_vin, ea2.buses["vin"], follower.buses["vin"], buf.buses["vin"])
     join(cell, 43.0, rail_gnd, fixed.buses["gnd"], sinks.buses["gnd"], source.buses["gnd"])
-    vwire(cell, "m1", 43.0, source.buses["gnd"][1], 84.0)
-    for y, start in ((15.0, s_right), (15.0, t_left), (centre, right), (66.0, x_b - hug), (83.0, x_b - hug)):
+    vwire(cell, "m1", 43.0, source.buses["gnd"][1], 88.9)
+    ties = ((15.0, s_right), (15.0, t_left), (centre, right), (47.0, right), (66.0, x_b - hug), (71.0, x_b - hug),
+            (83.0, x_b - hug), (88.4, x_b - hug))
+    for y, start in ties:
         box(cell, "li", min(start, 43.0) - 0.2, y - 0.2, max(start, 43.0) + 0.2, y + 0.2)
         cuts(cell, "mcon", 42.9, y - 0.1, 43.1, y + 0.1)
     for x, y in ((20.0, sinks.diff[1] - GATE_SIDE - 0.2), (52.0, fixed.diff[1] - GATE_SIDE - 0.2),
-                 (64.0, buf.diff[1] - GATE_SIDE - 0.2), (x_rz, y_rz - span - 0.2)):
+                 (64.0, buf.diff[1] - GATE_SIDE - 0.2), (68.0, buf.diff[1] - GATE_SIDE - 0.2),
+                 (x_rz, y_rz - span - 0.2), (x_rz - 1.1, y_rz - span - 0.2)):
         ground(cell, x, y, middle(rail_gnd))
 
     # buffer, zero and the capacitor plates
@@ -247,6 +257,8 @@ def build(path):
     y_jog = cm2_plate[3] + 2.4
     vwire(cell, "m4", cm2_centre[0], cm2_centre[1], y_jog + 0.2)
     hwire(cell, "m4", cm2_centre[0] - 0.2, cf_centre[0] + 0.2, y_jog)
+    x_edge = cf_plate[2] + 0.5
+    gate_pin = hwire(cell, "m4", cf_centre[0] - 0.2, x_edge, y_jog, 1.2)
     vwire(cell, "m4", cf_centre[0], y_jog - 0.2, cf_centre[1])
     y_v1 = reach(cell, follower.gate_buses["v1"], 58.3)
     via(cell, 58.3, y_v1, "m2", "m4")
@@ -276,8 +288,8 @@ def build(path):
     for net, bus in (("ref", low.gate_buses["ref"]), ("fb", low.gate_buses["fb"]), ("nb", sinks.gate_buses["nb"])):
         reach(cell, bus, 0.5)
         port(cell, "m2", net, (0.3, bus[1], 1.3, bus[3]))
-    port(cell, "m2", "gate", (74.0, y_gate - 0.25, 75.0, y_gate + 0.25))
-    port(cell, "m3", "vout", (x_vout - 0.3, 40.0, x_vout + 0.3, 41.0))
+    port(cell, "m4", "gate", (gate_pin[2] - 1.2, gate_pin[1], gate_pin[2], gate_pin[3]))
+    port(cell, "m3", "vout", (vout_pin[2] - 0.7, vout_pin[1], vout_pin[2], vout_pin[3]))
     for net, y in (("run", y_run), ("runb", y_runb)):
         box(cell, "m2", 0.3, y - 0.25, 1.3, y + 0.25)
         via(cell, 0.8, y, "m2", "m3")
@@ -285,6 +297,13 @@ def build(path):
     sense = share_row.gate_buses["sense"]
     reach(cell, sense, 0.5)
     port(cell, "m2", "sense", (0.3, sense[1], 1.3, sense[3]))
+
+    # met1 over the p rings, no routing over the capacitors, the cell's boundary
+    for rect in p_rings:
+        ring_metal(cell, rect)
+    for plate in (cm1_plate, cf_plate, cm2_plate):
+        blockage(cell, plate)
+    boundary(cell)
 
     library.write_gds(path)
     return library, cell
