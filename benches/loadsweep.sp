@@ -6,7 +6,7 @@ vsup sup 0 {vdd}
 rsup sup vin 0.5
 vref refsrc 0 0.8
 rref refsrc ref 10k
-xdut vin ref vout 0 vin 0 0 0 0 0 ldo
+xdut vin ref vout 0 vin 0 0 0 0 0 ldo_wired
 vsense vout sink 0
 iload sink 0 0
 

@@ -6,7 +6,7 @@ vsup sup 0 dc {vdd} ac 1
 rsup sup vin 0.5
 vref refsrc 0 0.8
 rref refsrc ref 10k
-xdut vin ref vout 0 vin trim4 trim3 trim2 trim1 trim0 ldo
+xdut vin ref vout 0 vin trim4 trim3 trim2 trim1 trim0 ldo_wired
 
 * trim pins of the closed loop, code 0 until the extreme codes are run
 vtrim4 trim4 0 0

@@ -6,7 +6,7 @@ vsup sup 0 {vdd}
 rsup sup vin 0.5
 vref refsrc 0 0.8
 rref refsrc ref 10k
-xdut vin ref vout 0 vin 0 0 0 0 0 ldo
+xdut vin ref vout 0 vin 0 0 0 0 0 ldo_wired
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
 .param cload_side = {sqrt(100e-12 / sw_cap_mim_ca) - sw_cap_mim_dw * 1e6}
 

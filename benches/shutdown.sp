@@ -12,7 +12,7 @@ vsup sup 0 {vdd}
 rsup sup vin 0.5
 vref refsrc 0 0.8
 rref refsrc ref 10k
-xfree vin ref vfree 0 en 0 0 0 0 0 ldo
+xfree vin ref vfree 0 en 0 0 0 0 0 ldo_wired
 xload vfree 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
 .param cload_side = {sqrt(100e-12 / sw_cap_mim_ca) - sw_cap_mim_dw * 1e6}
 
@@ -21,7 +21,7 @@ vsup2 sup2 0 {vdd}
 rsup2 sup2 vin2 0.5
 vref2 refsrc2 0 0.8
 rref2 refsrc2 ref2 10k
-xheld vin2 ref2 vheld 0 en 0 0 0 0 0 ldo
+xheld vin2 ref2 vheld 0 en 0 0 0 0 0 ldo_wired
 vhold holdsrc 0 1.2
 rhold holdsrc vheld 0.5
 

@@ -1,4 +1,19 @@
-* ldo: the regulator, and the same circuit with its loop open at fb
+* ldo: the regulator as drawn, and the same blocks with the loop open at fb and estimated wire loads
+.subckt ldo vin ref vout gnd en trim4 trim3 trim2 trim1 trim0
+
+xcore vin gnd ref fb nb gate vout run runb sense ldo_core
+xpass vin gnd gate vout fb nb run on onb sense ldo_pass
+xbias vin gnd en ref nb run runb on onb ldo_bias
+xdiv vin gnd vout fb runb vdec sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
++ sel28 sel29 sel30 sel31 ldo_divider
+xtrim trim4 trim3 trim2 trim1 trim0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
++ sel28 sel29 sel30 sel31 vdec gnd ldo_trim
+
+.ends ldo
+
+* the blocks with the loop open between fbtap and fb, and the wire loads between them
 .subckt ldo_open vin ref vout gnd fbtap fb en trim4 trim3 trim2 trim1 trim0
 
 xcore vin gnd ref fb nb gate vout run runb sense ldo_core
@@ -59,6 +74,7 @@ cw_sel31 sel31 gnd 5f
 
 .ends ldo_open
 
-.subckt ldo vin ref vout gnd en trim4 trim3 trim2 trim1 trim0
+* the regulator as the benches simulate it, ldo_open closed at fb with its wire loads
+.subckt ldo_wired vin ref vout gnd en trim4 trim3 trim2 trim1 trim0
 xopen vin ref vout gnd fb fb en trim4 trim3 trim2 trim1 trim0 ldo_open
-.ends ldo
+.ends ldo_wired
