@@ -77,10 +77,83 @@ def report(path: Path, cell: str, nets: list[str]) -> dict[str, float]:
     return {f"wiring_{net}_ff": totals[net] * 1e15 for net in nets}
 
 
+def instances(lines, cell: str) -> list[tuple[str, list[str]]]:
+    """The subcircuit calls inside .subckt CELL of a schematic, as (called cell, nets in port order)."""
+    calls, inside, found = [], False, False
+    logical: list[str] = []
+    for raw in lines:
+        text = raw.split("$")[0].rstrip()
+        if text.startswith("+") and logical:
+            logical[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            logical.append(text)
+    for text in logical:
+        fields = text.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            found = found or inside
+        elif keyword == ".ends":
+            if inside:
+                return calls
+        elif inside and keyword.startswith("x"):
+            nets = [field for field in fields[1:] if "=" not in field]
+            calls.append((nets[-1], nets[:-1]))
+    if not found:
+        raise WiringError(f"no .subckt {cell} in the schematic")
+    raise WiringError(f".subckt {cell} has no .ends in the schematic")
+
+
+def ports(lines, cell: str) -> list[str]:
+    """The port names of .subckt CELL, continuation lines included."""
+    header: list[str] = []
+    for raw in lines:
+        fields = raw.split()
+        if header:
+            if fields and fields[0] == "+":
+                header += fields[1:]
+                continue
+            if fields and fields[0].startswith("+"):
+                header += [fields[0][1:]] + fields[1:]
+                continue
+            break
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            header = fields[2:]
+    if not header:
+        raise WiringError(f"no .subckt {cell} in the netlist")
+    return [field for field in header if "=" not in field]
+
+
+def between(netlist: list[str], schematic: list[str], top: str, blocks: list[str], nets: list[str]) -> dict[str, float]:
+    """Wiring on the nets between blocks: the top cell's extraction less each block's own on its ports.
+
+    A block's extracted ports follow its schematic's port order, so the calls in the top schematic map
+    them onto the top's nets."""
+    totals = wiring_by_net(netlist, top)
+    missing = [net for net in nets if net not in totals]
+    if missing:
+        raise WiringError(f"no wiring capacitance on {', '.join(missing)} in {top}")
+    inner = {net: 0.0 for net in nets}
+    for called, connected in instances(schematic, top):
+        if called not in blocks:
+            continue
+        names = ports(netlist, called)
+        if len(names) != len(connected):
+            raise WiringError(f"{called} has {len(names)} ports in the netlist and {len(connected)} in the call")
+        own = wiring_by_net(netlist, called)
+        for port, net in zip(names, connected):
+            if net in inner:
+                inner[net] += own[port]
+    return {f"wiring_{net}_ff": (totals[net] - inner[net]) * 1e15 for net in nets}
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST")
+    parser.add_argument("--less", default="", metavar="BLOCK,BLOCK",
+                        help="blocks whose own wiring on their ports is taken off the cell's")
+    parser.add_argument("--schematic", help="the file with the cell's subcircuit, which maps block ports to nets")
     parser.add_argument("nets", nargs="+")
     args = parser.parse_args(argv)
 
@@ -89,7 +162,17 @@ def main(argv=None) -> int:
         print("wiring: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 1
     try:
-        figures = report(Path(netlist), args.cell, args.nets)
+        if args.less:
+            if not args.schematic:
+                raise WiringError("--less needs --schematic")
+            paths = [Path(netlist), Path(args.schematic)]
+            for path in paths:
+                if not path.is_file():
+                    raise WiringError(f"{path} not found")
+            figures = between(paths[0].read_text().splitlines(), paths[1].read_text().splitlines(),
+                              args.cell, args.less.split(","), args.nets)
+        else:
+            figures = report(Path(netlist), args.cell, args.nets)
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

@@ -107,3 +107,61 @@ def test_main_without_a_netlist_fails(monkeypatch, capsys):
 
     assert wiring.main(["--cell", "ldo_core", "v1"]) == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+# Wiring between blocks
+
+TOP = """\
+.subckt ldo vin gnd vout
+Cw0 gate gnd 50f
+Cw1 vout gnd 200f
+Cw2 gate vout 10f
+.ends
+.subckt ldo_core vin gnd gate vout
+Cw0 gate gnd 20f
+Cw1 vout gnd 30f
+.ends
+.subckt ldo_pass vin gnd
++ gate vout
+Cw0 gate gnd 15f
+.ends
+"""
+
+SCHEMATIC = """\
+* drawn top
+.subckt ldo vin gnd vout
+xcore vin gnd gate vout ldo_core
+xpass vin gnd
++ gate vout ldo_pass $ wraps
+xother gate gnd something
+.ends ldo
+"""
+
+
+def test_between_takes_each_block_off_its_ports():
+    figures = wiring.between(TOP.splitlines(), SCHEMATIC.splitlines(), "ldo", ["ldo_core", "ldo_pass"], ["gate", "vout"])
+
+    assert figures["wiring_gate_ff"] == pytest.approx(60 - 20 - 15)
+    assert figures["wiring_vout_ff"] == pytest.approx(210 - 30)
+
+
+def test_between_needs_the_top_in_the_schematic():
+    with pytest.raises(WiringError, match="no .subckt ldo in the schematic"):
+        wiring.between(TOP.splitlines(), ["* empty"], "ldo", ["ldo_core"], ["gate"])
+
+
+def test_between_fails_on_a_port_count_that_differs():
+    schematic = SCHEMATIC.replace("xcore vin gnd gate vout ldo_core", "xcore vin gnd gate ldo_core")
+    with pytest.raises(WiringError, match="ldo_core has 4 ports in the netlist and 3 in the call"):
+        wiring.between(TOP.splitlines(), schematic.splitlines(), "ldo", ["ldo_core"], ["gate"])
+
+
+def test_between_from_the_command_line(tmp_path, capsys):
+    netlist, schematic = tmp_path / "top.spice", tmp_path / "ldo.spice"
+    netlist.write_text(TOP)
+    schematic.write_text(SCHEMATIC)
+
+    assert wiring.main(["--cell", "ldo", "--netlist", str(netlist), "--less", "ldo_core,ldo_pass",
+                        "--schematic", str(schematic), "gate"]) == 0
+    assert "wiring_gate_ff = 25.000" in capsys.readouterr().out
+    assert wiring.main(["--cell", "ldo", "--netlist", str(netlist), "--less", "ldo_core", "gate"]) == 1
