@@ -72,27 +72,27 @@ set num_threads=1
 option method=gear gmin=1e-15 reltol=1e-6 vntol=1e-12 abstol=1e-16
 
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  save @m.xdiv.xsw{$tap}.msky130_fd_pr__nfet_03v3_nvt[id] v(xdiv.tap$tap)
+  save v(xdiv.tap$tap)
 end
 save i(vfb) v(vout)
 tran 10n 128u 0 10n
 
 * each figure at the end of its half window, worst over the codes
-* The kit's switch reports its channel current as a magnitude, so in the leakage half its current is
-* taken from its drop and the on-resistance, and the drop is formed before meas rounds it.
+* In the on half the selected switch carries all of fb's current but the off switches' nA, so its
+* current is read at vfb, which works on the extracted divider too. In the leakage half its current
+* is taken from its drop and the on-resistance, and the drop is formed before meas rounds it.
 let ron_ohm = 0
 let leak_na = 0
 let ron_code = 0
 let leak_code = 0
 let window_s = 4u
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let switch_a = @m.xdiv.xsw{$tap}.msky130_fd_pr__nfet_03v3_nvt[id]
   let drop_v = v(xdiv.tap$tap) - 0.8
   let fb_a = i(vfb)
   let ron_at = ($tap + 0.5) * window_s - 20n
   let leak_at = ($tap + 1) * window_s - 20n
   meas tran ron_drop_v find drop_v at = $&ron_at
-  meas tran ron_switch_a find switch_a at = $&ron_at
+  meas tran ron_switch_a find fb_a at = $&ron_at
   meas tran leak_drop_v find drop_v at = $&leak_at
   meas tran leak_fb_a find fb_a at = $&leak_at
   let code = $tap - 16
