@@ -606,3 +606,18 @@ The main loop, with about 99 dB of gain at dc, holds it: the closed-loop rows (d
 kick, start-up) are met at every corner, and the loop bench's phase margin matches the model's.
 We left it as it is and record it here, since a loop bench that assumes a stable open loop reads
 its low-frequency phase from 1 Hz up without flagging it.
+
+Wiring on fbtap in the drawn divider
+------------------------------------
+
+The drawn ldo_divider carries 55.7 fF of extracted wiring on fbtap (``signoff run
+signoff/divider.toml``, netlist read with ``python3 -m nowcap.wiring``), where the divider's
+netlist counts 20 fF of wire in Cfb. Most of it is the speed-up capacitor's own bottom plate: the
+schematic puts fbtap on the met3 side of XCT, and that 43 x 43 um plate gives 34.8 fF to the
+substrate. The fbtap line over the 32 tap lines at the multiplexer adds 9 fF, the plate's edges
+5.8 fF to vout and 2.5 fF to vin. The first drawing had 3.3 fF to vin, mostly from the vin rail
+above the plate, and moving the capacitor 1 um down took it to 2.5 fF.
+
+Cfb grows by about 2% (36 fF on 1.77 pF), which is inside the 3.5% the extreme codes already move
+Rtop/Rbot. Swapping XCT's plates in the schematic (vout on met3, fbtap on capm and met4) would put
+the plate's 35 fF on vout instead, where 100 pF stands beside it. We left the schematic as it is.
