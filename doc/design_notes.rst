@@ -610,14 +610,22 @@ its low-frequency phase from 1 Hz up without flagging it.
 Wiring on fbtap in the drawn divider
 ------------------------------------
 
-The drawn ldo_divider carries 55.7 fF of extracted wiring on fbtap (``signoff run
+The drawn ldo_divider carried 55.7 fF of extracted wiring on fbtap (``signoff run
 signoff/divider.toml``, netlist read with ``python3 -m nowcap.wiring``), where the divider's
-netlist counts 20 fF of wire in Cfb. Most of it is the speed-up capacitor's own bottom plate: the
-schematic puts fbtap on the met3 side of XCT, and that 43 x 43 um plate gives 34.8 fF to the
-substrate. The fbtap line over the 32 tap lines at the multiplexer adds 9 fF, the plate's edges
+netlist counts 20 fF of wire in Cfb. Most of it was the speed-up capacitor's own bottom plate: the
+schematic put fbtap on the met3 side of XCT, and that 43 x 43 um plate gave 30 fF of the 34.8 fF
+that fbtap had to the substrate. The fbtap line over the 32 tap lines at the multiplexer added 9 fF, the plate's edges
 5.8 fF to vout and 2.5 fF to vin. The first drawing had 3.3 fF to vin, mostly from the vin rail
 above the plate, and moving the capacitor 1 um down took it to 2.5 fF.
 
-Cfb grows by about 2% (36 fF on 1.77 pF), which is inside the 3.5% the extreme codes already move
-Rtop/Rbot. Swapping XCT's plates in the schematic (vout on met3, fbtap on capm and met4) would put
-the plate's 35 fF on vout instead, where 100 pF stands beside it. We left the schematic as it is.
+Cfb grew by about 2% (36 fF on 1.77 pF), which is inside the 3.5% the extreme codes already move
+Rtop/Rbot.
+
+We have since swapped XCT's plates in the schematic and in the drawing. fbtap is on the capm side,
+reaching the two left units through via3 patches at their outer corners, and vout is on the met3
+plate, which it leaves through a met3 tab at the right edge. The extraction gives 21.2 fF on fbtap
+and 50.8 fF on vout (55.7 and 21.8 fF before). The plate's 30 fF to the substrate moved from fbtap
+to vout, where the 100 pF load stands beside it. Of the fbtap figure, 9.0 fF is the line over the
+tap lines at the multiplexer, 4.8 fF goes to the substrate, 3.4 fF to the sel lines, 3.0 fF to vout
+through the met4 over the top plates and 0.8 fF to vin. This leaves fbtap 1.2 fF above the 20 fF
+that the netlist allows.

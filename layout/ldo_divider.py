@@ -156,7 +156,7 @@ def build(path):
     cuts(cell, "mcon", 5.72, mux_bottom - 0.15, 5.89, mux_top + 0.15)
     box(cell, "m1", 5.6, rail_gnd[1], 6.01, mux_top + 0.25)
 
-    # fbtap: met2 over the shared diffusions, met3 up to the capacitor's plate
+    # fbtap: met2 over the shared diffusions, met3 up to below the capacitor
     fb_x = MUX_X + 1.0
     for y in fb_y:
         via(cell, fb_x, y, size=0.32)
@@ -173,7 +173,7 @@ def build(path):
     y_shunt = (shunt.diff[1] + shunt.diff[3]) / 2
     box(cell, "m1", fb_x - 0.2, y_shunt - 0.16, shunt.sd[0][1], y_shunt + 0.16)
     stack(cell, fb_x - 0.2, y_shunt - 0.2, fb_x + 0.2, y_shunt + 0.2, "m1", "m3")
-    vwire(cell, "m3", fb_x, mux_top + 0.1, 58.2, 0.4)
+    vwire(cell, "m3", fb_x, mux_top + 0.1, 56.6, 0.4)
     tap_strip(cell, "n", 17.2, 52.8, 17.61, 54.2)
     cuts(cell, "mcon", 17.32, 52.9, 17.49, 54.1)
     box(cell, "nwell", 14.7, 52.5, 17.9, 54.5)
@@ -199,9 +199,17 @@ def build(path):
     box(cell, "m1", header.sd[0][0], 53.9, header.sd[0][1], 55.7)
     box(cell, "m1", 17.2, 52.8, 17.61, 55.7)
 
-    # speed-up capacitor, vout (capm, met4) over fbtap (met3)
+    # speed-up capacitor, fbtap (capm, met4) over vout (met3)
+    # fbtap reaches the top plates by via3 patches at the outer corners of the two left units, since
+    # met4 along the gaps would lie over the vout plate. Its met3 keeps 1.34 um from the capm, Magic's
+    # spacing for met3 that is not the plate.
     plate, centre = mim(cell, 3.2, 58.1, 42, 42, 2, 2)
-    box(cell, "m3", 4.0, plate[3] - 0.2, 5.0, HEIGHT)
+    for x, y, end in ((fb_x, 58.85, 55.6), (4.5, 100.35, 103.6)):
+        cuts(cell, "via3", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+        box(cell, "m4", x - 0.55, min(y - 0.55, end), x + 0.55, max(y + 0.55, end))
+    stack(cell, fb_x - 0.5, 55.6, fb_x + 0.5, 56.6, "m3", "m4")
+    stack(cell, 4.0, 102.6, 5.0, 103.6, "m3", "m4")
+    box(cell, "m3", 4.0, 102.6, 5.0, HEIGHT)
     port(cell, "m3", "fbtap", (4.0, HEIGHT - 1.0, 5.0, HEIGHT))
 
     # trim string
@@ -327,10 +335,11 @@ def build(path):
     vwire(cell, "m3", leg_x("T2"), y_drop, y_tap0 + 0.2, 0.4)
     via(cell, leg_x("T2"), y_drop, "m1", "m3")
 
-    # vout: met4 along the capacitor's middle gap, then 2 um wide to T1 and the top edge
+    # vout: a met3 tab off the plate's right edge, then met4 2 um wide to T1 and the top edge
     x_vout = leg_x("T1")
-    hwire(cell, "m4", centre[0], plate[2] + 1.2, centre[1], 0.6)
-    hwire(cell, "m4", plate[2] + 1.0, x_vout + 1.0, centre[1], 2.0)
+    box(cell, "m3", plate[2] - 0.2, centre[1] - 1.0, plate[2] + 1.4, centre[1] + 1.0)
+    stack(cell, plate[2] + 0.4, centre[1] - 1.0, plate[2] + 1.4, centre[1] + 1.0, "m3", "m4")
+    hwire(cell, "m4", plate[2] + 0.4, x_vout + 1.0, centre[1], 2.0)
     vwire(cell, "m4", x_vout, centre[1] - 1.0, HEIGHT, 2.0)
     via(cell, x_vout, y_drop, "m1", "m4")
     port(cell, "m4", "vout", (x_vout - 1.0, HEIGHT - 1.0, x_vout + 1.0, HEIGHT))

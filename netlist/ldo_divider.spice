@@ -156,7 +156,9 @@ XSW31 tap31 sel31 fbtap gnd sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.2
 * speed-up capacitor across the top leg at the multiplexer's output, Rtop*Ctop = Rbot*Cfb
 * Cfb is 1.05 pF of the pair with its wiring, 0.70 pF of the switches and the string behind the on
 * switch, and 20 fF of wire, so Ctop is 3.5 pF at code 0; the extreme codes move Rtop/Rbot by 3.5%.
-XCT vout fbtap sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+* fbtap takes the capm side (c0) and vout the met3 bottom plate (c1), because the plate's 30 fF to
+* the substrate would add to Cfb. On vout it is lost beside the 100 pF load.
+XCT fbtap vout sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * power-down: sel held low, fbtap to gnd, decoder supply cut
 * The fbtap shunt is long, because its off current at fast adds to the switches' leakage into fb.
