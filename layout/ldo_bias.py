@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Draws ldo_bias (beta multiplier, start-up, en deglitch, ready and the vin comparator) on sky130A."""
 
+import math
 import pathlib
 import sys
 
@@ -211,8 +212,8 @@ class Band:
         box(cell, "psdm", x0 - 0.125, self.y_p - wide_p - 0.125, right_p - 0.27 + 0.125, self.y_p + 0.125)
         box(cell, "nsdm", x0 - 0.125, self.y_n - 0.125, right_n - 0.27 + 0.125, self.y_n + wide_n + 0.125)
         if self.lvt:
-            box(cell, "lvtn", min(x for x, _ in self.lvt) - 0.18, self.y_n - 0.18,
-                max(x for _, x in self.lvt) + 0.18, self.y_n + 4 + 0.18)
+            box(cell, "lvtn", min(diff[0] for diff in self.lvt) - 0.18, self.y_n - 0.18,
+                max(diff[2] for diff in self.lvt) + 0.18, max(diff[3] for diff in self.lvt) + 0.18)
 
         # taps and the well
         left, right = x0 - 0.5, self.right + 0.5
@@ -236,7 +237,7 @@ class Band:
             else:
                 finger = fet(cell, drawn, x, self.y_n + w, w, l, [gate], [source, drain], up=False, sd=SD[kind])
             if lvt:
-                self.lvt.append((finger.diff[0], finger.diff[2]))
+                self.lvt.append(finger.diff)
             for (x0, x1), net in zip(finger.sd, (source, drain)):
                 self.terminal(kind, net, (x0 + x1) / 2, finger.diff)
             head = finger.heads[0]
@@ -315,23 +316,25 @@ def islands(cell, model, x, y, w, l, fingers, up, sd_buses, gate_bus, kind):
         tap_strip(cell, kind, x0, y0 + 0.41, x0 + 0.41, y1 - 0.41, (x0, y0 + 0.61, x0 + 0.41, y1 - 0.61))
         strip_m1(cell, x0, y0 + 0.41, x0 + 0.41, y1 - 0.41)
 
-    # strips to the buses, and the buses
+    # strips to the buses, and each bus over the strips that land on it
+    span = {}
     for row, (gate, source, drain) in zip(rows, fingers):
         for (x0, x1), net in zip(row.sd, (source, drain)):
             start = bus_y[net]
             end = start + direction * 0.5
             box(cell, "m1", x0, near + direction * 0.04, x1, end)
             cuts(cell, "via", x0 + 0.085, min(start, end) + 0.09, x1 - 0.085, max(start, end) - 0.09)
+            span.setdefault(net, []).extend((x0, x1))
         if gate == gate_bus:
             head = row.heads[0]
             centre = (head[0] + head[2]) / 2
             end = gate_y - direction * 0.5
             box(cell, "m1", centre - 0.16, min(head[1], end), centre + 0.16, max(head[3], end))
             cuts(cell, "via", centre - 0.075, min(gate_y, end) + 0.09, centre + 0.075, max(gate_y, end) - 0.09)
-    buses = {}
-    for net, start in bus_y.items():
-        buses[net] = box(cell, "m2", left + 0.5, start, right - 0.5, start + direction * 0.5)
-    buses["gate_" + gate_bus] = box(cell, "m2", left + 0.5, gate_y, right - 0.5, gate_y - direction * 0.5)
+            span.setdefault("gate_" + gate_bus, []).extend((centre - 0.16, centre + 0.16))
+    bus_y["gate_" + gate_bus] = gate_y - direction * 0.5
+    buses = {net: box(cell, "m2", min(span[net]), start, max(span[net]), start + direction * 0.5)
+             for net, start in bus_y.items()}
 
     # dummies: gate heads tied to the tap beside them
     for index, (gate, _, _) in enumerate(fingers):
@@ -481,7 +484,7 @@ def build(path):
     rdc_plate, rdc_centre = mim_unit(cell, rb_ring[2] + 2.0, RAIL + 1.2, XRDC)
 
     # rails
-    width = nring[2] + 3.0
+    width = math.ceil(2 * (nring[2] + 3.0)) / 2
     rail_gnd = box(cell, "m1", 0, 0.3, width, 0.3 + RAIL)
     box(cell, "m2", *rail_gnd)
     rail_vin = box(cell, "m1", 0, HEIGHT - 0.3 - RAIL, width, HEIGHT - 0.3)
