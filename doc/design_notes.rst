@@ -606,3 +606,16 @@ The main loop, with about 99 dB of gain at dc, holds it: the closed-loop rows (d
 kick, start-up) are met at every corner, and the loop bench's phase margin matches the model's.
 We left it as it is and record it here, since a loop bench that assumes a stable open loop reads
 its low-frequency phase from 1 Hz up without flagging it.
+
+Spacing of implants between drawn fingers
+------------------------------------------
+
+The first drawing of ldo_bias failed the kit's KLayout deck in two places where each shape was
+legal alone. Rb's two 1.41 um bodies and their dummies first stood 2.5 um apart, where their rpm
+lay 0.69 um apart, under the 0.84 um of rpm.2. At 1.8 um the rpm merged, but psdm and npc lay 0.17
+and 0.20 um apart, under 0.38 and 0.27 um (psdm.1, npc.2). The implants must either merge or keep
+those spacings, so the bodies now stand 2.7 um apart. In the logic rows every transistor has a diffusion of its own, 0.27 um
+from the next, and the kit's finger draws its implant 0.125 um round its diffusion, which left
+0.02 um gaps of nsdm and psdm (nsdm.1, psdm.1, 57 places). One implant now covers each row. Magic's
+full rules passed both versions, since Magic draws its own implants (``signoff run
+signoff/bias.toml --only drc``).
