@@ -34,7 +34,7 @@ sizing: $(TABLES)
 	$(PYTHON) -m nowcap.sizing --tables $(GMID) --targets netlist/sizing.toml
 
 # every drawn cell's GDS, each from its own script
-LAYOUTS = ldo_core ldo_divider
+LAYOUTS = ldo_core ldo_divider ldo_bias
 layout:
 	@mkdir -p build/layout
 	@for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py build/layout || exit 1; done
@@ -80,9 +80,10 @@ bias:
 pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core first, then the regulator around its extraction
+# the drawn blocks first, then the regulator around the core's extraction
 signoff: layout trim
 	signoff run signoff/core.toml
+	signoff run signoff/bias.toml
 	signoff run signoff/ldo.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

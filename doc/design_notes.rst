@@ -629,3 +629,16 @@ to vout, where the 100 pF load stands beside it. Of the fbtap figure, 9.0 fF is 
 tap lines at the multiplexer, 4.8 fF goes to the substrate, 3.4 fF to the sel lines, 3.0 fF to vout
 through the met4 over the top plates and 0.8 fF to vin. This leaves fbtap 1.2 fF above the 20 fF
 that the netlist allows.
+
+Spacing of implants between drawn fingers
+------------------------------------------
+
+The first drawing of ldo_bias failed the kit's KLayout deck in two places where each shape was
+legal alone. Rb's two 1.41 um bodies and their dummies first stood 2.5 um apart, where their rpm
+lay 0.69 um apart, under the 0.84 um of rpm.2. At 1.8 um the rpm merged, but psdm and npc lay 0.17
+and 0.20 um apart, under 0.38 and 0.27 um (psdm.1, npc.2). The implants must either merge or keep
+those spacings, so the bodies now stand 2.7 um apart. In the logic rows every transistor has a diffusion of its own, 0.27 um
+from the next, and the kit's finger draws its implant 0.125 um round its diffusion, which left
+0.02 um gaps of nsdm and psdm (nsdm.1, psdm.1, 57 places). One implant now covers each row. Magic's
+full rules passed both versions, since Magic draws its own implants (``signoff run
+signoff/bias.toml --only drc``).
