@@ -3,7 +3,7 @@ GMID = build/gmid
 TABLES = $(GMID)/nfet_01v8_lvt.csv $(GMID)/nfet_01v8.csv $(GMID)/pfet_01v8.csv
 BENCHES = dc loop psrr loadstep startup iq noise kick ea1_mirror noload enable shutdown loadsweep share bias_startup model network mux trim release trim_logic trim_flow offset trim_search
 
-.PHONY: all install trim gmid sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints record trimsearch
+.PHONY: all install trim gmid blocks sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints record trimsearch
 
 all: install trim sizing typical
 
@@ -14,11 +14,16 @@ install:
 # the trim decoder routed by the kit's flow, exported at transistor level and checked in ngspice
 TRIM = build/trim/ldo_trim.spice
 TRIM_SOURCES = rtl/ldo_trim.sv flow/ldo_trim.sh flow/ldo_trim/config.mk flow/ldo_trim/ldo_trim.sdc nowcap/trimexport.py
+PINS = build/trim/pins.tcl build/trim/area.mk
 
 trim: $(TRIM)
 
+# The decoder's sel pins follow the multiplexer's; the files are rewritten only when they change.
+$(PINS) &: blocks nowcap/trimpins.py
+	$(PYTHON) -m nowcap.trimpins --divider build/layout/ldo_divider.gds --out build/trim
+
 # A netlist that fails the decode check is removed, so the benches never include it.
-$(TRIM): $(TRIM_SOURCES) benches/trim_decoder.sp
+$(TRIM): $(TRIM_SOURCES) $(PINS) benches/trim_decoder.sp
 	flow/ldo_trim.sh
 	ngspice -b benches/trim_decoder.sp > build/trim/trim_decoder.log 2>&1 || true
 	@grep "^code" build/trim/trim_decoder.log || true
@@ -33,11 +38,14 @@ $(TABLES) &: nowcap/gmid.py
 sizing: $(TABLES)
 	$(PYTHON) -m nowcap.sizing --tables $(GMID) --targets netlist/sizing.toml
 
-# every drawn cell's GDS, each from its own script
-LAYOUTS = ldo_core ldo_divider ldo_bias
-layout:
+# every drawn block's GDS, each from its own script, then the top cell around them and the decoder
+BLOCKS = ldo_core ldo_divider ldo_bias
+blocks:
 	@mkdir -p build/layout
-	@for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py build/layout || exit 1; done
+	@for cell in $(BLOCKS); do $(PYTHON) layout/$$cell.py build/layout || exit 1; done
+
+layout: blocks trim
+	$(PYTHON) layout/ldo.py build/layout
 
 # every bench of the regulator at the typical corner, then the rows that missed there
 # A missed row makes signoff sim exit non-zero, so the loop goes on and the log is read at the

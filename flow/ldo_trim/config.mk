@@ -5,9 +5,9 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/ldo_trim.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/ldo_trim/ldo_trim.sdc
 
-# small die by hand
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.28 54.4
+# die tall enough for the sel pins, which line up with the multiplexer's in the divider's drawing
+include $(PROJECT_ROOT)/build/trim/area.mk
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/build/trim/pins.tcl
 export PLACE_DENSITY = 0.5
 
 # fewest cells: area mapping and no port buffers
