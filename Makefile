@@ -88,15 +88,18 @@ bias:
 pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
-# the drawn blocks first, then the regulator around the core's extraction
-signoff: layout trim
+# each drawn block and the whole IP, then every row of the regulator on the blocks' extractions
+signoff: layout
 	signoff run signoff/core.toml
+	signoff run signoff/pass.toml
+	signoff run signoff/divider.toml
 	signoff run signoff/bias.toml
+	signoff run signoff/top.toml
 	signoff run signoff/ldo.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# what CI runs: install, build from source, the tests and both sign-offs, each bench run once
+# what CI runs: install, build from source, the tests and every sign-off, each bench run once
 test: install trim sizing pytest signoff
 
 # datasheet figures and results table from the last make signoff, outside CI
