@@ -34,7 +34,7 @@ sizing: $(TABLES)
 	$(PYTHON) -m nowcap.sizing --tables $(GMID) --targets netlist/sizing.toml
 
 # every drawn cell's GDS, each from its own script
-LAYOUTS = ldo_core
+LAYOUTS = ldo_core ldo_pass
 layout:
 	@mkdir -p build/layout
 	@for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py build/layout || exit 1; done

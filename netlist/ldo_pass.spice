@@ -5,6 +5,9 @@
 * Vsg 1.38 V at 10 mA at the slow corner, gate near 4 pF
 XMP vout gate vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=149
 XMS sdrain gate vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* drawn dummy that shares the sense finger's drain, gate off; its far side is an output finger's
+* drain, so it holds only the 0.1 V between sdrain and vout
+XMSD sdrain vin vout vin sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * sense cascode, holds the sense finger's drain near vout
 * lvt, so the replica's Vsg leaves its 1 uA sink in saturation. The cascode is twenty times
