@@ -80,9 +80,10 @@ bias:
 pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core first, then the regulator around its extraction
+# the drawn blocks first, then the regulator around the core's extraction
 signoff: layout trim
 	signoff run signoff/core.toml
+	signoff run signoff/pass.toml
 	signoff run signoff/ldo.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

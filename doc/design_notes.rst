@@ -606,3 +606,23 @@ The main loop, with about 99 dB of gain at dc, holds it: the closed-loop rows (d
 kick, start-up) are met at every corner, and the loop bench's phase margin matches the model's.
 We left it as it is and record it here, since a loop bench that assumes a stable open loop reads
 its low-frequency phase from 1 Hz up without flagging it.
+
+The sense finger's drain dummy in ldo_pass
+------------------------------------------
+
+The sense finger XMS sits in the middle of the pass array's lower row, so it shares its source and
+gate line with the output fingers. Its drain diffusion is shared with the next finger, which LVS
+sees as a device whatever its gate is tied to. That finger is now XMSD in netlist/ldo_pass.spice,
+gate on vin and its far side on an output finger's drain, so it holds only the 0.1 V between
+sdrain and vout. The share bench (benches/pass_share.sp, schematic) printed the same ratio with
+and without it at all three corners (151.37, 153.32 and 150.92 at tt, slow and fast). With XMSD in
+place ``signoff sim signoff/ldo.toml dc --corner tt --samples 0`` gave 1.201 V at 27 C and 1.1965
+to 1.2048 V from -40 to 125 C, and every row of that bench was met.
+
+Ring metal under the gate stubs
+-------------------------------
+
+The first extraction of ldo_pass shorted pdiode and clz to gnd. The clamp band's p tap ring had met1
+on all four sides, and the gate stubs of XMPD, XMPL and XCLG run on met1 across the ring's bottom
+side to their gate lines. Each p ring now carries met1 only on the sides that no stub or strip
+crosses (left and right, and the far side from the gates), which still ties it to gnd at two points.

@@ -38,23 +38,24 @@ SIZES = {
     "clamp": {"w": 10, "l": 0.5},       # XCLG, 4 fingers, nfet_01v8
 }
 
-# Straps for 20 mA, twice the rated load, from the average current density rules of the kit's
-# technology LEF for sky130_fd_sc_hd (DCCURRENTDENSITY AVERAGE, Tj 90 C): met1 and met2 2.8 mA/um,
-# met3 and met4 6.8 mA/um, 0.29 mA a via, 0.48 mA a via2 or via3, 0.36 mA an mcon. Each of the two
-# rows carries 10 mA. Four vin straps and four vout straps of met4, 2.4 um wide (16 mA each), cross
-# the rows, so a 1 um met2 bus carries at most the 1.3 mA of the 9.5 fingers beside a strap, and each
-# strap lands on a row bus through 10 via2 and 10 via3 (4.8 mA) for its 2.5 mA. The vout collector is
-# 4 um of met2, met3 and met4 (54 mA) and carries its 20 mA out as 4 um of met4 (27 mA); the vin rail
-# is 3 um of met1 to met4 (57 mA). A source or drain strip carries one finger's 0.13 mA on 0.32 um of
-# met1 through three vias.
+# Straps are sized for 20 mA, twice the rated load, as margin for 125 C over the 90 C junction of the
+# average current density rules in the kit's technology LEF for sky130_fd_sc_hd (DCCURRENTDENSITY
+# AVERAGE): met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, 0.29 mA a via, 0.48 mA a via2 or via3.
+# At 20 mA a finger carries 0.13 mA and each row 10 mA. A source or drain strip serves two fingers,
+# 0.27 mA on 0.32 um of met1, through three vias. Four vin and four vout straps of met4, 2.4 um wide
+# (16 mA), cross both rows; each takes at most 3.3 mA off a row bus through 12 via2 and 12 via3
+# (5.8 mA), and the 1 um met2 bus carries at most 2 mA, the 15 fingers between the last strap and the
+# row's end. The vout collector is 4 um of met2, met3 and met4 (65 mA) and leaves as 4 um of met4
+# (27 mA); the vin rail is 3 um of met1 to met4 (57 mA).
 X_ARRAY = 11.0
 FAR_LOW = 84.0
-TAP_GAP = 0.8
+TAP_GAP = 0.8           # source side taps: clear of XMSD's gate head, 5.8 um from a 10 um finger's middle
 BUS = 1.0
 BUS_SPACE = 0.5
 COLLECTOR = 4.0
 STRAP = 2.4
 HUG = 0.3 + 0.41
+WELL_PITCH = 2 * HUG + 2 * 0.18 + 1.27 + 0.05   # between the diffusions of two pfet rows in wells of their own
 
 
 def toggle(start, count):
@@ -119,6 +120,15 @@ def widen_head(cell, row, index):
     box(cell, "m1", centre - 0.145, head[1], centre + 0.145, head[3])
 
 
+def n_well(cell, rows, top, bottom=None):
+    """An n tap ring and its nwell around rows of pfets, the same distance from the well edge at both ends."""
+    left, right = rows[0].diff[0] - HUG, rows[-1].diff[2] + HUG
+    if bottom is None:
+        bottom = min(row.diff[1] for row in rows) - GATE_SIDE - 0.41
+    ring(cell, "n", left, bottom, right, top)
+    box(cell, "nwell", left - 0.18, bottom - 0.18, right + 0.18, top + 0.18)
+
+
 def riser(cell, x, *buses):
     """One met3 line at x through met2 buses or lines, each stretched to x, with a via on each."""
     heights = [reach(cell, bus, x) for bus in buses]
@@ -161,6 +171,7 @@ def build(path):
     near_low = FAR_LOW + w
     near_high = near_low + 2 * GATE_SIDE + 0.41
     far_high = near_high + w
+    # XMSD takes its gate contact on the far side, because the gate line runs past it to vin's tap there.
     low = fet(cell, "pfet_01v8", X_ARRAY, near_low, w, l, low_gates, low_sds, up=False, bar="gate",
               sd_buses=["vin", "vout"], bus_width=BUS, bus_space=BUS_SPACE, far_heads={dummy_index})
     high = fet(cell, "pfet_01v8", X_ARRAY, near_high, w, l, high_gates, high_sds, bar="gate",
@@ -208,13 +219,16 @@ def build(path):
             stack(cell, x - STRAP / 2, high_vout[1], x + STRAP / 2, high_vout[3], "m2", "m4")
             box(cell, "m4", x - STRAP / 2, collector[1], x + STRAP / 2, high_vout[3])
 
-    # gate pull-up left of the array
+    # gate pull-up left of the array, in a well of its own so that the array's well edge stays even
     pullup = size["pullup"]
     y_pull = contact_low - 0.16 - 0.6 - pullup["w"]
-    pull = fet(cell, "pfet_01v8", 6.5, y_pull, pullup["w"], pullup["l"], ["on"], ["gate", "vin"])
-    drop(cell, pull, 0, strap_gate)
-    tie_source(cell, pull, 1, a_left + 0.2, y_pull + 0.3, y_pull + 1.7)
-    box(cell, "nwell", pull.diff[0] - 0.3, y_pull - 0.5, a_left, y_pull + pullup["w"] + 0.5)
+    pull = fet(cell, "pfet_01v8", 4.6, y_pull, pullup["w"], pullup["l"], ["on"], ["vin", "gate"])
+    drop(cell, pull, 1, strap_gate)
+    x_tap = pull.diff[0] - 0.3 - 0.41
+    tap_strip(cell, "n", x_tap, y_pull - 0.3, x_tap + 0.41, y_pull + pullup["w"] + 0.3)
+    tie_source(cell, pull, 0, x_tap + 0.2, y_pull + 0.3, y_pull + 1.7)
+    box(cell, "m1", pull.sd[0][0], pull.diff[3] - 0.1, pull.sd[0][1], far_high + 2.6)
+    box(cell, "nwell", x_tap - 0.18, y_pull - 0.48, pull.diff[2] + 0.18, y_pull + pullup["w"] + 0.48)
 
     # pfets below the collector, tops in line so that their vin buses share one track
     y_top = collector[1] - 0.5 - 2.7
@@ -225,19 +239,21 @@ def build(path):
     xmcb = fet(cell, "pfet_01v8", xmsc.diff[2] + 1.5, y_top - cbias["w"], cbias["w"], cbias["l"], ["cbias"],
                ["vout", "cbias"], sd_buses=["cbias"], gate_buses=["cbias"])
     box(cell, "lvtn", xmsc.diff[0] - 0.18, xmsc.diff[1] - 0.7, xmcb.diff[2] + 0.18, y_top + 0.5)
+    p_top = y_top + TAP_GAP + 0.41
+    n_well(cell, [xmsc, xmcb], p_top)
     preload = size["preload"]
-    xmrd, xmro = pair(cell, "pfet_01v8", xmcb.diff[2] + 3.0, y_top - preload["w"], preload, ("pref", "pref"),
-                      ("pref", "pdiode"), "vin", gate_buses=["pref"])
+    xmrd, xmro = pair(cell, "pfet_01v8", xmcb.diff[2] + WELL_PITCH, y_top - preload["w"], preload,
+                      ("pref", "pref"), ("pref", "pdiode"), "vin", gate_buses=["pref"])
+    n_well(cell, [xmrd, xmro], p_top)
     cref = size["cref"]
-    xclr = fet(cell, "pfet_01v8", xmro.diff[2] + 1.5, y_top - cref["w"], cref["w"], cref["l"], ["cref"],
+    xclr = fet(cell, "pfet_01v8", xmro.diff[2] + WELL_PITCH, y_top - cref["w"], cref["w"], cref["l"], ["cref"],
                ["vin", "cref"], sd_buses=["vin", "cref"], gate_buses=["cref"])
+    n_well(cell, [xclr], p_top)
     mirror = size["clamp_mirror"]
-    xclpd, xclpc = pair(cell, "pfet_01v8", xclr.diff[2] + 1.5, y_top - mirror["w"], mirror, ("cla", "cla"),
-                        ("cla", "clz"), "vin", gate_buses=["cla"])
-    p_left, p_right = xmsc.diff[0] - HUG, xclpc.diff[2] + HUG
-    p_bottom, p_top = y_top - cascode["w"] - GATE_SIDE - 0.41, y_top + TAP_GAP + 0.41
-    ring(cell, "n", p_left, p_bottom, p_right, p_top)
-    box(cell, "nwell", p_left - 0.18, p_bottom - 0.18, p_right + 0.18, p_top + 0.18)
+    xclpd, xclpc = pair(cell, "pfet_01v8", xclr.diff[2] + WELL_PITCH, y_top - mirror["w"], mirror,
+                        ("cla", "cla"), ("cla", "clz"), "vin", gate_buses=["cla"])
+    n_well(cell, [xclpd, xclpc], p_top)
+    p_bottom = y_top - cascode["w"] - GATE_SIDE - 0.41
 
     # sense diodes and the preload's mirror, one row on one sense gate line
     diode = size["diode"]
@@ -261,12 +277,11 @@ def build(path):
               sd_buses=["onb", "ssg"], gate_buses=["ssg"])
     xssr = fet(cell, "pfet_01v8", xsd.diff[2] + 1.0, y_soft, ssr["w"], ssr["l"], ["run"], ["ssg", "vin"],
                sd_buses=["vin", "ssg"], gate_buses=["run"])
-    xmid, xmio = pair(cell, "pfet_01v8", xssr.diff[2] + 1.0, y_soft, ramp, ("iramp", "iramp"), ("iramp", "ssg"),
-                      "vin", gate_buses=["iramp"])
-    s_left, s_right = xss.diff[0] - HUG, xmio.diff[2] + HUG
     s_bottom, s_top = y_soft - GATE_SIDE - 0.41, y_soft + ss["w"] + 0.6 + 1.3 + 0.3 + 0.41
-    ring(cell, "n", s_left, s_bottom, s_right, s_top)
-    box(cell, "nwell", s_left - 0.18, s_bottom - 0.18, s_right + 0.18, s_top + 0.18)
+    n_well(cell, [xss, xsd, xssr], s_top, s_bottom)
+    xmid, xmio = pair(cell, "pfet_01v8", xssr.diff[2] + WELL_PITCH, y_soft, ramp, ("iramp", "iramp"),
+                      ("iramp", "ssg"), "vin", gate_buses=["iramp"])
+    n_well(cell, [xmid, xmio], s_top, s_bottom)
 
     # nb sinks, every gate on one nb line
     y_sink = 6.0
@@ -280,8 +295,9 @@ def build(path):
                sd_buses=["gnd", "cltail"], gate_buses=["nb"])
     xclzs = fet(cell, "nfet_01v8", xclt.diff[2] + 1.0, y_sink, clz_sink["w"], clz_sink["l"], ["nb"], ["gnd", "clz"],
                 sd_buses=["gnd", "clz"], gate_buses=["nb"])
-    tap_strip(cell, "p", xclzs.diff[0], y_sink + clz_sink["w"] + TAP_GAP, xclzs.diff[2],
-              y_sink + clz_sink["w"] + TAP_GAP + 0.41)
+    y_clz_tap = y_sink + clz_sink["w"] + TAP_GAP
+    tap_strip(cell, "p", xclzs.diff[0], y_clz_tap, xclzs.diff[2], y_clz_tap + 0.41)
+    cuts(cell, "mcon", xclzs.sd[0][0] + 0.075, y_clz_tap + 0.04, xclzs.sd[0][1] - 0.075, y_clz_tap + 0.23)
     sinks4 = fet(cell, "nfet_01v8", xclzs.diff[2] + 1.0, y_sink, sink4["w"], sink4["l"], ["nb", "nb"],
                  ["cbias", "gnd", "pref"], bar="nb", sd_buses=["gnd", "cbias", "pref"], gate_buses=["nb"])
     xmis = fet(cell, "nfet_01v8", sinks4.diff[2] + 1.0, y_sink, ramp_sink["w"], ramp_sink["l"], ["nb"],
@@ -301,11 +317,13 @@ def build(path):
     x_rd = c_left + 0.41 + 0.48 + 0.2 + rd["w"] / 2 + 0.2
     y_rd = round((c_bottom + c_top) / 2, 1)
     rd_heads = res_high_po(cell, x_rd, y_rd, rd["w"], rd["l"])
+    # The resistor's psdm would stop under 0.38 um from the ring's, so one psdm spans both.
     box(cell, "psdm", x_rd - rd["w"] / 2 - 0.11, c_bottom + 0.3, x_rd + rd["w"] / 2 + 0.11, c_top - 0.3)
     strip_rd = x_rd + rd["w"] / 2 + 0.2 + 0.48 + 0.2
     xmdn = fet(cell, "nfet_01v8", strip_rd + 0.71, y_clamp, discharge["w"], discharge["l"], ["onb"],
                ["discharge", "gnd"], sd_buses=["gnd"])
     widen_head(cell, xmdn, 0)
+    # XMPD and XMPL set the preload's 1:100 only roughly and differ in width, so they have no dummies.
     xmpd = fet(cell, "nfet_01v8", xmdn.diff[2] + 1.0, y_clamp, pdiode["w"], pdiode["l"], ["pdiode"],
                ["gnd", "pdiode"], sd_buses=["gnd", "pdiode"], gate_buses=["pdiode"])
     xmpl = fet(cell, "nfet_01v8", xmpd.diff[2] + 1.0, y_clamp, pload["w"], pload["l"], ["pdiode"] * 5,
@@ -317,7 +335,6 @@ def build(path):
                ["gnd", "gate"] * 2 + ["gnd"], bar="clz", sd_buses=["gnd", "gate"], gate_buses=["clz"])
     strip_cg = xclg.diff[2] + 0.3
     y_pair = y_clamp + clamp["w"] - pair_size["w"]
-    lvt_dummy = dict(pair_size)
     dummy_left = fet(cell, "nfet_01v8_lvt", strip_cg + 0.71, y_pair, pair_size["w"], pair_size["l"], ["gnd"],
                      ["gnd", "gnd"])
     xcla = fet(cell, "nfet_01v8_lvt", dummy_left.diff[2] + 0.5, y_pair, pair_size["w"], pair_size["l"],
@@ -346,11 +363,15 @@ def build(path):
     # vin below the collector: vin strips of the lower pass row carried down to two vin lines
     line_vin_left = box(cell, "m2", 12.0, y_top + 0.6, 45.0, y_top + 1.1)
     line_vin_right = box(cell, "m2", xmrd.diff[0], y_top + 0.6, right - 4.2, y_top + 1.1)
-    for x_feed in (20.25, 42.25, 55.25, 73.25, 87.25):
-        index = round(x_feed - X_ARRAY - 0.25)
-        assert low_sds[index] == "vin"
+    pfets = (xmsc, xmcb, xmrd, xmro, xclr, xclpd, xclpc)
+    taken = [sum(strip) / 2 for row in pfets for strip in row.sd]
+    feeds = [sum(strip) / 2 for strip, net in zip(low.sd, low_sds) if net == "vin"
+             and min(abs(sum(strip) / 2 - x) for x in taken) > 0.7]
+    for target in (20.0, 42.0, xmrd.diff[0], xclr.diff[0], xclpc.diff[2] + 2.0):
+        x_feed = min(feeds, key=lambda x: abs(x - target))
         box(cell, "m1", x_feed - 0.16, y_top + 0.6, x_feed + 0.16, low_vin[1])
         via(cell, x_feed, y_top + 0.85)
+    box(cell, "li", xmcb.diff[2] + HUG - 0.2, p_top - 0.41, xmrd.diff[0] - HUG + 0.2, p_top)
     for row, nets in ((xmrd, ["vin", "vin", "pref"]), (xmro, ["pdiode", "vin", "vin"]), (xclr, ["vin", "cref"]),
                       (xclpd, ["vin", "vin", "cla"]), (xclpc, ["clz", "vin", "vin"])):
         for (x0, x1), net in zip(row.sd, nets):
@@ -448,7 +469,7 @@ def build(path):
     y_onb_clamp = k_top + 0.6
     vwire(cell, "m3", x_onb, y_onb_clamp - 0.3, middle(xmdn.heads[0]))
     x_zo, y_zo = head_via(cell, xclz, 1)
-    line_onb_clamp = hwire(cell, "m2", x_onb - 0.3, x_zo + 0.3, y_onb_clamp)
+    hwire(cell, "m2", x_onb - 0.3, x_zo + 0.3, y_onb_clamp)
     via(cell, x_onb, y_onb_clamp, "m2", "m3")
     vwire(cell, "m3", x_zo, y_onb_clamp - 0.3, y_zo + 0.3)
     via(cell, x_zo, y_onb_clamp, "m2", "m3")
@@ -480,9 +501,9 @@ def build(path):
         y = middle(bus)
         vwire(cell, "m3", x, y - 0.3, css_plate[1] + 0.2)
         via(cell, x, y, "m2", "m3")
-    x_ring = xmio.buses["vin"][2] - 1.5
-    via(cell, x_ring, s_top - 0.205, "m1", "m3")
-    cuts(cell, "mcon", x_ring - 0.2, s_top - 0.35, x_ring + 0.2, s_top - 0.06)
+    for x_ring in (xmio.buses["vin"][2] - 1.5, sum(xss.sd[1]) / 2):
+        via(cell, x_ring, s_top - 0.205, "m1", "m3")
+        cuts(cell, "mcon", x_ring - 0.2, s_top - 0.35, x_ring + 0.2, s_top - 0.06)
 
     # gnd: each sink's source bus down to the rail, the clamp band's sources on one line
     for row, net in ((xclzs, "gnd"), (sinks4, "gnd"), (xmis, "gnd"), (xclrs, "gnd")):
