@@ -39,7 +39,7 @@ sizing: $(TABLES)
 	$(PYTHON) -m nowcap.sizing --tables $(GMID) --targets netlist/sizing.toml
 
 # every drawn block's GDS, each from its own script, then the top cell around them and the decoder
-BLOCKS = ldo_core ldo_divider ldo_bias
+BLOCKS = ldo_core ldo_pass ldo_divider ldo_bias
 blocks:
 	@mkdir -p build/layout
 	@for cell in $(BLOCKS); do $(PYTHON) layout/$$cell.py build/layout || exit 1; done
