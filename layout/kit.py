@@ -9,7 +9,7 @@ LAYERS = {
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
     "rpm": (86, 20), "hvi": (75, 20), "prboundary": (235, 4),
-    "m4block": (71, 4), "m5block": (72, 4), "m4fillblock": (112, 4), "m5fillblock": (117, 4),
+    "m4fillblock": (112, 4), "m5fillblock": (117, 4),
 }
 LEVELS = ["li", "m1", "m2", "m3", "m4"]
 VIAS = ["mcon", "via", "via2", "via3"]
@@ -357,9 +357,10 @@ def boundary(cell, margin=0.0):
 
 
 def blockage(cell, rect):
-    """Routing and fill blockage on met4 and met5 over a rectangle, as over a MIM's top plate.
+    """Blockage on met4 and met5 over a rectangle, as over a MIM's top plate, on the layers that Magic
+    reads as obstruction and writes to a LEF as OBS.
 
     Magic books met4 or met5 over a top plate on the bottom plate's net, so a wire of another net
     there would hide its coupling to the top plate."""
-    for layer in ("m4block", "m5block", "m4fillblock", "m5fillblock"):
+    for layer in ("m4fillblock", "m5fillblock"):
         box(cell, layer, *rect)

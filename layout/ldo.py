@@ -166,13 +166,13 @@ def route(top, bias, core, pass_, divider, decoder):
     for index in range(32):
         _, y = decoder.centre(f"sel[{index}]")
         x1, _ = divider.centre(f"sel{index}")
-        hwire(top, "m3", decoder.edge("right") - 0.1, x1, y, 0.3)
+        hwire(top, "m3", decoder.edge("right") - 0.7, x1, y, 0.3)
         land(top, x1, y, "m2", "m3", 0.5)
 
     # trim pins out to the left edge
     for index in range(5):
         _, y = decoder.centre(f"trim[{index}]")
-        hwire(top, "m3", 0.0, decoder.edge("left") + 0.1, y, 0.3)
+        hwire(top, "m3", 0.0, decoder.edge("left") + 0.7, y, 0.3)
         port(top, "m3", f"trim{index}", (0.0, y - 0.15, 1.0, y + 0.15))
 
     # bias to core on risers beside the core, and up to the top channel for ldo_pass
