@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 from collections import Counter
 from pathlib import Path
@@ -161,7 +162,18 @@ def main(argv=None) -> int:
     if not netlist:
         print("wiring: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 1
+    groups = [net[:-1] for net in args.nets if net.endswith("*")]
     try:
+        if groups:
+            names = wiring_by_net(Path(netlist).read_text().splitlines(), args.cell) if Path(netlist).is_file() else {}
+            expanded = [net for net in args.nets if not net.endswith("*")]
+            for prefix in groups:
+                found = sorted((name for name in names if re.fullmatch(rf"{re.escape(prefix)}\d+", name)),
+                               key=lambda name: int(name[len(prefix):]))
+                if not found:
+                    raise WiringError(f"no net {prefix}0, {prefix}1 and so on in {args.cell}")
+                expanded += found
+            args.nets = expanded
         if args.less:
             if not args.schematic:
                 raise WiringError("--less needs --schematic")
@@ -173,12 +185,26 @@ def main(argv=None) -> int:
                               args.cell, args.less.split(","), args.nets)
         else:
             figures = report(Path(netlist), args.cell, args.nets)
+        for prefix in groups:
+            name, value = widest(figures, prefix)
+            figures = {key: item for key, item in figures.items()
+                       if not re.fullmatch(rf"wiring_{re.escape(prefix)}\d+_ff", key)}
+            figures[name] = value
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     return 0
+
+
+def widest(figures: dict[str, float], prefix: str) -> tuple[str, float]:
+    """The largest figure among the numbered nets PREFIX0, PREFIX1 and so on, as wiring_PREFIX_max_ff."""
+    pattern = re.compile(rf"wiring_{re.escape(prefix)}\d+_ff")
+    values = [value for name, value in figures.items() if pattern.fullmatch(name)]
+    if not values:
+        raise WiringError(f"no net {prefix}0, {prefix}1 and so on")
+    return f"wiring_{prefix}_max_ff", max(values)
 
 
 if __name__ == "__main__":

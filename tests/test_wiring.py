@@ -165,3 +165,14 @@ def test_between_from_the_command_line(tmp_path, capsys):
                         "--schematic", str(schematic), "gate"]) == 0
     assert "wiring_gate_ff = 25.000" in capsys.readouterr().out
     assert wiring.main(["--cell", "ldo", "--netlist", str(netlist), "--less", "ldo_core", "gate"]) == 1
+
+
+def test_a_numbered_group_prints_its_widest_net(tmp_path, capsys):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".subckt ldo sel0 sel1 sel10\nC0 sel0 gnd 2f\nC1 sel10 gnd 7f\nC2 sel1 sel0 1f\n.ends\n")
+
+    assert wiring.main(["--cell", "ldo", "--netlist", str(netlist), "sel*"]) == 0
+    out = capsys.readouterr().out
+    assert "wiring_sel_max_ff = 7.000" in out
+    assert "wiring_sel0_ff" not in out
+    assert wiring.main(["--cell", "ldo", "--netlist", str(netlist), "trim*"]) == 1
