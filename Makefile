@@ -3,7 +3,7 @@ GMID = build/gmid
 TABLES = $(GMID)/nfet_01v8_lvt.csv $(GMID)/nfet_01v8.csv $(GMID)/pfet_01v8.csv
 BENCHES = dc loop psrr loadstep startup iq noise kick ea1_mirror noload enable shutdown loadsweep share bias_startup model network mux trim release trim_logic trim_flow offset trim_search
 
-.PHONY: all install trim gmid blocks sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints record trimsearch
+.PHONY: all install trim gmid blocks sizing typical margins crossings bias pytest signoff test layout plots datasheet loadmargins loadprints record trimsearch pictures
 
 all: install trim sizing typical
 
@@ -129,6 +129,11 @@ loadmargins: layout
 		cp build/signoff/ldo.sim.loop/spec/values.csv build/loadmargins/$$corner.csv || exit 1; \
 	done
 	$(PYTHON) -m nowcap.plots --runs build/loadmargins --out doc --run "make loadmargins" margins
+
+# pictures of the whole IP and of each drawn block, outside CI
+PICTURES = ldo ldo_core ldo_pass ldo_divider ldo_bias
+pictures: layout
+	@for cell in $(PICTURES); do $(PYTHON) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 datasheet:
 	$(PYTHON) -m nowcap.datasheet --values build/signoff/ldo/spec/values.csv --config signoff/ldo.toml \

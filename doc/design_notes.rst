@@ -662,3 +662,39 @@ The first extraction of ldo_pass shorted pdiode and clz to gnd. The clamp band's
 on all four sides, and the gate stubs of XMPD, XMPL and XCLG run on met1 across the ring's bottom
 side to their gate lines. Each p ring now carries met1 only on the sides that no stub or strip
 crosses (left and right, and the far side from the gates), which still ties it to gnd at two points.
+
+The decoder's pins in the top cell
+----------------------------------
+
+The first routed decoder put its pins on all four edges of the die, wherever the placer found
+them, so 32 sel lines would have had to cross each other between the decoder and the multiplexer.
+``make trim`` now writes the flow's IO constraints from the divider's drawing
+(nowcap/trimpins.py): each sel pin on the decoder's right edge at the height of the multiplexer's
+pin, on a met3 track, and the trim pins on its left edge. The divider's sel pitch of 1.36 um is
+two met3 tracks, so the straps run straight across.
+
+The first straps ended 0.1 um inside the decoder's edge, on its pin shapes, and LVS found 37 more
+nets in the layout than in the schematic. The routed block's pins are drawn only on the pin
+datatype (70/16), which Magic reads as a label area and not as metal, and the router's own met3
+ends about 0.5 um inside the edge. The straps now reach 0.7 um into the block and meet that wire.
+
+Wire loads between the drawn blocks
+-----------------------------------
+
+The top cell's wiring bench (``signoff sim signoff/top.toml wiring``) gave more than ldo_open's
+estimates on seven nets: 23.2 fF on fb (20 fF estimated), 50 to 51 fF on nb, sense and run and
+48.5 fF on on (40 fF), 40.2 fF on onb (40 fF), 259.5 fF on vdec (20 fF) and 7.9 fF on the worst
+sel line (5 fF). The control lines from ldo_bias reach ldo_pass over the top of the core, about
+350 um each, and vdec carries the decoder's own supply rails. The estimates now stand above the
+extracted figures (25, 55, 55, 55, 55, 45, 280 and 10 fF), ref gets 35 fF for its 31.4 fF, and
+the rows in signoff/top.toml hold them. The wiring inside each block now comes from that block's
+extraction, so the gate carries about 190 fF more than before (ldo_pass's own gate strap).
+
+The drawn regulator and the benches' regulator
+----------------------------------------------
+
+netlist/ldo.spice held the IP as ldo_open with fb and fbtap joined, wire loads included, and an
+LVS schematic may not contain capacitors that the drawing does not. The subcircuit ldo is now the
+IP as drawn, with no wire loads, and is what signoff/top.toml matches and simulates extracted.
+The benches simulate ldo_wired, which is ldo_open closed at fb, so every row of signoff/ldo.toml
+keeps the wire loads between its extracted blocks.

@@ -224,7 +224,7 @@ Review of the second landing, and the plan for power-down and the load range
 R15 to R19 came from running the landed regulator as a new user would and from benches beyond
 the sign-off set, R20 to R24 from a reading of the plan for power-down and the load-following
 loop that simulated nothing, and R25 to R29 from a review of the core's drawing that ran its
-sign-off and Magic's extraction. R25 to R29 stay open for the drawing of the whole regulator.
+sign-off and Magic's extraction. R25 to R29 are closed by the drawing of the whole regulator.
 
 .. list-table::
    :header-rows: 1
@@ -308,28 +308,39 @@ sign-off and Magic's extraction. R25 to R29 stay open for the drawing of the who
    * - R25
      - The core's p tap rings are li1 only, tied to gnd once.
      - substrate noise and a weak latch-up hold
-     - Open, for the drawing of the whole regulator. The new tail ring has two gnd ties.
-     - the redrawn core's DRC and LVS
+     - Closed. Every p ring in every drawn cell carries met1 and mcon on each side that no other
+       met1 crosses (layout/kit.py, ring_metal) and reaches gnd at two points or more.
+     - ``signoff run`` of core.toml, pass.toml, divider.toml and bias.toml: DRC and LVS clean
    * - R26
      - gate and vout pins sit inside the core, fb and ref at the far edge from the divider.
      - extra wiring on fb at the top level
-     - Open, for the drawing of the whole regulator.
-     - the top drawing's extracted wiring
+     - Closed. gate (met4) and vout (met3) are 2 um pins on the core's right edge facing ldo_pass.
+       fb and ref stay on the left edge, which faces the divider's tap in the top cell, so fb's
+       strap from the divider is about 80 um. Every cell has a prBoundary.
+     - the top's wiring bench: 23.2 fF on fb between blocks (row wiring_fb, 25 fF), 7.5 fF on
+       gate, 14.5 fF on vout
    * - R27
      - 813 um2 of diffusion lies over 6 um from a contacted tap.
      - top-level latch-up DRC
-     - Open, for the drawing of the whole regulator. Every device added here is within 6 um of a tap.
-     - top cell DRC
+     - Closed by a placement rule. ldo_pass, ldo_divider and ldo_bias keep every diffusion within
+       6 um of a contacted tap (5.8, 2.9 and 4.5 um). The core's input pair keeps its 25 um
+       fingers, whose n diffusion lies up to 13.6 um from a p tap, so the IP goes at least 250 um
+       inside the die edge, under the low tap density marker, where 15 um holds. layout/ldo.py
+       and the README say so.
+     - top cell DRC in Magic's full rules (15 um); ``layout/tap_reach.py`` on every GDS
    * - R28
      - Wires over Cm1 in met4 and met5 are booked on vout, not on v1.
      - hidden coupling onto v1 and gate
-     - Open, for the drawing of the whole regulator.
-     - the top drawing
+     - Closed. No other net's met4 runs over a MIM in any cell, the core's three MIMs carry a
+       met4 and met5 blockage on the layers Magic reads as obstruction, and the top's straps keep
+       off every MIM.
+     - the top drawing; core.toml's wiring rows (v1 35.1 fF, gate 40.2 fF)
    * - R29
      - The ea1 mirror row's nwell edge is 0.89 um from its left end and 28 um from its right.
      - small well-proximity offset
-     - Open, for the drawing of the whole regulator.
-     - the redrawn core's LVS
+     - Closed. The well runs 3 um past the mirror's left end; on the right it runs on past the
+       tap strip.
+     - the redrawn core's DRC and LVS (core.toml)
 
 Review of the third landing, and the plan for trim, the model and the drawing
 -----------------------------------------------------------------------------
@@ -337,7 +348,7 @@ Review of the third landing, and the plan for trim, the model and the drawing
 R30 to R34 came from a reading of the plan for trim, the model from block benches and the whole
 drawing that simulated nothing, R35 and R36 from running the landed regulator and reading its CI
 run. The trim, its decoder, the model from block benches, the production trim and R35 and R36
-are built. The drawing's findings (R25 to R29) belong to the whole regulator drawn.
+are built. The drawing's findings (R25 to R29) are closed above, by the whole regulator drawn.
 
 .. list-table::
    :header-rows: 1

@@ -242,7 +242,7 @@ def route(top, bias, core, pass_, divider, decoder):
     land(top, x_ref, y_ref, "m2", "m3", 0.38)
     land(top, tracks["ref"], y_ref, "m2", "m3", 0.38)
     riser(top, tracks["ref"], y_ref, core.centre("ref")[1])
-    y = stub(top, bias, "en", 0.0, "m2")
+    y = stub(top, bias, "en", 0.15, "m2")
     port(top, "m2", "en", (0.0, y - 0.15, 1.0, y + 0.15))
 
     # gate and vout between core and pass

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Renders build/layout/ldo_core.gds to doc/ldo_core_layout.png with the kit's layer colours."""
+"""Renders a drawn cell's GDS to a PNG with the kit's layer colours: plot_layout.py GDS PNG [PIXELS]."""
 
 import os
 import sys

@@ -43,9 +43,10 @@ about 75 uA holds the output pole up with no external load and turns off before 
 | ldo_pass | vin gnd gate vout fbtap nb run on onb sense | pass device (149 fingers of 10 um at L = 0.5 um) and the sense finger with its lvt cascode and 16-unit diode, light-load preload, soft-start current into fbtap, the release clamp on the gate, gate pull-up and a 2 kOhm output discharge |
 | ldo_divider | vin gnd vout fbtap runb vdec sel0 ... sel31 | res_high_po divider (2:1 at code 0) with a 32-tap trim string of 360 Ohm units, the 32-way multiplexer of nfet_03v3_nvt switches into fbtap, the speed-up MIM on fbtap, the sel hold-downs and fbtap shunt on runb, and the decoder's header switch |
 | ldo_trim | trim[4:0] sel[0:31] VDD VSS | the trim decoder, rtl/ldo_trim.sv routed by the kit's OpenROAD flow into 50 sky130_fd_sc_hd cells and exported at transistor level to build/trim/ldo_trim.spice |
-| ldo_core | vin gnd ref fb nb gate vout run runb sense | ldo_ea1, ldo_ea2 and ldo_comp, the drawn cell |
-| ldo_open | vin ref vout gnd fbtap fb en trim4 trim3 trim2 trim1 trim0 | the whole regulator with its loop open between fbtap and fb, with the wire loads between blocks |
-| ldo | vin ref vout gnd en trim4 trim3 trim2 trim1 trim0 | ldo_open with fbtap and fb joined, the IP itself |
+| ldo_core | vin gnd ref fb nb gate vout run runb sense | ldo_ea1, ldo_ea2 and ldo_comp in one drawn cell |
+| ldo | vin ref vout gnd en trim4 trim3 trim2 trim1 trim0 | the IP as drawn: the five blocks, fb and fbtap one net, no wire loads (the top cell's LVS schematic) |
+| ldo_open | vin ref vout gnd fbtap fb en trim4 trim3 trim2 trim1 trim0 | the same blocks with the loop open between fbtap and fb, and the wire loads between blocks from the top drawing's extraction |
+| ldo_wired | vin ref vout gnd en trim4 trim3 trim2 trim1 trim0 | ldo_open with fbtap and fb joined, the regulator as the benches simulate it |
 
 The netlists are hand-written and live in netlist/, one subcircuit a file. Device sizes come from
 gm/ID tables that `make gmid` sweeps in ngspice, and netlist/sizing.toml lists the gm/ID and
@@ -258,23 +259,55 @@ divider spread (doc/trim_record.rst).
 
 ## Layout
 
-![ldo_core](doc/ldo_core_layout.png)
+![the whole IP](doc/ldo_layout.png)
 
-ldo_core is drawn by layout/ldo_core.py, one gdstk script, which `make layout` writes to
-build/layout/ldo_core.gds. The cell is 149 by 119 um, with the power-down switches, the 3 uA
-tail sink and the three share fingers drawn in. The input pair is common centroid in two
-rows (fb ref ref fb over ref fb fb ref) with a dummy at each row end, ldo_ea1's mirror is
-interdigitated with its cascodes in one nwell, and every nb unit sink sits on one gate line.
-Every dummy is in its leaf schematic with the nets it is drawn on and its gate on gnd or vin.
-`signoff run signoff/core.toml` finds no DRC error in the kit's KLayout deck or Magic's full
-rules, matches the layout to the schematic in netgen and ends SIGNOFF PASS.
-layout/plot_layout.py renders the picture above.
+Every block is drawn by its own gdstk script in layout/, and layout/ldo.py places them and the
+decoder's routed block in the top cell `ldo` and draws the straps between them. The scripts share
+layout/kit.py, which holds the kit's layers, contacts, taps, the MOS finger row, the res_high_po
+body, the MIM array, ring metal and blockage. There is no router and no generator library.
+`make layout` writes every GDS into build/layout/. The upper row holds ldo_bias, ldo_core and
+ldo_pass, with the core's gate and vout pins facing the pass device. The lower row holds the
+decoder and ldo_divider, the divider's tap under the core's fb pin and the decoder's sel pins
+level with the multiplexer's, so the 32 sel straps run straight across. `make trim` places the
+decoder's pins from the divider's drawing (nowcap/trimpins.py).
+
+| cell | size | configuration | own row (extracted, tt / slow / fast) |
+|---|---|---|---|
+| ldo_core | 149.7 x 118.7 um | signoff/core.toml | core_supply 56.2 uA at tt; wiring on v1, gate and fb 35.1, 40.2, 19.4 fF |
+| ldo_pass | 92.7 x 111.8 um | signoff/pass.toml | share_ratio 151.4 / 153.4 / 150.9 (146 to 158) |
+| ldo_divider | 183.0 x 106.2 um | signoff/divider.toml | divider_ratio 0.666664 / 0.666664 / 0.666587 (0.6660 to 0.6673) |
+| ldo_bias | 158.5 x 119.0 um | signoff/bias.toml | bias_current 5.00 / 3.52 / 7.41 uA (3.15 to 8.15 uA) |
+| ldo_trim | 60 x 60 um | the flow (`make trim`), rows in signoff/ldo.toml | |
+| ldo, the whole IP | 433.6 x 256.2 um (0.111 mm2) | signoff/top.toml | psrr_ip_100k 39.8 / 37.5 / 41.0 dB at 10 mA (24 dB or more) |
+
+Each configuration is of kind analog and includes the locked corners in
+signoff/drawn.limits.toml (or signoff/core.limits.toml): DRC clean in the kit's KLayout deck and
+Magic's full rules, LVS matched in netgen, and one row on the block alone from a short bench.
+signoff/top.toml matches the whole IP, decoder included, against netlist/ldo.spice, holds the
+PSRR of the whole extracted IP, and runs a wiring bench (nowcap/wiring.py) that takes each
+block's own extracted wiring off the top's on the nets between blocks. ldo_open's wire loads are
+set to at least those figures and rows of our own hold them. In signoff/ldo.toml every analog leaf
+runs from its layout with parasitics "c", so no row runs a drawn block from its schematic.
+
+Rules every drawn cell keeps, from the layout review of the core:
+
+| rule | how |
+|---|---|
+| p tap rings | met1 and mcon over every side that no other met1 crosses (layout/kit.py, ring_metal), two ties to gnd or more a ring |
+| pins | on the edge that faces the partner block, gate and vout on met3 or met4 at 2 um, fb and ref on the core's left edge above the divider's tap, a prBoundary on every cell |
+| latch-up | diffusion lies within 5.8 um of a contacted tap in ldo_pass, 4.5 um in ldo_bias and 2.9 um in ldo_divider. In ldo_core the input pair's 25 um fingers leave n diffusion up to 13.6 um from a p tap (layout/tap_reach.py). The IP must therefore be placed at least 250 um inside the die edge, under the kit's low tap density marker, where taps may be 15 um apart. Magic's full rules check that 15 um on every cell. |
+| MIM top plates | no other net's met4 over a plate, and a met4 and met5 blockage (the layers Magic reads as obstruction) over every MIM of the core |
+| matched rows | the ea1 mirror's well runs 3 um past its left end, so the well edge sits as far from both end fingers; in ldo_bias and ldo_pass each mirror has its own well with the same edge distance at both ends |
+
+`make pictures` renders the picture above and one of each block (doc/ldo_core_layout.png,
+doc/ldo_pass_layout.png, doc/ldo_divider_layout.png, doc/ldo_bias_layout.png) with
+layout/plot_layout.py.
 
 ## Planted faults
 
 Each fault is a patch in tests/cases/faults that the sign-off applies to a copy of the project,
-rerunning the row that must fail at every corner. The figures that catch them are from `signoff run
-signoff/ldo.toml` and `signoff run signoff/core.toml`, with the core extracted.
+rerunning the row that must fail at every corner. The figures that catch them are from `signoff run`
+of the configuration named, with every block extracted.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
@@ -282,6 +315,7 @@ signoff/ldo.toml` and `signoff run signoff/core.toml`, with the core extracted.
 | speedup_cap_to_gnd | ldo.toml | the divider's speed-up capacitor wired from fbtap to gnd in place of from vout to fbtap, so its 3.5 pF loads the feedback node | model_pm, the model's predicted phase margin, 5.0 to 36.0 deg at every corner and load |
 | divider_segment | ldo.toml | one segment of the divider's bottom leg in ldo_divider at half length | regulates, 1.249 to 1.258 V |
 | sink_dummy_on_nb | core.toml | a sink-row dummy drawn on the nb gate line, a live 5 uA sink | LVS |
+| sense_drain_on_vout | pass.toml | the sense finger's drain strip drawn onto the vout strap in layout/ldo_pass.py, so the sense path reads the output | LVS (sdrain left unmatched) |
 | v1_shunt_missing | ldo.toml | the power-down shunt on v1 left out of the schematic and the drawing, so v1 keeps its charge after en falls and the level shift conducts into its own shunt | shutdown_current, up to 107 uA (slow) 2 ms after en falls with vout held (shutdown bench on a patched schematic) |
 | trim_code_unsigned | ldo.toml | the decoder reads the trim code as unsigned, so code 0 selects tap 0; the flow is run again on the patched RTL | trim_logic_failures, 64 (every code wrong on the RTL and on the routed netlist) |
 
@@ -325,9 +359,11 @@ failed is on the pending list.
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages that pyproject names (gdstk among them), sweeps the gm/ID tables into build/gmid, prints the sizing table, draws the core, runs every bench of the regulator at the typical corner to the end, and then lists the rows that missed there; only a bench that reports an error makes it fail |
-| `make trim` | routes the trim decoder with the kit's flow into build/trim, exports its netlist with power pins and the kit's cells to build/trim/ldo_trim.spice and checks in ngspice that codes -16, 0 and 15 select their own tap alone |
-| `make layout` | draws ldo_core into build/layout/ldo_core.gds |
-| `make test` | what CI runs: the install, the gm/ID tables and sizing table, the decoder, the pytest suite, the layout, `signoff run signoff/core.toml` and `signoff run signoff/ldo.toml` whole, then the open items |
+| `make trim` | places the decoder's pins from the divider's drawing, routes the trim decoder with the kit's flow into build/trim, exports its netlist with power pins and the kit's cells to build/trim/ldo_trim.spice and checks in ngspice that codes -16, 0 and 15 select their own tap alone |
+| `make blocks` | draws ldo_core, ldo_pass, ldo_divider and ldo_bias into build/layout/ |
+| `make layout` | the blocks, the decoder (`make trim`) and the top cell build/layout/ldo.gds |
+| `make pictures` | the pictures of the whole IP and of each block in doc/ |
+| `make test` | what CI runs: the install, the gm/ID tables and sizing table, the decoder, the pytest suite, the layout, then `signoff run` of core.toml, pass.toml, divider.toml, bias.toml, top.toml and ldo.toml whole, then the open items |
 | `signoff sim signoff/ldo.toml BENCH --corner tt` | one bench at one corner while designing |
 | `make margins` | Vds less Vdsat of the core's tightest devices on the schematic, every corner (design/margins.toml) |
 | `make bias` | ldo_bias alone on the schematic: power-down current, en timing, glitch, restart and the ready threshold, at every corner and crossing (design/bias.toml) |
@@ -348,9 +384,9 @@ Open items, each with its reason, are listed in signoff/pending and printed by `
 | rtl/ | the trim decoder in SystemVerilog and its self-checking testbench |
 | flow/ | the decoder's flow script, its OpenROAD-flow-scripts configuration and its constraints |
 | benches/ | ngspice decks, one for each bench |
-| layout/ | the core's drawing script and its picture script |
+| layout/ | one drawing script a block, the top cell's script, the shared kit module, the picture script and the tap reach measurement |
 | nowcap/ | gm/ID sweeps and table reader, sizing script, load-step, trim and wiring measurements, the three-stage model (model.py) with its bench and tables, the measured network kept as a check, the offset bench and the trim record, the trim search and its page, the decoder's netlist export, logic bench and flow report reader, the datasheet's plots and table |
 | tests/ | pytest suite, and the planted faults in tests/cases/faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | design/ | configurations for design-time runs outside CI (margins, crossings, the bias alone) |
-| doc/ | datasheet with its curves and generated table, design review table, design notes, crossings table, the psrr_floor attempt records and the layout picture |
+| doc/ | datasheet with its curves and generated table, design review table, design notes, crossings table, the psrr_floor attempt records and the layout pictures |
