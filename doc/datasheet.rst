@@ -4,8 +4,8 @@ nowcap-ldo datasheet
 nowcap-ldo is a capless low-dropout regulator for SKY130. It makes 1.2 V from a 1.62 to 1.98 V
 supply for a processor's clock and PLL domain, for loads of 0.5 to 10 mA from -40 to 125 C, with
 only the domain's 100 pF of on-chip decoupling at its output. Its main figure is supply rejection
-at 100 kHz: 37.9 dB or more at 10 mA at every corner (psrr bench, extracted core, ``signoff run
-signoff/ldo.toml``). An en pin powers it down to 0.037 uA or less, and the loop follows its load,
+at 100 kHz: 37.6 dB or more at 10 mA at every corner (psrr bench, every block extracted, ``signoff run
+signoff/ldo.toml``), and 37.5 dB or more on the whole IP extracted as one cell. An en pin powers it down to 0.028 uA or less, and the loop follows its load,
 so it is stable from no external load to 10 mA.
 
 The loop has three gain stages. An nfet_01v8_lvt pair with a cascoded pfet mirror load (ldo_ea1)
@@ -25,12 +25,50 @@ is about 1/800 of the pass current. The loop's unity-gain frequency therefore ri
 like the output pole it must stay under. With no external load, a preload of about 75 uA, which
 the sense current turns off before 0.3 mA, keeps the output pole up.
 
-The amplifier and compensation core (ldo_core, 149 by 119 um) is drawn and extracted. The pass
-device, divider and bias are schematics, and the trim decoder is the routed netlist of the kit's
-OpenROAD flow at transistor level.
+The whole IP is drawn: 433.6 by 256.2 um (0.111 mm2), with the bias, the amplifier and
+compensation core and the pass device in the upper row and the trim decoder (routed by the kit's
+OpenROAD flow) and the divider in the lower row. Every row below runs on the blocks extracted from
+their layouts, and the whole IP's PSRR at 100 kHz and 10 mA, extracted as one cell with its straps
+and the decoder, is 39.8 dB at tt, 37.5 dB at slow and 41.0 dB at fast (``signoff run
+signoff/top.toml``). The IP must be placed at least 250 um inside the die edge, because the input
+pair's long fingers leave diffusion up to 13.6 um from a substrate tap, over the 6 um that the
+kit's rules ask for near the edge.
 
-.. image:: ldo_core_layout.png
-   :width: 50%
+.. image:: ldo_layout.png
+   :width: 90%
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 18 40
+
+   * - block
+     - size
+     - area
+     - drawn by, signed off in
+   * - ldo_core
+     - 149.7 x 118.7 um
+     - 17,726 um2
+     - layout/ldo_core.py, signoff/core.toml
+   * - ldo_pass
+     - 92.7 x 111.8 um
+     - 10,363 um2
+     - layout/ldo_pass.py, signoff/pass.toml
+   * - ldo_divider
+     - 183.0 x 106.2 um
+     - 19,435 um2
+     - layout/ldo_divider.py, signoff/divider.toml
+   * - ldo_bias
+     - 158.5 x 119.0 um
+     - 18,862 um2
+     - layout/ldo_bias.py, signoff/bias.toml
+   * - ldo_trim
+     - 60 x 60 um
+     - 3,600 um2
+     - the kit's flow (``make trim``), rows in signoff/ldo.toml
+   * - ldo, the IP
+     - 433.6 x 256.2 um
+     - 111,091 um2
+     - layout/ldo.py, signoff/top.toml
 
 Pins
 ----
@@ -118,7 +156,7 @@ en low powers the regulator down. The bias line nb goes to gnd and the mirror ga
 and ldo_ea2's level shift are shunted to gnd, ldo_ea1's cascode gate and ldo_ea2's mirror gate
 are pulled to vin, the pass gate is pulled to vin and vout is discharged through 2 kOhm. Every
 node then sits at a rail, the trim decoder is unpowered with every sel held low, and the supply
-current is 0.037 uA or less at every corner, with vout
+current is 0.028 uA or less at every corner, with vout
 free and with vout held at 1.2 V from outside (shutdown bench). A supply that holds vout up draws
 about 0.6 mA through the discharge resistor.
 
@@ -207,8 +245,8 @@ the reference 2% low and all of them with the reference at 0.8 or 0.816 V.
      - trimmed, over line, load and temperature
      - inside 0.75%, inside 0.5%
    * - tt, ref 0.8 V, 30 samples on transistors (``signoff run signoff/ldo.toml``)
-     - -6.0 to +4.0 mV
-     - 1.1943 to 1.2052 V
+     - -6.1 to +4.0 mV
+     - 1.1943 to 1.2054 V
      - 30, 30 of 30
    * - tt, ref 0.784 V, 30 samples (``make trimsearch``)
      - -29.9 to -20.1 mV
@@ -239,8 +277,10 @@ the reference 2% low and all of them with the reference at 0.8 or 0.816 V.
      - 1.1944 to 1.2051 V
      - 100.00%, 100.00%
 
-The untrimmed outputs at the trim point spread by 1.97 mV (1 sigma) on transistors. The record
-over 10,000 parts draws each part's offset and divider ratio from the model's spread (2.71 mV at
+The untrimmed outputs at the trim point spread by 2.05 mV (1 sigma) on transistors with every block
+extracted. ``make trimsearch`` and ``make record`` last ran before the blocks were drawn, when the
+same spreads read 1.97 and 2.71 mV. The record over 10,000 parts draws each part's offset and
+divider ratio from the model's spread (2.71 mV at
 the output, the larger of the two), trims it by the same procedure and holds it over the same
 points, with the reference at 0.8 V and at 0.784 and 0.816 V in place while it is trimmed.
 
@@ -248,9 +288,9 @@ Characteristics
 ---------------
 
 Every figure below comes from the sign-off runs named in the run column. The regulator's rows run
-with ldo_core extracted from its layout (capacitance only), with the pass device, the divider
-and the bias as schematics with junction areas and estimated wire loads, and with the decoder as
-its routed netlist, whose kit cells carry no junction areas. Corners are tt (1.8 V, 27
+with ldo_core, ldo_pass, ldo_divider and ldo_bias each extracted from its layout (capacitance
+only), with the wire loads between them at least what the top drawing's extraction gives, and
+with the decoder as its routed netlist, whose kit cells carry no junction areas. Corners are tt (1.8 V, 27
 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors
 and capacitors low). Noise is integrated from ngspice's .noise analysis, since its devices make no
 noise in a transient.
@@ -329,31 +369,31 @@ equations shape each block's noise current from .noise on the block alone.
 
 .. include:: datasheet_model.rst
 
-The model follows the transistors (extracted core) within 0.75 dB at 100 kHz, 1.07 dB at 1 MHz and
-0.34 dB at 10 MHz at every corner and load, its phase margin within 0.55 deg of the loop bench's
-and its gain margin within 0.48 dB. The poles show the design as built: at 10 mA the dominant
+The model follows the transistors (every block extracted) within 0.76 dB at 100 kHz, 0.99 dB at
+1 MHz and 0.14 dB at 10 MHz at every corner and load, its phase margin within 0.70 deg of the loop
+bench's and its gain margin within 0.39 dB. The poles show the design as built: at 10 mA the dominant
 pole lies near 20 to 30 Hz, the divider's speed-up capacitor makes a pole and zero near 0.5 MHz,
 the nulling resistor gives a zero at 4 to 6.5 MHz, and the inner loop's complex pair sits at
 12 to 15 +/- j23 to 29 MHz (5 +/- j10 MHz at 0.5 mA). At 0.5 mA and at slow with 10 mA the lowest
 pole lies in the right half-plane, at 1.4 to 137 Hz. It belongs to the local loop from the gate
 through the sense finger and the tail share back to v1, which has a dc gain above one there; the
-main loop holds it, as the closed-loop rows show. At 100 kHz ldo_ea1's load carries 63 to 84% of
-the supply ripple at the output, and at 1 MHz the pass device's source carries 71 to 87%. The
+main loop holds it, as the closed-loop rows show. At 100 kHz ldo_ea1's load carries 60 to 81% of
+the supply ripple at the output, and at 1 MHz the pass device's source carries 66 to 80%. The
 output noise follows .noise within 0.9%; ldo_ea1 gives 52% of it at tt and 10 mA, the divider
 40% and the reference's 10 kOhm 8%.
 
 The measured network of the earlier model is kept beside it as a check: the bench ``network``
 holds every node of the whole regulator through 1 F to an ac source at 10 mA and solves the
 ten-node network it reads (nowcap/network.py). It agrees with the transistors within 0.04 dB at
-100 kHz, as it must, since it is measured on them (our stretch row network_psrr, 0.036 dB at worst).
+100 kHz, as it must, since it is measured on them (our stretch row network_psrr, 0.048 dB at worst).
 
 Offset and divider error come from their own block benches (bench ``offset``): ldo_ea1 alone at
 the regulator's levels, from its own schematic file, gives the input offset from a sweep of fb,
 and ldo_divider alone gives its ratio at every code. The model's output is (ref + offset)/ratio.
 Without mismatch the model's output and the regulator's agree within 10 uV at all 27 line, load
 and temperature points (``make record``). Under the sign-off's 30 samples at tt ldo_ea1's offset
-spreads by 1.63 mV and the divider's ratio by 0.085%, so the model's output spreads by 2.71 mV
-(1 sigma) and the regulator's by 1.97 mV, both under our 3 mV rows; each ngspice run draws its
+spreads by 1.62 mV and the divider's ratio by 0.075%, so the model's output spreads by 2.64 mV
+(1 sigma) and the regulator's by 2.05 mV, both under our 3 mV rows; each ngspice run draws its
 own devices, so the spreads compare and the samples do not.
 
 Curves
@@ -364,7 +404,7 @@ signoff/ldo.toml``.
 
 .. image:: datasheet_psrr.png
 
-PSRR at 10 mA, transistors (extracted core) and the three-stage model from block benches, at the
+PSRR at 10 mA, transistors (every block extracted) and the three-stage model from block benches, at the
 three corners.
 
 .. image:: datasheet_loop.png

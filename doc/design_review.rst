@@ -457,3 +457,43 @@ with the transistors.
        spreads, not the samples, are compared, since each run draws its own devices.
      - our rows offset_model_spread and offset_vout_spread (3 mV); ``make record``
 
+
+The whole regulator drawn
+-------------------------
+
+R39 to R41 came from drawing ldo_pass, ldo_divider, ldo_bias and the top cell, and from
+extracting the whole IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R39
+     - The speed-up capacitor's met3 bottom plate sat on fbtap, and the drawn divider carried
+       55.7 fF of wiring on fbtap against the 20 fF that Cfb allowed.
+     - Cfb 2% off the speed-up capacitor's cancellation, and more at the top level
+     - fbtap on the capm side and vout on the met3 plate, in the schematic and the drawing: 21.2 fF
+       on fbtap, and the plate's 30 fF to the substrate on vout beside the 100 pF.
+     - divider.toml's extraction; the top's wiring bench (wiring_fb, 23.2 fF)
+   * - R40
+     - The control lines from ldo_bias reach ldo_pass over the core, about 350 um each, and vdec
+       carries the decoder's supply rails: the top's extraction gave 40 to 51 fF on nb, sense,
+       run, on and onb (40 fF estimated), 23.2 fF on fb (20 fF) and 259.5 fF on vdec (20 fF).
+     - every row ran on loads lighter than the drawing's
+     - ldo_open's wire loads raised to at least the extracted figures (fb 25, nb, sense, run and
+       on 55, onb 45, vdec 280, ref 35, each sel 10 fF), and the rows wiring_* in signoff/top.toml
+       hold them.
+     - ``signoff run signoff/top.toml``; every row of signoff/ldo.toml on the new loads
+   * - R41
+     - The flow placed the decoder's pins on all four die edges, and its pin shapes are drawn on
+       the pin datatype only, which Magic does not read as metal.
+     - sel straps that cross, and straps at the die edge that LVS finds open
+     - ``make trim`` places the pins from the divider's drawing (sel at the multiplexer's heights
+       on met3 tracks, trim on the left edge), and the straps reach 0.7 um into the block to meet
+       the router's wire.
+     - the top's LVS (every port and device matched, decoder included)

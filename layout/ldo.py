@@ -8,13 +8,12 @@ import sys
 
 import gdstk
 
-from kit import LAYERS, boundary, box, hwire, port, snap, stack, vwire
+from kit import boundary, box, hwire, port, snap, stack, vwire
 
 DECODER = "build/trim/orfs/results/sky130hd/ldo_trim/base/6_final.gds"
 DECODER_DEF = "build/trim/orfs/results/sky130hd/ldo_trim/base/6_final.def"
 CHANNEL = 14.0         # between the rows, and between bias and core
 SEL_CHANNEL = 6.0      # between the decoder and the multiplexer
-PITCH = 1.0            # of the straps in a channel
 WIDE = 2.0             # gate and vout between core and pass
 VIN = 4.0              # vin and vout straps, 20 mA at 6.8 mA/um of met4 with margin
 
@@ -121,29 +120,6 @@ def land(cell, x, y, low, high, size=0.8):
     stack(cell, x - size / 2, y - size / 2, x + size / 2, y + size / 2, first, last)
 
 
-def path(cell, points, horizontal, vertical, width=0.5):
-    """A Manhattan strap through points, horizontal runs on one level and vertical on another, with a
-    via stack at every corner where the level changes."""
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        if ya == yb:
-            hwire(cell, horizontal, min(xa, xb) - width / 2, max(xa, xb) + width / 2, ya, width)
-        else:
-            vwire(cell, vertical, xa, min(ya, yb) - width / 2, max(ya, yb) + width / 2, width)
-    for x, y in points[1:-1]:
-        land(cell, x, y, horizontal, vertical, max(width, 0.8))
-
-
-def connect(cell, block, net, points, horizontal, vertical, width=0.5):
-    """A strap that starts on a block's pin; the first point is moved to the pin's centre."""
-    level, _ = block.pin(net)
-    x, y = block.centre(net)
-    first = points[0]
-    points = [(x, y) if first == "pin" else first] + points[1:]
-    path(cell, points, horizontal, vertical, width)
-    land(cell, x, y, level, horizontal if points[1][1] == y else vertical, max(width, 0.8))
-    return points
-
-
 def stub(cell, block, net, x, level, width=0.3, size=0.5):
     """A horizontal strap on level from a block's pin out to x, with a via stack at each end."""
     pin_level, _ = block.pin(net)
@@ -163,6 +139,8 @@ def route(top, bias, core, pass_, divider, decoder):
     y_tc = max(block.edge("top") for block in (bias, core, pass_)) + 1.5
 
     # sel lines, straight across from the decoder to the multiplexer
+    # The routed block's pins are pin shapes only, which Magic does not read as metal, so each strap
+    # reaches 0.7 um into the block to meet the router's own wire.
     for index in range(32):
         _, y = decoder.centre(f"sel[{index}]")
         x1, _ = divider.centre(f"sel{index}")
@@ -194,8 +172,6 @@ def route(top, bias, core, pass_, divider, decoder):
         hwire(top, "m4", tracks[net] - 0.15, pass_tracks[net] + 0.15, y, 0.3)
         for x in (tracks[net], pass_tracks[net]):
             land(top, x, y, "m3", "m4", 0.38)
-        if net not in pass_.pins:
-            continue
         py = stub(top, pass_, net, pass_tracks[net], "m4")
         land(top, pass_tracks[net], py, "m3", "m4", 0.38)
         riser(top, pass_tracks[net], py, y)
@@ -224,10 +200,9 @@ def route(top, bias, core, pass_, divider, decoder):
     land(top, x, y_fb, "m2", "m3", 0.38)
     land(top, tracks["fb"], y_fb, "m2", "m3", 0.38)
     riser(top, tracks["fb"], y_fb, core.centre("fb")[1])
-    x, y = pass_.centre("fbtap") if "fbtap" in pass_.pins else (pass_.edge("left") + 2, pass_.edge("bottom"))
+    x, y = pass_.centre("fbtap")
     riser(top, x, y, y_fb)
-    if "fbtap" in pass_.pins:
-        land(top, x, y, pass_.pin("fbtap")[0], "m3", 0.38)
+    land(top, x, y, pass_.pin("fbtap")[0], "m3", 0.38)
     hwire(top, "m2", divider.centre("fbtap")[0], x + 0.15, y_fb, 0.3)
     land(top, x, y_fb, "m2", "m3", 0.38)
 

@@ -21,9 +21,9 @@ NO_TYPICAL = ""
 # benches whose figures come from a model, and figures named model_ in other benches
 MODEL_BENCHES = ("model", "network")
 
-NOTE = ("Rows marked extracted core run ldo_core extracted from its layout, and the regulator's rows add the "
-        "pass device, the divider and the bias as schematics and the decoder as its routed netlist at transistor "
-        "level. Rows marked logic come from the decoder's Icarus bench and its routed block's timing. Typ is the tt value, and min and max run over "
+NOTE = ("Rows marked extracted blocks run ldo_core, ldo_pass, ldo_divider and ldo_bias each extracted from its "
+        "layout, with the wire loads between them from the top drawing, and the decoder as its routed netlist at "
+        "transistor level. Rows marked logic come from the decoder's Icarus bench and its routed block's timing. Typ is the tt value, and min and max run over "
         "every corner, temperature and mismatch sample of the line. A mismatch line has no single tt value, "
         "so its typ is left empty.")
 
@@ -89,7 +89,12 @@ def _merge(config: Config, path: Path, root: Path, seen: tuple[Path, ...]) -> No
         config.corners[corner["name"]] = corner
     for bench in data.get("bench", []):
         config.benches[bench["name"]] = bench
-    config.schematic_cells.update(data.get("library", {}).get("cells", []))
+    library = data.get("library", {})
+    if not library.get("layout"):
+        config.schematic_cells.update(library.get("cells", []))
+    for cell in data.get("cell", []):
+        if cell.get("layout") == "":
+            config.schematic_cells.add(cell["name"])
     for row in data.get("spec", []):
         if "name" not in row or "figure" not in row:
             raise DatasheetError(f"{path}: a [[spec]] row lacks its name or figure")
@@ -233,7 +238,7 @@ def _source(row: dict, config: Config) -> str:
     cells = [cells] if isinstance(cells, str) else cells
     if cells and all(cell in config.schematic_cells for cell in cells):
         return f"{', '.join(cells)} schematic"
-    return "extracted core"
+    return "extracted blocks"
 
 
 def lines_for(config: Config, values: dict[str, list[Value]]) -> list[Line]:

@@ -60,6 +60,7 @@ include = "signoff/nokit.limits.toml"
 
 [library]
 cells = ["ldo_bias"]
+layout = ""
 
 [[bench]]
 name = "bias_startup"
@@ -130,7 +131,7 @@ def test_known_table(project):
     regulates = lines[("Output at 5 mA", "")]
     assert (regulates.least, regulates.typical, regulates.greatest) == ("1.197", "1.201", "1.205")
     assert regulates.limit == "1.176 to 1.224"
-    assert regulates.source == "extracted core"
+    assert regulates.source == "extracted blocks"
     assert regulates.run == f"signoff run {(project / 'signoff/nokit.toml').as_posix()}"
 
     mismatch = lines[("vout_low_mismatch", "-40 and 125 °C, 3 mismatch samples")]
@@ -202,7 +203,7 @@ def test_missing_include(project):
 
 
 def test_render_escapes_percent():
-    line = datasheet.Line("error", "", "1", "1", "1", "≤ 1", "%", "extracted core", "signoff run x")
+    line = datasheet.Line("error", "", "1", "1", "1", "≤ 1", "%", "extracted blocks", "signoff run x")
     assert "     - \\%\n" in render([line])
 
 
@@ -215,4 +216,18 @@ def test_model_figures_are_labelled_model_wherever_their_bench():
     config = datasheet.Config(path=None)
     assert datasheet._source({"figure": "network.network_psrr_100k_err_db"}, config) == "model"
     assert datasheet._source({"figure": "offset.model_error_mv"}, config) == "model"
-    assert datasheet._source({"figure": "offset.vout_error_mv"}, config) == "extracted core"
+    assert datasheet._source({"figure": "offset.vout_error_mv"}, config) == "extracted blocks"
+
+
+def test_a_library_with_layouts_is_extracted(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "drawn.toml").write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
+        '[library]\ncells = ["ldo_bias"]\nlayout = "build/layout/{cell}.gds"\n\n'
+        '[[cell]]\nname = "ldo_trim"\nlayout = ""\n\n'
+        '[[bench]]\nname = "bias_startup"\ndeck = "b.sp"\ncell = "ldo_bias"\n\n'
+        '[[bench]]\nname = "trim"\ndeck = "t.sp"\ncell = "ldo_trim"\n')
+    config = datasheet.load_config(tmp_path / "signoff" / "drawn.toml", tmp_path)
+
+    assert datasheet._source({"figure": "bias_startup.ibias_err_pct"}, config) == "extracted blocks"
+    assert datasheet._source({"figure": "trim.code_mv"}, config) == "ldo_trim schematic"

@@ -116,87 +116,87 @@ ngspice runs of the decoder cover instead.
 ## Results
 
 Every figure below comes from `signoff run signoff/ldo.toml` or `signoff run signoff/core.toml`
-(the rows' tables in build/signoff/NAME/spec/table.md). The regulator's rows run with ldo_core
-extracted from its layout (capacitance only), ldo_pass, ldo_divider and ldo_bias as schematics
-with junction areas and estimated wire loads, and the decoder as its routed netlist with the kit's
-cells. The sign-off labels such a row "met on the schematic", because those blocks are not drawn.
-Worst is over tt, slow and fast and every load or temperature the row sets. Rows with mismatch use
+(the rows' tables in build/signoff/NAME/spec/table.md). The regulator's rows run with ldo_core,
+ldo_pass, ldo_divider and ldo_bias each extracted from its layout (capacitance only), ldo_open's
+wire loads between them at least what the top drawing's extraction gives, and the decoder as its
+routed netlist with the kit's cells. The rows on the whole extracted IP and on each block alone
+are under Layout. Worst is over tt, slow and fast and every load or temperature the row sets. Rows with mismatch use
 the sign-off's 30 fixed-seed samples at tt. The model column comes from the three-stage model from block benches
 in the same run, at 10 mA unless the row says otherwise. The datasheet in doc/ gives every row with its minimum, typical and maximum,
 the model's figures and the curves.
 
 | row (bench) | tt | worst (where) | limit | status | from | model, tt (worst) |
 |---|---|---|---|---|---|---|
-| regulates_tt, 1.8 V and 5 mA (dc) | 1.2010 V | | 1.176 to 1.224 V | met | extracted core |  |
-| regulates, every corner (dc) | 1.2010 V | 1.2053 V (slow) | 1.176 to 1.224 V | met | extracted core |  |
-| vout_low, line, load, -40 to 125 C (dc) | 1.1965 V | 1.1961 V (fast, 125 C) | at least 1.176 V | met | extracted core |  |
-| vout_high (dc) | 1.2048 V | 1.2053 V (slow, -40 C) | at most 1.224 V | met | extracted core |  |
-| vout_low_mismatch, -40 and 125 C (dc) | | 1.1894 V (125 C) | at least 1.176 V | met | extracted core |  |
-| vout_high_mismatch (dc) | | 1.2079 V (-40 C) | at most 1.224 V | met | extracted core |  |
-| phase_margin, 0.5 and 10 mA (loop) | 60.8 deg at 10 mA | 58.4 deg (slow, 10 mA) | at least 45 deg | met | extracted core |  |
-| psrr_100k, 10 mA (psrr) | 40.2 dB | 37.9 dB (slow) | at least 24 dB | met | extracted core | 40.36 dB (37.78 dB, slow) |
-| psrr_1m, 10 mA, stretch (psrr) | 18.9 dB | 15.4 dB (slow) | at least 12 dB | met, stretch | extracted core | 19.52 dB (16.16 dB, slow) |
-| undershoot, 0.5 to 5 mA in 1 us (loadstep) | 19.5 mV | 20.2 mV (fast) | at most 150 mV | met | extracted core |  |
-| settling to 1% (loadstep) | 0.12 us | 0.17 us (slow) | at most 5 us | met | extracted core |  |
-| ground_current, 0.5 mA, from a transient (iq) | 81.7 uA | | at most 120 uA | met | extracted core |  |
-| startup, 0.5 and 10 mA, en tied to vin (startup) | 0.0057 % | 0.73 % (slow, 0.5 mA) | at most 1 % | met | extracted core |  |
-| bias_startup (bias_startup) | 5.7e-5 % | 1.3e-4 % (slow) | at most 1 % | met | schematic |  |
-| model_psrr, 10 mA, three-stage model from block benches (model) | 0.16 dB | 0.18 dB (fast) | at most 3 dB | met | model against extracted core | |
-| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 26.5 uVrms at 0.5 mA | 29.6 uVrms (fast, 0.5 mA) | at most 40 uVrms | met | extracted core | 26.32 uVrms at 0.5 mA (29.56 uVrms, fast) |
+| regulates_tt, 1.8 V and 5 mA (dc) | 1.2010 V | | 1.176 to 1.224 V | met | extracted blocks |  |
+| regulates, every corner (dc) | 1.2010 V | 1.2053 V (slow) | 1.176 to 1.224 V | met | extracted blocks |  |
+| vout_low, line, load, -40 to 125 C (dc) | 1.1965 V | 1.1961 V (fast, 125 C) | at least 1.176 V | met | extracted blocks |  |
+| vout_high (dc) | 1.2048 V | 1.2053 V (slow, -40 C) | at most 1.224 V | met | extracted blocks |  |
+| vout_low_mismatch, -40 and 125 C (dc) | | 1.1893 V (125 C) | at least 1.176 V | met | extracted blocks |  |
+| vout_high_mismatch (dc) | | 1.2081 V (-40 C) | at most 1.224 V | met | extracted blocks |  |
+| phase_margin, 0.5 and 10 mA (loop) | 61.0 deg at 10 mA | 58.6 deg (slow, 10 mA) | at least 45 deg | met | extracted blocks |  |
+| psrr_100k, 10 mA (psrr) | 39.9 dB | 37.6 dB (slow) | at least 24 dB | met | extracted blocks | 40.05 dB (37.47 dB, slow) |
+| psrr_1m, 10 mA, stretch (psrr) | 17.6 dB | 14.3 dB (slow) | at least 12 dB | met, stretch | extracted blocks | 18.21 dB (15.03 dB, slow) |
+| undershoot, 0.5 to 5 mA in 1 us (loadstep) | 19.9 mV | 20.7 mV (fast) | at most 150 mV | met | extracted blocks |  |
+| settling to 1% (loadstep) | 0.13 us | 0.18 us (slow) | at most 5 us | met | extracted blocks |  |
+| ground_current, 0.5 mA, from a transient (iq) | 81.6 uA | | at most 120 uA | met | extracted blocks |  |
+| startup, 0.5 and 10 mA, en tied to vin (startup) | 0.0066 % at 10 mA | 0.67 % (slow, 0.5 mA) | at most 1 % | met | extracted blocks |  |
+| bias_startup (bias_startup) | 5.6e-5 % | 9.7e-5 % (slow) | at most 1 % | met | extracted bias |  |
+| model_psrr, 10 mA, three-stage model from block benches (model) | 0.17 dB | 0.20 dB (fast) | at most 3 dB | met | model against extracted blocks | |
+| noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 26.5 uVrms at 0.5 mA | 29.6 uVrms (fast, 0.5 mA) | at most 40 uVrms | met | extracted blocks | 26.34 uVrms at 0.5 mA (29.57 uVrms, fast) |
 | trim_logic_failures, all 32 codes on the RTL and the routed netlist (trim_logic) | 0 | | 0 | met | logic | |
 | trim_logic_unknowns, reset test (trim_logic) | 0 | | 0 | met | logic | |
 | trim_flow_violations (trim_flow) | 0 | | 0 | met | routed decoder | |
-| setup and hold slack, slow Liberty, 5% derate (trim_flow) | 4.80, 4.38 ns | | at least 0 ns | met | routed decoder | |
-| setup and hold slack, fast Liberty, 5% derate (trim_flow) | 5.60, 4.12 ns | | at least 0 ns | met | routed decoder | |
+| setup and hold slack, slow Liberty, 5% derate (trim_flow) | 4.85, 4.42 ns | | at least 0 ns | met | routed decoder | |
+| setup and hold slack, fast Liberty, 5% derate (trim_flow) | 5.64, 4.14 ns | | at least 0 ns | met | routed decoder | |
 
 Rows of our own, from the design review in doc/:
 
 | row (bench) | tt | worst (where) | limit | status | from |
 |---|---|---|---|---|---|
-| gain_margin, 0.5 and 10 mA (loop) | 18.3 dB at 0.5 mA | 16.1 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
-| light_load_pm, 0.1 mA (loop) | 76.4 deg | 74.6 deg (fast) | at least 45 deg | met | extracted core |
-| light_load_gm, 0.1 mA (loop) | 11.3 dB | 9.3 dB (fast) | at least 6 dB | met | extracted core |
-| no_load_ring, 100 us after a 50 uA kick, no external load (noload) | 0 % | 0 % | at most 10 % | met | extracted core |
-| no_load_vout (noload) | 1.2005 V | 1.1960 to 1.2050 V | 1.176 to 1.224 V | met | extracted core |
-| psrr_100k_light, 0.5 mA (psrr) | 37.1 dB | 34.2 dB (slow) | at least 28 dB | met | extracted core |
-| psrr_floor, lowest PSRR from 1 kHz to 100 MHz (psrr) | -2.7 dB at 10 mA | -2.8 dB (fast, 10 mA) | at least 0 dB | missed, out of reach after three attempts | extracted core |
-| shutdown_current, en low, output free and held at 1.2 V (shutdown) | 0.0007 uA | 0.037 uA (fast) | at most 1 uA | met | extracted core |
-| enable_settle, 20 us after en rises (enable) | 1.7e-4 % | 1.0e-3 % (slow, 0.5 mA) | at most 1 % | met | extracted core |
-| enable_overshoot (enable) | 0 mV | 0.001 mV | at most 60 mV | met | extracted core |
-| en_glitch, 10 ns low glitch at 10 mA (enable) | 0.005 mV | 0.007 mV (slow) | at most 12 mV | met | extracted core |
-| discharge, unloaded output under 0.1 V after en falls (enable) | 1.66 us | 2.25 us (slow) | at most 20 us | met | extracted core |
-| startup_overshoot, 10 us supply ramp, en tied to vin (startup) | 0 mV | 0 mV | at most 60 mV | met | extracted core |
-| inner_loop_ringing, 1.5 us after a 10% kick (kick) | 0.056 % | 0.20 % (slow, 0.5 mA) | at most 10 % | met | extracted core |
-| inner_loop_damping, second swing over the first within 100 ns (kick) | 0.056 % at 10 mA | 3.6 % (fast, 10 mA) | at most 20 % | met | extracted core |
-| vout_low_centred, no mismatch (dc) | 1.1965 V | 1.1961 V (fast, 125 C) | at least 1.194 V | met | extracted core |
-| vout_high_centred, no mismatch (dc) | 1.2048 V | 1.2053 V (slow, -40 C) | at most 1.206 V | met | extracted core |
-| ea1_mirror_pole, from the diode node's impedance (ea1_mirror) | 52.4 MHz | 45.6 MHz (slow) | at least 20.5 MHz | met | extracted core |
-| core_supply, core alone from a 5 uA bench bias (core) | 58.4 uA | 56.2 to 60.0 uA | 54 to 66 uA | met | extracted core |
-| wiring_v1, wiring_gate, wiring_fb (wiring) | 39.2, 52.0, 18.7 fF | | at most 40, 60, 20 fF | met | layout |
-| release_overshoot, 5 mA to no load in 1 us (release) | 45.6 mV | 45.6 mV (tt) | at most 60 mV | met | extracted core |
-| release_dip (release) | 90.0 mV | 111.2 mV (slow) | at most 150 mV | met | extracted core |
-| mux_ron, the selected switch with fb at 0.8 V (mux) | 1143 Ohm | 1386 Ohm (fast) | at most 2000 Ohm | met | ldo_divider schematic |
-| mux_leak, the 31 off switches into fb (mux) | 0.0004 nA | 0.66 nA (fast) | at most 1 nA | met | ldo_divider schematic |
-| trim_range_up, code 15 over code 0 (trim) | 3.49 % | 3.43 % (fast) | at least 3.0 % | met | extracted core |
-| trim_range_down, code 0 over code -16 (trim) | 3.48 % | 3.41 % (fast) | at least 3.2 % | met | extracted core |
-| trim_step_mean (trim) | 0.225 % | 0.221 to 0.229 % | 0.2 to 0.25 % | met | extracted core |
-| trim_dnl, farthest step from the mean, in mean steps (trim) | 0.070 | 0.071 (slow) | at most 0.5 | met | extracted core |
-| trim_pm, codes -16 and 15, 0.5 and 10 mA (loop) | 60.6 deg at 10 mA | 58.3 deg (slow, 10 mA) | at least 45 deg | met | extracted core |
-| trim_gm, codes -16 and 15 (loop) | 18.3 dB at 0.5 mA | 16.0 dB (fast, 0.5 mA) | at least 10 dB | met | extracted core |
-| trim_psrr_100k, codes -16 and 15 (psrr) | 36.8 dB at 0.5 mA | 33.9 dB (slow, 0.5 mA) | at least 24 dB | met | extracted core |
-| model_pm, the model's predicted phase margin, 0.5 and 10 mA (model) | 60.3 deg at 10 mA | 58.0 deg (slow, 10 mA) | at least 45 deg | met | model from block benches |
-| model_pm_err, against the loop bench (model) | 0.47 deg at 10 mA | 0.55 deg (fast, 10 mA) | at most 5 deg | met | model against extracted core |
-| network_psrr, the measured network against transistors, 10 mA, stretch (network) | 0.034 dB | 0.036 dB (fast) | at most 3 dB | met, stretch | model against extracted core |
-| offset_model_spread, model's output, 1 sigma of 30 samples (offset) | 2.71 mV | | at most 3 mV | met | model from block benches |
-| offset_vout_spread, regulator's output, 1 sigma of 30 samples (offset) | 1.97 mV | | at most 3 mV | met | extracted core |
-| trimmed_vout_low, after the production trim, 30 samples, line, load, -40 to 125 C (trim_search) | | 1.1943 V | at least 1.191 V | met | extracted core |
-| trimmed_vout_high (trim_search) | | 1.2052 V | at most 1.209 V | met | extracted core |
-| trimmed_vout_low_aim and trimmed_vout_high_aim, the 0.5% aim, stretch (trim_search) | | 1.1943 to 1.2052 V | 1.194 to 1.206 V | met, stretch | extracted core |
+| gain_margin, 0.5 and 10 mA (loop) | 18.8 dB at 0.5 mA | 16.2 dB (fast, 0.5 mA) | at least 10 dB | met | extracted blocks |
+| light_load_pm, 0.1 mA (loop) | 75.2 deg | 73.4 deg (fast) | at least 45 deg | met | extracted blocks |
+| light_load_gm, 0.1 mA (loop) | 11.4 dB | 9.5 dB (fast) | at least 6 dB | met | extracted blocks |
+| no_load_ring, 100 us after a 50 uA kick, no external load (noload) | 0 % | 0 % | at most 10 % | met | extracted blocks |
+| no_load_vout (noload) | 1.2005 V | 1.1960 to 1.2050 V | 1.176 to 1.224 V | met | extracted blocks |
+| psrr_100k_light, 0.5 mA (psrr) | 36.7 dB | 33.7 dB (slow) | at least 28 dB | met | extracted blocks |
+| psrr_floor, lowest PSRR from 1 kHz to 100 MHz (psrr) | -2.7 dB at 10 mA | -2.8 dB (fast, 10 mA) | at least 0 dB | missed, out of reach after three attempts | extracted blocks |
+| shutdown_current, en low, output free and held at 1.2 V (shutdown) | 0.0007 uA | 0.028 uA (fast) | at most 1 uA | met | extracted blocks |
+| enable_settle, 20 us after en rises (enable) | 2e-4 % | 1.4e-3 % (slow, 0.5 mA) | at most 1 % | met | extracted blocks |
+| enable_overshoot (enable) | 0 mV | 0.001 mV | at most 60 mV | met | extracted blocks |
+| en_glitch, 10 ns low glitch at 10 mA (enable) | 0.40 mV | 0.50 mV (fast) | at most 12 mV | met | extracted blocks |
+| discharge, unloaded output under 0.1 V after en falls (enable) | 1.68 us | 2.30 us (slow) | at most 20 us | met | extracted blocks |
+| startup_overshoot, 10 us supply ramp, en tied to vin (startup) | 0 mV | 0 mV | at most 60 mV | met | extracted blocks |
+| inner_loop_ringing, 1.5 us after a 10% kick (kick) | 0.029 % at 10 mA | 0.17 % (slow, 0.5 mA) | at most 10 % | met | extracted blocks |
+| inner_loop_damping, second swing over the first within 100 ns (kick) | 0.031 % at 10 mA | 3.5 % (fast, 10 mA) | at most 20 % | met | extracted blocks |
+| vout_low_centred, no mismatch (dc) | 1.1965 V | 1.1961 V (fast, 125 C) | at least 1.194 V | met | extracted blocks |
+| vout_high_centred, no mismatch (dc) | 1.2048 V | 1.2053 V (slow, -40 C) | at most 1.206 V | met | extracted blocks |
+| ea1_mirror_pole, from the diode node's impedance (ea1_mirror) | 52.3 MHz | 45.4 MHz (slow) | at least 20.5 MHz | met | extracted blocks |
+| core_supply, core alone from a 5 uA bench bias (core) | 58.4 uA | 56.2 to 60.0 uA | 54 to 66 uA | met | extracted blocks |
+| wiring_v1, wiring_gate, wiring_fb, core.toml (wiring) | 35.1, 40.2, 19.4 fF | | at most 40, 60, 20 fF | met | layout |
+| release_overshoot, 5 mA to no load in 1 us (release) | 46.2 mV | 46.2 mV (tt) | at most 60 mV | met | extracted blocks |
+| release_dip (release) | 93.6 mV | 115.1 mV (slow) | at most 150 mV | met | extracted blocks |
+| mux_ron, the selected switch with fb at 0.8 V (mux) | 1143 Ohm | 1387 Ohm (fast) | at most 2000 Ohm | met | extracted divider |
+| mux_leak, the 31 off switches into fb (mux) | 0.0004 nA | 0.67 nA (fast) | at most 1 nA | met | extracted divider |
+| trim_range_up, code 15 over code 0 (trim) | 3.49 % | 3.43 % (fast) | at least 3.0 % | met | extracted blocks |
+| trim_range_down, code 0 over code -16 (trim) | 3.48 % | 3.41 % (fast) | at least 3.2 % | met | extracted blocks |
+| trim_step_mean (trim) | 0.225 % | 0.221 to 0.229 % | 0.2 to 0.25 % | met | extracted blocks |
+| trim_dnl, farthest step from the mean, in mean steps (trim) | 0.070 | 0.071 (slow) | at most 0.5 | met | extracted blocks |
+| trim_pm, codes -16 and 15, 0.5 and 10 mA (loop) | 61.0 deg at 10 mA | 58.7 deg (slow, 10 mA) | at least 45 deg | met | extracted blocks |
+| trim_gm, codes -16 and 15 (loop) | 18.8 dB at 0.5 mA | 16.2 dB (fast, 0.5 mA) | at least 10 dB | met | extracted blocks |
+| trim_psrr_100k, codes -16 and 15 (psrr) | 36.4 dB at 0.5 mA | 33.5 dB (slow, 0.5 mA) | at least 24 dB | met | extracted blocks |
+| model_pm, the model's predicted phase margin, 0.5 and 10 mA (model) | 60.4 deg at 10 mA | 58.0 deg (slow, 10 mA) | at least 45 deg | met | model from block benches |
+| model_pm_err, against the loop bench (model) | 0.61 deg at 10 mA | 0.70 deg (fast, 10 mA) | at most 5 deg | met | model against extracted blocks |
+| network_psrr, the measured network against transistors, 10 mA, stretch (network) | 0.042 dB | 0.048 dB (fast) | at most 3 dB | met, stretch | model against extracted blocks |
+| offset_model_spread, model's output, 1 sigma of 30 samples (offset) | 2.64 mV | | at most 3 mV | met | model from block benches |
+| offset_vout_spread, regulator's output, 1 sigma of 30 samples (offset) | 2.05 mV | | at most 3 mV | met | extracted blocks |
+| trimmed_vout_low, after the production trim, 30 samples, line, load, -40 to 125 C (trim_search) | | 1.1943 V | at least 1.191 V | met | extracted blocks |
+| trimmed_vout_high (trim_search) | | 1.2054 V | at most 1.209 V | met | extracted blocks |
+| trimmed_vout_low_aim and trimmed_vout_high_aim, the 0.5% aim, stretch (trim_search) | | 1.1943 to 1.2054 V | 1.194 to 1.206 V | met, stretch | extracted blocks |
 
 The release bench also prints the supply current with no load once the output has settled: 154.3
 uA at tt, 117.0 uA at slow and 215.0 uA at fast, about half of it the preload. The trim bench prints
 the output's excursion beyond its old and new levels when the code steps while the regulator
-runs, at most 0.017 mV at tt, 0.049 mV at slow and 0.052 mV at fast.
+runs, at most 0.017 mV at tt, 0.014 mV at slow and 0.055 mV at fast.
 
 The mismatch samples from the same run, with the distance of their mean to the nearer limit:
 
@@ -226,20 +226,20 @@ the ref and sense nodes, which the pair's tail and its share couple to v1), and 
 supply path into those nodes over the closed loop. Its command bench, `model`, runs the whole
 regulator once at the corner and load for the levels of v1, the gate, vout, fb, ref, nb and sense,
 then benches ldo_ea1, ldo_ea2 and ldo_comp from their own schematic files (with the core's
-extracted wire loads), ldo_pass with the divider at code 0, and ldo_bias, each alone at those
+extracted wire loads), ldo_pass with the divider at code 0 and ldo_bias, both extracted, each alone at those
 levels, and reads each one's admittances at its ports, vin among them. The same run gives the
-transistors' PSRR, loop gain and noise to compare. In `signoff run signoff/ldo.toml`, with the
-core extracted, the model is within 0.75 dB of the transistors at 100 kHz, 1.07 dB at 1 MHz and
-0.34 dB at 10 MHz at every corner and at 0.5 and 10 mA, its phase margin is within 0.55 deg and
-its gain margin within 0.48 dB of the loop bench's, and its noise within 0.9% of .noise. At 100
-kHz ldo_ea1's cascoded load carries 63 to 84% of the supply ripple at the output; at 1 MHz the
-pass device's source carries 71 to 87%. The datasheet gives the parameters, the poles and zeros
+transistors' PSRR, loop gain and noise to compare. In `signoff run signoff/ldo.toml`, with
+every block extracted, the model is within 0.76 dB of the transistors at 100 kHz, 0.99 dB at 1 MHz
+and 0.14 dB at 10 MHz at every corner and at 0.5 and 10 mA, its phase margin is within 0.70 deg and
+its gain margin within 0.39 dB of the loop bench's, and its noise within 0.9% of .noise. At 100
+kHz ldo_ea1's cascoded load carries 60 to 81% of the supply ripple at the output; at 1 MHz the
+pass device's source carries 66 to 80%. The datasheet gives the parameters, the poles and zeros
 at every corner and load, each path's share and each block's share of the noise.
 
 The network that the first model measured on the regulator's ports (nowcap/network.py) is printed
 beside it as a check by the bench `network`, at 10 mA, with a stretch row. The offset bench, `offset`, reads ldo_ea1's input offset on ldo_ea1 alone
 and the divider's ratio at every code on ldo_divider alone; over the 30 samples the model's output
-spreads by 2.71 mV and the regulator's by 1.97 mV (1 sigma), both under our 3 mV rows. Each run
+spreads by 2.64 mV and the regulator's by 2.05 mV (1 sigma), both under our 3 mV rows. Each run
 draws its own devices, so the spreads compare and the samples do not. The model's spread first
 read 3.16 mV, which led to ldo_ea1's mirror with four fingers a side (design notes).
 
@@ -250,9 +250,9 @@ round((1.2 V - vout) / 2.7 mV), held within -16 to 15; write it and read vout ag
 divider's design step (one 360 Ohm unit over the 160 kOhm below fb), a constant of the test
 program. The bench trim_search runs this procedure on each of the sign-off's 30 samples at tt,
 then holds the code over 1.62 and 1.98 V, 0.5 and 10 mA, at -40, 27 and 125 C. In `signoff run
-signoff/ldo.toml` the untrimmed outputs at the trim point lie from -6.0 to +4.0 mV (1 sigma 1.97 mV),
+signoff/ldo.toml` the untrimmed outputs at the trim point lie from -6.1 to +4.0 mV (1 sigma 2.05 mV),
 the codes chosen run from -1 to 2, and every trimmed output over those 12 points lies from 1.1943 to
-1.2052 V, inside the 0.75% rows and inside the 0.5% aim (stretch rows).
+1.2054 V, inside the 0.75% rows and inside the 0.5% aim (stretch rows).
 `make trimsearch` runs the same with the reference 2% off either way and at slow and fast
 (doc/trim_search.rst), and `make record` trims 10,000 parts drawn from the model's offset and
 divider spread (doc/trim_record.rst).
@@ -273,7 +273,7 @@ decoder's pins from the divider's drawing (nowcap/trimpins.py).
 
 | cell | size | configuration | own row (extracted, tt / slow / fast) |
 |---|---|---|---|
-| ldo_core | 149.7 x 118.7 um | signoff/core.toml | core_supply 56.2 uA at tt; wiring on v1, gate and fb 35.1, 40.2, 19.4 fF |
+| ldo_core | 149.7 x 118.7 um | signoff/core.toml | core_supply 58.4 / 56.2 / 60.0 uA (54 to 66 uA); wiring on v1, gate and fb 35.1, 40.2, 19.4 fF (40, 60, 20 fF) |
 | ldo_pass | 92.7 x 111.8 um | signoff/pass.toml | share_ratio 151.4 / 153.4 / 150.9 (146 to 158) |
 | ldo_divider | 183.0 x 106.2 um | signoff/divider.toml | divider_ratio 0.666664 / 0.666664 / 0.666587 (0.6660 to 0.6673) |
 | ldo_bias | 158.5 x 119.0 um | signoff/bias.toml | bias_current 5.00 / 3.52 / 7.41 uA (3.15 to 8.15 uA) |
