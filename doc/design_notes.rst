@@ -698,3 +698,19 @@ LVS schematic may not contain capacitors that the drawing does not. The subcircu
 IP as drawn, with no wire loads, and is what signoff/top.toml matches and simulates extracted.
 The benches simulate ldo_wired, which is ldo_open closed at fb, so every row of signoff/ldo.toml
 keeps the wire loads between its extracted blocks.
+
+Faults on a drawn divider
+-------------------------
+
+The first sign-off run with every block extracted (``signoff run signoff/ldo.toml``) reported
+divider_segment and speedup_cap_to_gnd as not caught: no item of their rows went from pass to fail.
+Both patched only netlist/ldo_divider.spice, and the regulator now simulates the divider from its
+drawing, so the patched schematic changed nothing that ran. Each patch now changes the drawing as
+well (the segment's body at half length, the capacitor's plate dropped to the gnd rail), with
+``build = "make blocks"``. On the patched copies the divider's own DRC and LVS pass, so the rows
+catch them and not a broken extraction: regulates reads 1.249 to 1.257 V and model_pm 4.3 to
+34.7 deg.
+
+In the same run en_glitch, the output's dip for a 10 ns low glitch on en, rose from 0.005 to
+0.50 mV at worst (limit 12 mV): the drawn bias couples more of the glitch onto its own lines than
+the schematic did.

@@ -311,12 +311,12 @@ of the configuration named, with every block extracted.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
-| cm1_half_size | ldo.toml | Cm1 at half its area in the schematic and the drawing; the model's Cm1 and PSRR move with the transistors' | light_load_gm, 3.7 dB at fast, 0.1 mA (loop bench on a patched copy) |
-| speedup_cap_to_gnd | ldo.toml | the divider's speed-up capacitor wired from fbtap to gnd in place of from vout to fbtap, so its 3.5 pF loads the feedback node | model_pm, the model's predicted phase margin, 5.0 to 36.0 deg at every corner and load |
-| divider_segment | ldo.toml | one segment of the divider's bottom leg in ldo_divider at half length | regulates, 1.249 to 1.258 V |
+| cm1_half_size | ldo.toml | Cm1 at half its area in the schematic and the drawing; the model's Cm1 and PSRR move with the transistors' | light_load_gm, 3.8 dB at fast, 0.1 mA |
+| speedup_cap_to_gnd | ldo.toml | the divider's speed-up capacitor wired from fbtap to gnd in place of from vout to fbtap, in the schematic and the drawing, so its 3.5 pF loads the feedback node | model_pm, the model's predicted phase margin, 4.3 to 34.7 deg at every corner and load |
+| divider_segment | ldo.toml | one segment of the divider's bottom leg at half length, in the schematic and the drawing | regulates, 1.249 to 1.257 V |
 | sink_dummy_on_nb | core.toml | a sink-row dummy drawn on the nb gate line, a live 5 uA sink | LVS |
 | sense_drain_on_vout | pass.toml | the sense finger's drain strip drawn onto the vout strap in layout/ldo_pass.py, so the sense path reads the output | LVS (sdrain left unmatched) |
-| v1_shunt_missing | ldo.toml | the power-down shunt on v1 left out of the schematic and the drawing, so v1 keeps its charge after en falls and the level shift conducts into its own shunt | shutdown_current, up to 107 uA (slow) 2 ms after en falls with vout held (shutdown bench on a patched schematic) |
+| v1_shunt_missing | ldo.toml | the power-down shunt on v1 left out of the schematic and the drawing, so v1 keeps its charge after en falls and the level shift conducts into its own shunt | shutdown_current, up to 128 uA (slow) 2 ms after en falls with vout held |
 | trim_code_unsigned | ldo.toml | the decoder reads the trim code as unsigned, so code 0 selects tap 0; the flow is run again on the patched RTL | trim_logic_failures, 64 (every code wrong on the RTL and on the routed netlist) |
 
 ## Crossings
