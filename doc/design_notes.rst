@@ -712,5 +712,5 @@ catch them and not a broken extraction: regulates reads 1.249 to 1.257 V and mod
 34.7 deg.
 
 In the same run en_glitch, the output's dip for a 10 ns low glitch on en, rose from 0.005 to
-0.50 mV at worst (limit 12 mV): the drawn bias couples more of the glitch onto its own lines than
-the schematic did.
+0.50 mV at worst (limit 12 mV). The glitch enters through ldo_bias, now extracted with its
+wiring, but we have not traced which path carries it.
