@@ -421,9 +421,9 @@ Start-up from a 10 us supply ramp at 0.5 and 10 mA, en tied to vin.
 
 .. image:: datasheet_margins.png
 
-Phase and gain margin at ten loads from no load to 10 mA at the three corners, extracted core
-(``make loadmargins``, which runs the loop bench through ``signoff sim``). The gain margin is lowest
-with no load, 5.7 dB at fast. It was 6.5 dB before the divider's speed-up capacitor grew for the
+Phase and gain margin at ten loads from no load to 10 mA at the three corners, every block
+extracted (``make loadmargins``, which runs the loop bench through ``signoff sim``). The gain margin
+is lowest with no load, 5.7 dB at fast, as it was with the core alone extracted. It was 6.5 dB before the divider's speed-up capacitor grew for the
 trim multiplexer, 5.5 dB before the preload's mirror was shortened and 5.6 dB before ldo_ea1's
 mirror went to four fingers a side (design notes). No row sets a
 gain margin with no load; there the noload bench's kick rings down to nothing at every corner.

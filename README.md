@@ -368,7 +368,7 @@ failed is on the pending list.
 | `make margins` | Vds less Vdsat of the core's tightest devices on the schematic, every corner (design/margins.toml) |
 | `make bias` | ldo_bias alone on the schematic: power-down current, en timing, glitch, restart and the ready threshold, at every corner and crossing (design/bias.toml) |
 | `make loadprints` | gate and v1 over a load sweep from 0 to 10 mA, and the tail share against the load, every corner, logged to build/loadprints.log |
-| `make loadmargins` | phase and gain margin at ten loads from no load to 10 mA, every corner, extracted core, into doc/datasheet_margins.png |
+| `make loadmargins` | phase and gain margin at ten loads from no load to 10 mA, every corner, every block extracted, into doc/datasheet_margins.png |
 | `make crossings` | every bench at the four crossing corners, outside CI, logged to build/crossings.log |
 | `make plots datasheet` | after `make signoff`, the datasheet's curves, its results table and its model tables in doc/ |
 | `make trimsearch` | the production trim on transistors over the sign-off's 30 samples, at tt with the reference at 0.8, 0.784 and 0.816 V and at slow and fast, outside CI, into doc/trim_search.rst |
