@@ -255,7 +255,8 @@ the codes chosen run from -1 to 2, and every trimmed output over those 12 points
 1.2054 V, inside the 0.75% rows and inside the 0.5% aim (stretch rows).
 `make trimsearch` runs the same with the reference 2% off either way and at slow and fast
 (doc/trim_search.rst), and `make record` trims 10,000 parts drawn from the model's offset and
-divider spread (doc/trim_record.rst).
+divider spread (doc/trim_record.rst). Both records were last made before ldo_pass, ldo_divider and
+ldo_bias were drawn, and were not run again for this drawing.
 
 ## Layout
 
