@@ -162,34 +162,25 @@ def main(argv=None) -> int:
     if not netlist:
         print("wiring: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 1
-    groups = [net[:-1] for net in args.nets if net.endswith("*")]
+    path = Path(netlist)
     try:
-        if groups:
-            names = wiring_by_net(Path(netlist).read_text().splitlines(), args.cell) if Path(netlist).is_file() else {}
-            expanded = [net for net in args.nets if not net.endswith("*")]
-            for prefix in groups:
-                found = sorted((name for name in names if re.fullmatch(rf"{re.escape(prefix)}\d+", name)),
-                               key=lambda name: int(name[len(prefix):]))
-                if not found:
-                    raise WiringError(f"no net {prefix}0, {prefix}1 and so on in {args.cell}")
-                expanded += found
-            args.nets = expanded
+        if not path.is_file():
+            raise WiringError(f"netlist {path} not found")
+        lines = path.read_text().splitlines()
+        groups = {net[:-1]: numbered(wiring_by_net(lines, args.cell), net[:-1]) for net in args.nets if net.endswith("*")}
+        nets = [net for net in args.nets if not net.endswith("*")]
+        nets += [member for members in groups.values() for member in members]
         if args.less:
             if not args.schematic:
                 raise WiringError("--less needs --schematic")
-            paths = [Path(netlist), Path(args.schematic)]
-            for path in paths:
-                if not path.is_file():
-                    raise WiringError(f"{path} not found")
-            figures = between(paths[0].read_text().splitlines(), paths[1].read_text().splitlines(),
-                              args.cell, args.less.split(","), args.nets)
+            schematic = Path(args.schematic)
+            if not schematic.is_file():
+                raise WiringError(f"{schematic} not found")
+            figures = between(lines, schematic.read_text().splitlines(), args.cell, args.less.split(","), nets)
         else:
-            figures = report(Path(netlist), args.cell, args.nets)
-        for prefix in groups:
-            name, value = widest(figures, prefix)
-            figures = {key: item for key, item in figures.items()
-                       if not re.fullmatch(rf"wiring_{re.escape(prefix)}\d+_ff", key)}
-            figures[name] = value
+            figures = report(path, args.cell, nets)
+        for prefix, members in groups.items():
+            figures[f"wiring_{prefix}_max_ff"] = max(figures.pop(f"wiring_{member}_ff") for member in members)
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
@@ -198,13 +189,14 @@ def main(argv=None) -> int:
     return 0
 
 
-def widest(figures: dict[str, float], prefix: str) -> tuple[str, float]:
-    """The largest figure among the numbered nets PREFIX0, PREFIX1 and so on, as wiring_PREFIX_max_ff."""
-    pattern = re.compile(rf"wiring_{re.escape(prefix)}\d+_ff")
-    values = [value for name, value in figures.items() if pattern.fullmatch(name)]
-    if not values:
+def numbered(names, prefix: str) -> list[str]:
+    """The nets PREFIX0, PREFIX1 and so on among names, in their numbers' order. A net given as PREFIX*
+    prints only the largest of them, as wiring_PREFIX_max_ff."""
+    found = sorted((name for name in names if re.fullmatch(rf"{re.escape(prefix)}\d+", name)),
+                   key=lambda name: int(name[len(prefix):]))
+    if not found:
         raise WiringError(f"no net {prefix}0, {prefix}1 and so on")
-    return f"wiring_{prefix}_max_ff", max(values)
+    return found
 
 
 if __name__ == "__main__":
