@@ -359,7 +359,7 @@ failed is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages that pyproject names (gdstk among them), sweeps the gm/ID tables into build/gmid, prints the sizing table, draws the core, runs every bench of the regulator at the typical corner to the end, and then lists the rows that missed there; only a bench that reports an error makes it fail |
+| `make` | installs the Python packages that pyproject names (gdstk among them), sweeps the gm/ID tables into build/gmid, prints the sizing table, routes the decoder, draws every block and the top cell, runs every bench of the regulator at the typical corner to the end, and then lists the rows that missed there; only a bench that reports an error makes it fail |
 | `make trim` | places the decoder's pins from the divider's drawing, routes the trim decoder with the kit's flow into build/trim, exports its netlist with power pins and the kit's cells to build/trim/ldo_trim.spice and checks in ngspice that codes -16, 0 and 15 select their own tap alone |
 | `make blocks` | draws ldo_core, ldo_pass, ldo_divider and ldo_bias into build/layout/ |
 | `make layout` | the blocks, the decoder (`make trim`) and the top cell build/layout/ldo.gds |
