@@ -333,7 +333,7 @@ mux, trim and release benches ran at the four crossings in the same way. Every t
 multiplexer row is met there. release_overshoot first missed at ff with high passives, 62.4 mV
 against 60 mV; with the preload's mirror shortened it is 54.8 mV there, and the release bench
 ran again at the four crossings (the Crossings document has the table). `make crossings` was
-not run again, nor after ldo_ea1's mirror went to four fingers a side:
+not run again, nor after ldo_ea1's mirror went to four fingers a side or the blocks were drawn:
 
 | row | ss, 1.62 V, -40 C | ff, 1.62 V, 125 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|
