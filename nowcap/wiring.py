@@ -67,28 +67,37 @@ def wiring_by_net(lines, cell: str) -> Counter:
     raise WiringError(f".subckt {cell} has no .ends")
 
 
-def report(path: Path, cell: str, nets: list[str]) -> dict[str, float]:
-    if not path.is_file():
-        raise WiringError(f"netlist {path} not found")
-    with open(path) as stream:
-        totals = wiring_by_net(stream, cell)
+def in_ff(totals: Counter, cell: str, nets: list[str]) -> dict[str, float]:
+    """Each net's wiring in fF, named wiring_NET_ff; a net with none fails."""
     missing = [net for net in nets if net not in totals]
     if missing:
         raise WiringError(f"no wiring capacitance on {', '.join(missing)} in {cell}")
     return {f"wiring_{net}_ff": totals[net] * 1e15 for net in nets}
 
 
+def report(path: Path, cell: str, nets: list[str]) -> dict[str, float]:
+    if not path.is_file():
+        raise WiringError(f"netlist {path} not found")
+    with open(path) as stream:
+        return in_ff(wiring_by_net(stream, cell), cell, nets)
+
+
+def statements(lines) -> list[str]:
+    """SPICE statements with continuation lines joined and comments dropped."""
+    joined: list[str] = []
+    for raw in lines:
+        text = raw.split("$")[0].strip()
+        if text.startswith("+") and joined:
+            joined[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            joined.append(text)
+    return joined
+
+
 def instances(lines, cell: str) -> list[tuple[str, list[str]]]:
     """The subcircuit calls inside .subckt CELL of a schematic, as (called cell, nets in port order)."""
     calls, inside, found = [], False, False
-    logical: list[str] = []
-    for raw in lines:
-        text = raw.split("$")[0].rstrip()
-        if text.startswith("+") and logical:
-            logical[-1] += " " + text[1:]
-        elif text and not text.startswith("*"):
-            logical.append(text)
-    for text in logical:
+    for text in statements(lines):
         fields = text.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
@@ -107,22 +116,11 @@ def instances(lines, cell: str) -> list[tuple[str, list[str]]]:
 
 def ports(lines, cell: str) -> list[str]:
     """The port names of .subckt CELL, continuation lines included."""
-    header: list[str] = []
-    for raw in lines:
-        fields = raw.split()
-        if header:
-            if fields and fields[0] == "+":
-                header += fields[1:]
-                continue
-            if fields and fields[0].startswith("+"):
-                header += [fields[0][1:]] + fields[1:]
-                continue
-            break
+    for text in statements(lines):
+        fields = text.split()
         if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            header = fields[2:]
-    if not header:
-        raise WiringError(f"no .subckt {cell} in the netlist")
-    return [field for field in header if "=" not in field]
+            return [field for field in fields[2:] if "=" not in field]
+    raise WiringError(f"no .subckt {cell} in the netlist")
 
 
 def between(netlist: list[str], schematic: list[str], top: str, blocks: list[str], nets: list[str]) -> dict[str, float]:
@@ -130,10 +128,7 @@ def between(netlist: list[str], schematic: list[str], top: str, blocks: list[str
 
     A block's extracted ports follow its schematic's port order, so the calls in the top schematic map
     them onto the top's nets."""
-    totals = wiring_by_net(netlist, top)
-    missing = [net for net in nets if net not in totals]
-    if missing:
-        raise WiringError(f"no wiring capacitance on {', '.join(missing)} in {top}")
+    figures = in_ff(wiring_by_net(netlist, top), top, nets)
     inner = {net: 0.0 for net in nets}
     for called, connected in instances(schematic, top):
         if called not in blocks:
@@ -145,7 +140,7 @@ def between(netlist: list[str], schematic: list[str], top: str, blocks: list[str
         for port, net in zip(names, connected):
             if net in inner:
                 inner[net] += own[port]
-    return {f"wiring_{net}_ff": (totals[net] - inner[net]) * 1e15 for net in nets}
+    return {f"wiring_{net}_ff": figures[f"wiring_{net}_ff"] - inner[net] * 1e15 for net in nets}
 
 
 def main(argv=None) -> int:
@@ -167,7 +162,8 @@ def main(argv=None) -> int:
         if not path.is_file():
             raise WiringError(f"netlist {path} not found")
         lines = path.read_text().splitlines()
-        groups = {net[:-1]: numbered(wiring_by_net(lines, args.cell), net[:-1]) for net in args.nets if net.endswith("*")}
+        totals = wiring_by_net(lines, args.cell)
+        groups = {net[:-1]: numbered(totals, net[:-1]) for net in args.nets if net.endswith("*")}
         nets = [net for net in args.nets if not net.endswith("*")]
         nets += [member for members in groups.values() for member in members]
         if args.less:
@@ -178,7 +174,7 @@ def main(argv=None) -> int:
                 raise WiringError(f"{schematic} not found")
             figures = between(lines, schematic.read_text().splitlines(), args.cell, args.less.split(","), nets)
         else:
-            figures = report(path, args.cell, nets)
+            figures = in_ff(totals, args.cell, nets)
         for prefix, members in groups.items():
             figures[f"wiring_{prefix}_max_ff"] = max(figures.pop(f"wiring_{member}_ff") for member in members)
     except WiringError as error:
