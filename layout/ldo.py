@@ -297,6 +297,7 @@ def supplies(top, bias, core, pass_, divider, decoder):
     land(top, x_riser, y, "m3", "m4", 1.0)
     land(top, x_riser, y_top + VIN / 2, "m3", "m4", 1.0)
 
+
 def build(path_out, blocks_dir):
     library = gdstk.Library("ldo")
     top = library.new_cell("ldo")
