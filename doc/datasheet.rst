@@ -160,23 +160,24 @@ current is 0.028 uA or less at every corner, with vout
 free and with vout held at 1.2 V from outside (shutdown bench). A supply that holds vout up draws
 about 0.6 mA through the discharge resistor.
 
-en passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns glitch moves vout by 0.007 mV or
+en passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns glitch moves vout by 0.49 mV or
 less (enable bench, 10 mA). Once the deglitched en is high the bias starts, and on rises when the
 bias detector has seen current for about 0.5 us and vin is above 1.53 V (1.50 V falling), where
 ldo_ea1 has headroom at the slow corner. Only then are the pass gate and the discharge released.
-Meanwhile a soft-start current into fbtap holds fb above ref, so ldo_ea1 lifts v1 above its
-working level. From on, that current fades over several microseconds and the loop brings vout up
-along the ramp without overshoot, within 1% of final 20 us after en rises (0.001% at worst) and on
-a 10 us supply ramp with en tied to vin (0.73% at worst, slow, 0.5 mA, 10 us after the ramp). A
-second turn-on after 5 us low starts exactly as the first. After en falls, the unloaded output is
-under 0.1 V within 2.25 us.
+Meanwhile a soft-start current into fbtap lifts fb. When hot it holds fb above ref, so ldo_ea1
+lifts v1 above its working level. At 27 C and below fb stays under ref, and the gate is released
+with v1 low. From on, that current fades over several microseconds and the loop brings vout up
+along the ramp without overshoot, within 1% of final 20 us after en rises (0.0003% at worst) and
+on a 10 us supply ramp with en tied to vin (0.14% at worst, slow at 125 C, 0.5 mA, 10 us after
+the ramp). A second turn-on after 5 us low starts exactly as the first. After en falls, the
+unloaded output is under 0.1 V within 2.31 us.
 
 When the load falls from 5 mA to zero in 1 us, the loop first drives the pass gate past cut-off.
 A clamp in ldo_pass then holds the gate near the level at which the pass device would carry about
 30 uA, so the loop takes it back quickly. The light-load preload comes on within about 0.1 us of
-the load falling away, so the output stays within 45.6 mV above and 111.2 mV
-below its final value at every corner (release bench). With no load the regulator draws 154.3 uA
-at tt (117.0 uA at slow, 215.0 uA at fast), about half of it the preload that keeps the output
+the load falling away, so the output stays within 46.3 mV above and 115.2 mV
+below its final value at every corner (release bench). With no load the regulator draws 154.4 uA
+at tt (117.0 uA at slow, 215.1 uA at fast), about half of it the preload that keeps the output
 pole up.
 
 Trim

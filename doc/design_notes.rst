@@ -714,3 +714,61 @@ catch them and not a broken extraction: regulates reads 1.249 to 1.257 V and mod
 In the same run en_glitch, the output's dip for a 10 ns low glitch on en, rose from 0.005 to
 0.50 mV at worst (limit 12 mV). The glitch enters through ldo_bias, now extracted with its
 wiring, but we have not traced which path carries it.
+
+Soft start at slow and 125 C
+----------------------------
+
+The start-up row missed at slow with 125 C (ss, 1.62 V, res and cap high): 1.38% at 0.5 mA and
+1.17% at 10 mA with every block extracted. Four nb units had been sized just over the current
+that holds fb at ref with vout at 0 V at -40 C, about 13.8 uA. An nb unit grows with temperature
+and that current does not (12.5 uA at 125 C), so at 125 C the soft start began at 17.7 uA and fb
+stood at 1.14 V when on rose. The fade needed 2 us to reach the holding level, ldo_ea1 then
+needed 1.9 us to bring v1 off the rail, and the output left 0 V only 4.2 us after on. The sign-off
+never ran this case, because its slow corner is cold and the crossings put hot with ff only. The
+row startup_hot now runs the start-up bench at 125 C at every corner.
+
+We ran the start-up deck with ldo_pass from its schematic and the other blocks extracted, at slow
+and 125 C with 0.5 mA, and eight mismatch samples there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - error at 20 us
+     - worst of 8 samples
+     - gate released after on
+   * - none
+     - 1.31%
+     -
+     - 4.2 us
+   * - XMIS at L = 3
+     - 0.31%
+     - 0.71%
+     - 3.9 us
+   * - three units
+     - 0.56%
+     - 1.11%
+     - 0.2 us
+   * - three and a half units, XMIS at L = 3
+     - 0.21%
+     -
+     - 3.3 us
+   * - three units, XMIS at L = 3
+     - 0.12%
+     - 0.31%
+     - 0.2 us
+
+XSS and XSD at W = 40 um and L = 0.5 um, so that the current falls by decades rather than as a
+square, made the fade too quick for ldo_ea1 to follow from the rail: the output overshot by 91 mV
+at tt and 97 mV at fast with 10 mA.
+
+The soft start now has three units, counted at 125 C where they start 1.14 times over the holding
+current, and XMIS at L = 3 shortens the fade. The fourth finger stays in the drawing as a dummy.
+With every block extracted the start-up error at slow is 0.14% at 125 C and 0.13% at -40 C. The
+cost is below room temperature, where three units start under the holding current, fb stays
+under ref before on and the gate is released with v1 low. The output then steps up and falls back
+before it follows the ramp, further than with four units. In the sign-off's start-up run at tt
+and 0.5 mA it peaks at 0.70 V and falls to 0.32 V, where the scratch deck above gave 0.28 V and
+0 V at tt with four units. A soft-start current that tracks the holding current would remove the
+delay when hot and the step when cold, but it needs a voltage that is flat over temperature across
+a res_high_po resistor, and ldo_pass has none.

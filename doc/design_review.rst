@@ -462,7 +462,7 @@ The whole regulator drawn
 -------------------------
 
 R39 to R41 came from drawing ldo_pass, ldo_divider, ldo_bias and the top cell, and from
-extracting the whole IP.
+extracting the whole IP. R42 came from a start-up run at slow and 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -497,3 +497,9 @@ extracting the whole IP.
        on met3 tracks, trim on the left edge), and the straps reach 0.7 um into the block to meet
        the router's wire.
      - the top's LVS (every port and device matched, decoder included)
+   * - R42
+     - Slow, 125 C: four nb units start the soft start 1.4 times over the holding current,
+       releasing the gate 4.2 us after on (1.38%).
+     - startup missed
+     - Three units, XMIS at L = 3 (design notes)
+     - our row startup_hot

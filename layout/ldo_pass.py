@@ -24,10 +24,10 @@ SIZES = {
     "rd": {"w": 1.41, "l": 8.2},        # XRD, res_high_po_1p41
     "discharge": {"w": 10, "l": 0.15},  # XMDN, nfet_01v8
     "ss": {"w": 4, "l": 1},             # XSS, XSD, pfet_01v8
-    "kill": {"w": 20, "l": 2},          # XSK1-4, XCLT, nfet_01v8
+    "kill": {"w": 20, "l": 2},          # XSK1-3, dummy XSKD, XCLT, nfet_01v8
     "css": {"w": 30, "l": 30},          # XCSS, ssg (capm) over vin (met3)
     "ssr": {"w": 1, "l": 0.5},          # XSSR, pfet_01v8
-    "ramp_sink": {"w": 1, "l": 3.5},    # XMIS, nfet_01v8
+    "ramp_sink": {"w": 1, "l": 3},      # XMIS, nfet_01v8
     "ramp": {"w": 1, "l": 4},           # XMID, XMIO, pfet_01v8
     "cref": {"w": 10, "l": 0.5},        # XCLR1, pfet_01v8
     "cref_sink": {"w": 1, "l": 2.5},    # XCLRS, nfet_01v8
@@ -287,7 +287,7 @@ def build(path):
     y_sink = 6.0
     kill, sink4, ramp_sink, cref_sink, clz_sink = (size[name] for name in
                                                    ("kill", "sink4", "ramp_sink", "cref_sink", "clz_sink"))
-    xsk = fet(cell, "nfet_01v8", 44.5, y_sink, kill["w"], kill["l"], ["nb"] * 4, ["on", "ssg"] * 2 + ["on"],
+    xsk = fet(cell, "nfet_01v8", 44.5, y_sink, kill["w"], kill["l"], ["nb"] * 4, ["ssg", "on"] * 2 + ["on"],
               bar="nb", sd_buses=["on", "ssg"], gate_buses=["nb"])
     strip_kill = xsk.diff[2] + 0.3
     tap_strip(cell, "p", strip_kill, y_sink - 0.3, strip_kill + 0.41, y_sink + kill["w"] + 0.3)

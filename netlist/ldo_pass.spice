@@ -58,20 +58,20 @@ XRD vout discharge gnd sky130_fd_pr__res_high_po_1p41 l=8.2
 XMDN discharge onb gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * soft start, a current into fbtap that fades once the gate is released
-* While run is high and on is low, XSD takes four nb units and XSS mirrors them into fbtap, so fb
-* sits above ref and ldo_ea1 lifts v1 above its working level. From on, XSK and XSD let go, ssg
-* rises at Ir/Css and the current fades over 5 to 10 us, so the loop takes vout up along a ramp
-* with ldo_ea1 out of slew. Four units are just over the 13 uA that holds fb at ref with vout at
-* 0 V at slow, so the fade starts soon after on there.
+* While run is high and on is low, XSD takes three nb units and XSS mirrors them into fbtap. From
+* on, XSK and XSD let go, ssg rises at Ir/Css and the current fades over several us, so the loop
+* takes vout up along a ramp. An nb unit grows with temperature and the current that holds fb at
+* ref with vout at 0 V does not, so the units are counted at 125 C, where three start just over it.
+* Colder, they start under it and the gate is released at once.
 XSS fbtap ssg vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSD ssg ssg onb vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSK1 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSK2 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSK3 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSK4 ssg nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSKD on nb on gnd sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drawn dummy at the end of the XSK row
 XCSS ssg vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XSSR ssg run vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIS iramp nb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=3.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ir; a longer L misses the start-up row at slow, a shorter one overshoots at fast
+XMIS iramp nb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ir, sets the fade time
 XMID iramp iramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIO ssg iramp vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

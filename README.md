@@ -57,7 +57,7 @@ current behind each device.
 | mode | en | what the blocks do |
 |---|---|---|
 | power-down | low | nb at gnd, np at vin, v1 and shift at gnd, ldo_ea1's cascode gate and ldo_ea2's mirror gate at vin, pass gate at vin, vout discharged through 2 kOhm, comparator divider off, decoder unpowered with every sel held low and fbtap at gnd |
-| waiting | high, not ready | bias running, shunts released, a soft-start current into fbtap holds fb above ref so ldo_ea1 lifts v1, pass gate still at vin, vout still discharged |
+| waiting | high, not ready | bias running, shunts released, a soft-start current into fbtap lifts fb (over ref when hot, so ldo_ea1 lifts v1; under it at 27 C and below), pass gate still at vin, vout still discharged |
 | soft start | high and ready | gate and discharge released, the soft-start current fades over several us and the loop takes vout up along the ramp |
 | regulating | high | every switch off; the tail share follows the load and the preload covers light load; the release clamp idles unless the gate passes cut-off |
 
@@ -138,8 +138,8 @@ the model's figures and the curves.
 | psrr_1m, 10 mA, stretch (psrr) | 17.6 dB | 14.3 dB (slow) | at least 12 dB | met, stretch | extracted blocks | 18.21 dB (15.03 dB, slow) |
 | undershoot, 0.5 to 5 mA in 1 us (loadstep) | 19.9 mV | 20.7 mV (fast) | at most 150 mV | met | extracted blocks |  |
 | settling to 1% (loadstep) | 0.13 us | 0.18 us (slow) | at most 5 us | met | extracted blocks |  |
-| ground_current, 0.5 mA, from a transient (iq) | 81.6 uA | | at most 120 uA | met | extracted blocks |  |
-| startup, 0.5 and 10 mA, en tied to vin (startup) | 0.0066 % at 10 mA | 0.67 % (slow, 0.5 mA) | at most 1 % | met | extracted blocks |  |
+| ground_current, 0.5 mA, from a transient (iq) | 81.7 uA | | at most 120 uA | met | extracted blocks |  |
+| startup, 0.5 and 10 mA, en tied to vin (startup) | 0.0005 % at 0.5 mA | 0.13 % (slow, 0.5 mA) | at most 1 % | met | extracted blocks |  |
 | bias_startup (bias_startup) | 5.6e-5 % | 9.7e-5 % (slow) | at most 1 % | met | extracted bias |  |
 | model_psrr, 10 mA, three-stage model from block benches (model) | 0.17 dB | 0.20 dB (fast) | at most 3 dB | met | model against extracted blocks | |
 | noise, 10 Hz to 100 kHz, from .noise, stretch (noise) | 26.5 uVrms at 0.5 mA | 29.6 uVrms (fast, 0.5 mA) | at most 40 uVrms | met | extracted blocks | 26.34 uVrms at 0.5 mA (29.57 uVrms, fast) |
@@ -161,11 +161,12 @@ Rows of our own, from the design review in doc/:
 | psrr_100k_light, 0.5 mA (psrr) | 36.7 dB | 33.7 dB (slow) | at least 28 dB | met | extracted blocks |
 | psrr_floor, lowest PSRR from 1 kHz to 100 MHz (psrr) | -2.7 dB at 10 mA | -2.8 dB (fast, 10 mA) | at least 0 dB | missed, out of reach after three attempts | extracted blocks |
 | shutdown_current, en low, output free and held at 1.2 V (shutdown) | 0.0007 uA | 0.028 uA (fast) | at most 1 uA | met | extracted blocks |
-| enable_settle, 20 us after en rises (enable) | 2e-4 % | 1.4e-3 % (slow, 0.5 mA) | at most 1 % | met | extracted blocks |
+| enable_settle, 20 us after en rises (enable) | 3.3e-4 % | 3.3e-4 % (tt, 0.5 mA) | at most 1 % | met | extracted blocks |
 | enable_overshoot (enable) | 0 mV | 0.001 mV | at most 60 mV | met | extracted blocks |
-| en_glitch, 10 ns low glitch at 10 mA (enable) | 0.40 mV | 0.50 mV (fast) | at most 12 mV | met | extracted blocks |
-| discharge, unloaded output under 0.1 V after en falls (enable) | 1.68 us | 2.30 us (slow) | at most 20 us | met | extracted blocks |
+| en_glitch, 10 ns low glitch at 10 mA (enable) | 0.41 mV | 0.49 mV (fast) | at most 12 mV | met | extracted blocks |
+| discharge, unloaded output under 0.1 V after en falls (enable) | 1.66 us | 2.31 us (slow) | at most 20 us | met | extracted blocks |
 | startup_overshoot, 10 us supply ramp, en tied to vin (startup) | 0 mV | 0 mV | at most 60 mV | met | extracted blocks |
+| startup_hot, the startup row at 125 C, 0.5 and 10 mA (startup) | 0.0006 % at 0.5 mA | 0.14 % (slow, 0.5 mA) | at most 1 % | met | extracted blocks |
 | inner_loop_ringing, 1.5 us after a 10% kick (kick) | 0.029 % at 10 mA | 0.17 % (slow, 0.5 mA) | at most 10 % | met | extracted blocks |
 | inner_loop_damping, second swing over the first within 100 ns (kick) | 0.031 % at 10 mA | 3.5 % (fast, 10 mA) | at most 20 % | met | extracted blocks |
 | vout_low_centred, no mismatch (dc) | 1.1965 V | 1.1961 V (fast, 125 C) | at least 1.194 V | met | extracted blocks |
@@ -173,8 +174,8 @@ Rows of our own, from the design review in doc/:
 | ea1_mirror_pole, from the diode node's impedance (ea1_mirror) | 52.3 MHz | 45.4 MHz (slow) | at least 20.5 MHz | met | extracted blocks |
 | core_supply, core alone from a 5 uA bench bias (core) | 58.4 uA | 56.2 to 60.0 uA | 54 to 66 uA | met | extracted blocks |
 | wiring_v1, wiring_gate, wiring_fb, core.toml (wiring) | 35.1, 40.2, 19.4 fF | | at most 40, 60, 20 fF | met | layout |
-| release_overshoot, 5 mA to no load in 1 us (release) | 46.2 mV | 46.2 mV (tt) | at most 60 mV | met | extracted blocks |
-| release_dip (release) | 93.6 mV | 115.1 mV (slow) | at most 150 mV | met | extracted blocks |
+| release_overshoot, 5 mA to no load in 1 us (release) | 46.3 mV | 46.3 mV (tt) | at most 60 mV | met | extracted blocks |
+| release_dip (release) | 93.7 mV | 115.2 mV (slow) | at most 150 mV | met | extracted blocks |
 | mux_ron, the selected switch with fb at 0.8 V (mux) | 1143 Ohm | 1387 Ohm (fast) | at most 2000 Ohm | met | extracted divider |
 | mux_leak, the 31 off switches into fb (mux) | 0.0004 nA | 0.67 nA (fast) | at most 1 nA | met | extracted divider |
 | trim_range_up, code 15 over code 0 (trim) | 3.49 % | 3.43 % (fast) | at least 3.0 % | met | extracted blocks |
@@ -193,8 +194,8 @@ Rows of our own, from the design review in doc/:
 | trimmed_vout_high (trim_search) | | 1.2054 V | at most 1.209 V | met | extracted blocks |
 | trimmed_vout_low_aim and trimmed_vout_high_aim, the 0.5% aim, stretch (trim_search) | | 1.1943 to 1.2054 V | 1.194 to 1.206 V | met, stretch | extracted blocks |
 
-The release bench also prints the supply current with no load once the output has settled: 154.3
-uA at tt, 117.0 uA at slow and 215.0 uA at fast, about half of it the preload. The trim bench prints
+The release bench also prints the supply current with no load once the output has settled: 154.4
+uA at tt, 117.0 uA at slow and 215.1 uA at fast, about half of it the preload. The trim bench prints
 the output's excursion beyond its old and new levels when the code steps while the regulator
 runs, at most 0.017 mV at tt, 0.014 mV at slow and 0.055 mV at fast.
 
@@ -323,17 +324,21 @@ of the configuration named, with every block extracted.
 ## Crossings
 
 The crossings of the specification's ranges run outside CI with `make crossings`, from
-design/crossings.toml, with the core extracted as in the sign-off run. Every row is met at every
-crossing but psrr_floor, which misses there as it does at the sign-off corners. The worst figures
-of the last run (the Crossings document in doc/ has every row). That run predates the power-down
-mode and the load-following tail. While designing them, the startup and enable benches were run
-at the four crossings (`signoff sim design/crossings.toml BENCH`) and met their rows there, with a
-start-up error of 0.08% at worst (ss, -40 C, 0.5 mA). For the trim and the release clamp, the
+design/crossings.toml, with the core extracted as in the sign-off run. In the last run every row
+was met at every crossing but psrr_floor, which misses there as it does at the sign-off corners.
+The crossings put 125 C with the ff process only, so of all the benches only the start-up bench
+runs the slow process at 125 C with high passives, through the sign-off's row startup_hot at 125
+C at every corner (0.14% at slow and 0.5 mA). The last run predates the power-down mode and the load-following tail, and
+the Crossings document in doc/ has every row of it. With the blocks drawn and the present soft
+start, the startup and enable benches ran at the four crossings (`signoff sim
+design/crossings.toml BENCH`) and met their rows there, startup_hot among them, with a start-up
+error of 0.022% at worst (ss, -40 C, 0.5 mA). For the trim and the release clamp, the
 mux, trim and release benches ran at the four crossings in the same way. Every trim and
 multiplexer row is met there. release_overshoot first missed at ff with high passives, 62.4 mV
 against 60 mV; with the preload's mirror shortened it is 54.8 mV there, and the release bench
 ran again at the four crossings (the Crossings document has the table). `make crossings` was
-not run again, nor after ldo_ea1's mirror went to four fingers a side or the blocks were drawn:
+not run again, nor after ldo_ea1's mirror went to four fingers a side or the blocks were drawn.
+The worst figures of its last run:
 
 | row | ss, 1.62 V, -40 C | ff, 1.62 V, 125 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|
