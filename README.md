@@ -58,7 +58,7 @@ current behind each device.
 |---|---|---|
 | power-down | low | nb at gnd, np at vin, v1 and shift at gnd, ldo_ea1's cascode gate and ldo_ea2's mirror gate at vin, pass gate at vin, vout discharged through 2 kOhm, comparator divider off, decoder unpowered with every sel held low and fbtap at gnd |
 | waiting | high, not ready | bias running, shunts released, a soft-start current into fbtap lifts fb (over ref when hot, so ldo_ea1 lifts v1; under it at 27 C and below), pass gate still at vin, vout still discharged |
-| soft start | high and ready | gate and discharge released, the soft-start current fades over several us and the loop takes vout up along the ramp |
+| soft start | high and ready | gate and discharge released, the soft-start current fades over several us and the loop takes vout up along the ramp; at 27 C and below the output first steps up when the gate is released and falls back before it follows the ramp (start-up bench, 0.5 mA: 1.00 V then 0.67 V at slow, 0.70 V then 0.32 V at tt) |
 | regulating | high | every switch off; the tail share follows the load and the preload covers light load; the release clamp idles unless the gate passes cut-off |
 
 en is a CMOS input at vin level. It passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns
