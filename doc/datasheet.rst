@@ -164,7 +164,7 @@ en passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns glitch moves vo
 less (enable bench, 10 mA). Once the deglitched en is high the bias starts, and on rises when the
 bias detector has seen current for about 0.5 us and vin is above 1.53 V (1.50 V falling), where
 ldo_ea1 has headroom at the slow corner. Only then are the pass gate and the discharge released.
-Meanwhile a soft-start current into fbtap lifts fb. When hot it holds fb above ref, so ldo_ea1
+Meanwhile a soft-start current into fbtap lifts fb. At 125 C it holds fb above ref, so ldo_ea1
 lifts v1 above its working level. At 27 C and below fb stays under ref, and the gate is released
 with v1 low. From on, that current fades over several microseconds and the loop brings vout up
 along the ramp, within 1% of final 20 us after en rises (0.0003% at worst) and on a 10 us supply
@@ -172,15 +172,15 @@ ramp with en tied to vin (0.14% at worst, slow at 125 C, 0.5 mA, 10 us after the
 turn-on after 5 us low starts exactly as the first. After en falls, the unloaded output is under
 0.1 V within 2.31 us.
 
-The rise is not monotonic. At 27 C and below the gate is released with v1 low, so the output
-first steps up and then falls back before it follows the ramp. On the supply ramp of the start-up
-bench at slow it peaks at 1.00 V 10.8 us into the ramp and falls to 0.67 V at 12.0 us (0.83 V and
-0.52 V at 10 mA), and at tt it peaks at 0.70 V and falls to 0.32 V (0.56 V and 0.22 V at 10 mA).
-At 125 C the step on the supply ramp is 0.13 V at most. An en rise at slow does the same (the
-enable bench's deck run again with vout written out: 0.96 V then 0.62 V at 0.5 mA). The output
-never passes its final value on the way (startup_overshoot 0 mV, enable_overshoot 0.001 mV), but
-a power-on reset in the domain must not take the first crossing of its threshold as the supply
-being up.
+The rise is not monotonic. At 27 C and below the gate is released with v1 low, so the output first
+steps up and then falls back before it follows the ramp. On the supply ramp of the start-up bench
+(signoff run signoff/ldo.toml, extracted blocks) at slow it peaks at 1.00 V 10.8 us into the ramp
+and falls to 0.67 V at 12.0 us (0.83 V and 0.52 V at 10 mA), and at tt it peaks at 0.70 V and falls
+to 0.32 V (0.56 V and 0.22 V at 10 mA). At 125 C the step on the supply ramp is 0.13 V at most. An
+en rise at slow does the same (the enable bench's deck from signoff sim, extracted blocks, run
+again with vout written out: 0.96 V then 0.62 V at 0.5 mA). The output never passes its final value
+on the way (startup_overshoot 0 mV, enable_overshoot 0.001 mV), but a power-on reset in the domain
+must not take the first crossing of its threshold as the supply being up.
 
 When the load falls from 5 mA to zero in 1 us, the loop first drives the pass gate past cut-off.
 A clamp in ldo_pass then holds the gate near the level at which the pass device would carry about

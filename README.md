@@ -57,8 +57,8 @@ current behind each device.
 | mode | en | what the blocks do |
 |---|---|---|
 | power-down | low | nb at gnd, np at vin, v1 and shift at gnd, ldo_ea1's cascode gate and ldo_ea2's mirror gate at vin, pass gate at vin, vout discharged through 2 kOhm, comparator divider off, decoder unpowered with every sel held low and fbtap at gnd |
-| waiting | high, not ready | bias running, shunts released, a soft-start current into fbtap lifts fb (over ref when hot, so ldo_ea1 lifts v1; under it at 27 C and below), pass gate still at vin, vout still discharged |
-| soft start | high and ready | gate and discharge released, the soft-start current fades over several us and the loop takes vout up along the ramp; at 27 C and below the output first steps up when the gate is released and falls back before it follows the ramp (start-up bench, 0.5 mA: 1.00 V then 0.67 V at slow, 0.70 V then 0.32 V at tt) |
+| waiting | high, not ready | bias running, shunts released, a soft-start current into fbtap lifts fb (over ref at 125 C, so ldo_ea1 lifts v1; under it at 27 C and below), pass gate still at vin, vout still discharged |
+| soft start | high and ready | gate and discharge released, the soft-start current fades over several us and the loop takes vout up along the ramp; at 27 C and below the output first steps up when the gate is released and falls back before it follows the ramp (start-up bench of `signoff run signoff/ldo.toml`, extracted blocks, 0.5 mA: 1.00 V then 0.67 V at slow, 0.70 V then 0.32 V at tt) |
 | regulating | high | every switch off; the tail share follows the load and the preload covers light load; the release clamp idles unless the gate passes cut-off |
 
 en is a CMOS input at vin level. It passes a Schmitt trigger and a 0.9 us RC deglitch, so a 10 ns
@@ -327,12 +327,13 @@ The crossings of the specification's ranges run outside CI with `make crossings`
 design/crossings.toml, with the core extracted as in the sign-off run. In the last run every row
 was met at every crossing but psrr_floor, which misses there as it does at the sign-off corners.
 The crossings put 125 C with the ff process only, so of all the benches only the start-up bench
-runs the slow process at 125 C with high passives, through the sign-off's row startup_hot at 125
-C at every corner (0.14% at slow and 0.5 mA). The last run predates the power-down mode and the load-following tail, and
-the Crossings document in doc/ has every row of it. With the blocks drawn and the present soft
-start, the startup and enable benches ran at the four crossings (`signoff sim
-design/crossings.toml BENCH`) and met their rows there, startup_hot among them, with a start-up
-error of 0.022% at worst (ss, -40 C, 0.5 mA). For the trim and the release clamp, the
+runs the slow process at 125 C with high passives, through the sign-off's row startup_hot at
+125 C at every corner (0.14% at slow and 0.5 mA). The last run predates the power-down mode and
+the load-following tail, and the Crossings document in doc/ has every row of it. With the blocks
+drawn and the present soft start, the startup and enable benches ran at the four crossings
+(`signoff sim design/crossings.toml BENCH`, extracted blocks) and met their rows there,
+startup_hot among them, with a start-up error of 0.022% at worst (ss, -40 C, 0.5 mA). For the
+trim and the release clamp, the
 mux, trim and release benches ran at the four crossings in the same way. Every trim and
 multiplexer row is met there. release_overshoot first missed at ff with high passives, 62.4 mV
 against 60 mV; with the preload's mirror shortened it is 54.8 mV there, and the release bench
