@@ -772,3 +772,15 @@ and 0.5 mA it peaks at 0.70 V and falls to 0.32 V, where the scratch deck above 
 0 V at tt with four units. A soft-start current that tracks the holding current would remove the
 delay when hot and the step when cold, but it needs a voltage that is flat over temperature across
 a res_high_po resistor, and ldo_pass has none.
+
+Poly contact on the discharge finger
+------------------------------------
+
+XMDN is 0.15 um long, shorter than a contact, so its gate head is widened to 0.33 um of poly round
+one 0.17 um licon. The fet's npc spans only the finger and 0.1 um on each side, which left 0.09 um
+of npc beside the licon, under the 0.1 um of licon.15 in the kit's KLayout macro deck
+(sky130A.lydrc, run in batch with its front-end rules on). The deck that the sign-off runs,
+sky130A_mr.drc, has no licon.15, and it and Magic's full rules passed that drawing (``signoff run
+signoff/pass.toml``). The widened head now carries its own npc, 0.1 um round the licon. The macro
+deck then reports no licon.15 in ldo_pass or in the top cell. We did not work on its other reports
+here (licon.7, licon.12, m3.3ab and m4.5ab). The extracted ldo_pass netlist is the same as before.

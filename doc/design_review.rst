@@ -462,7 +462,8 @@ The whole regulator drawn
 -------------------------
 
 R39 to R41 came from drawing ldo_pass, ldo_divider, ldo_bias and the top cell, and from
-extracting the whole IP. R42 came from a start-up run at slow and 125 C.
+extracting the whole IP. R42 came from a start-up run at slow and 125 C, and R43 from the kit's
+KLayout macro deck on the drawn ldo_pass.
 
 .. list-table::
    :header-rows: 1
@@ -503,3 +504,8 @@ extracting the whole IP. R42 came from a start-up run at slow and 125 C.
      - startup missed
      - Three units, XMIS at L = 3 (design notes)
      - our row startup_hot
+   * - R43
+     - The widened gate head on XMDN, 0.15 um long, had 0.09 um of npc beside its licon.
+     - licon.15 in ldo_pass and the top cell, not in the sign-off's deck
+     - npc drawn with the widened head, 0.1 um round the licon (design notes)
+     - the kit's KLayout macro deck on ldo_pass and ldo: no licon.15

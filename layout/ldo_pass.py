@@ -117,6 +117,7 @@ def widen_head(cell, row, index):
     centre, contact = (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
     box(cell, "poly", centre - 0.165, contact - 0.165, centre + 0.165, contact + 0.165)
     box(cell, "li", centre - 0.1, contact - 0.165, centre + 0.1, contact + 0.165)
+    box(cell, "npc", centre - 0.185, contact - 0.185, centre + 0.185, contact + 0.185)  # 0.1 past the licon
     box(cell, "m1", centre - 0.145, head[1], centre + 0.145, head[3])
 
 

@@ -282,14 +282,14 @@ decoder's pins from the divider's drawing (nowcap/trimpins.py).
 | ldo_trim | 60 x 60 um | the flow (`make trim`), rows in signoff/ldo.toml | |
 | ldo, the whole IP | 433.6 x 256.2 um (0.111 mm2) | signoff/top.toml | psrr_ip_100k 39.8 / 37.5 / 41.0 dB at 10 mA (24 dB or more) |
 
-Each configuration is of kind analog and includes the locked corners in
-signoff/drawn.limits.toml (or signoff/core.limits.toml): DRC clean in the kit's KLayout deck and
-Magic's full rules, LVS matched in netgen, and one row on the block alone from a short bench.
-signoff/top.toml matches the whole IP, decoder included, against netlist/ldo.spice, holds the
-PSRR of the whole extracted IP, and runs a wiring bench (nowcap/wiring.py) that takes each
-block's own extracted wiring off the top's on the nets between blocks. ldo_open's wire loads are
-set to at least those figures and rows of our own hold them. In signoff/ldo.toml every analog leaf
-runs from its layout with parasitics "c", so no row runs a drawn block from its schematic.
+Each configuration is of kind analog and includes the locked corners in signoff/drawn.limits.toml
+(or signoff/core.limits.toml): DRC clean in the kit's KLayout deck (sky130A_mr.drc) and Magic's
+full rules, LVS matched in netgen, and one row on the block alone from a short bench.
+signoff/top.toml matches the whole IP, decoder included, against netlist/ldo.spice, holds the PSRR
+of the whole extracted IP, and runs a wiring bench (nowcap/wiring.py) that takes each block's own
+extracted wiring off the top's on the nets between blocks. ldo_open's wire loads are set to at
+least those figures and rows of our own hold them. In signoff/ldo.toml every analog leaf runs from
+its layout with parasitics "c", so no row runs a drawn block from its schematic.
 
 Rules every drawn cell keeps, from the layout review of the core:
 
